@@ -1,0 +1,247 @@
+#!/usr/bin/env python3
+"""warbl whole-channel testbench: DC trim search, then transient runs, then the figures.
+
+Run by signoff as a command bench, once per corner and mismatch sample, with SIGNOFF_HEADER,
+SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_TEMP set. The trim search and every
+transient of one run share a single ngspice process, so they see the same mismatch draw.
+"""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from warbl import measure  # noqa: E402
+
+R_SENSOR = 5100.0
+R_DUMMY = 5000.0
+T_RESET = 2e-6
+T_CLAMP = 2.2e-6
+EDGE = 2e-9
+STEP = 5e-9
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    missing = [n for n in names if not os.environ.get(n)]
+    if missing:
+        raise SystemExit(f"channel bench: {', '.join(missing)} not set")
+    return {n: os.environ[n] for n in names}
+
+
+def kit_cell(name):
+    """The kit's own netlist of one standard cell, for the bench's RST and CLAMP buffers."""
+    library = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    text = library.read_text()
+    match = re.search(rf"^\.subckt {name} .*?^\.ends.*?$", text, re.M | re.S)
+    if not match:
+        raise SystemExit(f"channel bench: {name} not in {library}")
+    return match.group(0)
+
+
+class Deck:
+    """Builds the ngspice deck: bench circuit, trim search and transient runs."""
+
+    def __init__(self, env, mode):
+        self.env = env
+        self.vdd = float(env["SIGNOFF_VDD"])
+        self.lines = []
+        self.mode = mode
+        self.runs = []
+
+    def circuit(self, supply_ramp=False):
+        vdd = self.vdd
+        supply = f"vdd vdd 0 dc {vdd}" + (f" pwl(0 0 10u {vdd})" if supply_ramp else "")
+        return f"""* warbl channel bench, {self.mode}
+.include {self.env['SIGNOFF_HEADER']}
+.include {self.env['SIGNOFF_NETLIST']}
+.include {ROOT / 'circuits/channel.spice'}
+.include buffer.spice
+
+* supplies, the counter's apart
+{supply}
+vdig vdig 0 dc {vdd}
+
+* PTAT master current with its source resistance
+biptat 0 iptat I = 10u*(temper+273.15)/300.15
+riptat iptat 0 10meg
+
+* bridge arms, no temperature coefficient
+rsens inp 0 {R_SENSOR}
+rdummy inn 0 {R_DUMMY}
+
+* balancing code
+""" + "\n".join(f"vt{k} trim{k} 0 dc 0" for k in range(9)) + f"""
+
+* reset and clamp through kit buffers, as from the counter
+vrst rst_src 0 dc {vdd} pwl(0 {vdd} {T_RESET} {vdd} {T_RESET + EDGE} 0)
+vclamp clamp_src 0 dc {vdd} pwl(0 {vdd} {T_CLAMP} {vdd} {T_CLAMP + EDGE} 0)
+xbrst rst_src 0 0 vdig vdig rst sky130_fd_sc_hd__buf_2
+xbclamp clamp_src 0 0 vdig vdig clamp sky130_fd_sc_hd__buf_2
+
+xdut vdd 0 iptat inp inn trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 rst clamp spk_up spk_dn channel
+"""
+
+    def add(self, text):
+        self.lines.append(text)
+
+    def set_code(self, code):
+        """Static TRIM levels for a signed code (sign bit set for a negative code)."""
+        magnitude = abs(code)
+        if magnitude > 255:
+            raise ValueError("trim magnitude above 255")
+        for k in range(8):
+            self.add(f"alter vt{k} dc = {self.vdd if magnitude >> k & 1 else 0}")
+        self.add(f"alter vt8 dc = {self.vdd if code < 0 else 0}")
+
+    def apply_magnitude(self, variable):
+        """TRIM[7:0] from a control-language variable holding the magnitude."""
+        for k in range(8):
+            self.add(f"let bit = floor(${variable} / {2 ** k}) - 2 * floor(${variable} / {2 ** (k + 1)})")
+            self.add(f"let level = bit * {self.vdd}")
+            self.add(f"alter vt{k} dc = $&level")
+
+    def error_probe(self, name):
+        """Current into SUM, seen across the closed reset switch: positive when INP is high."""
+        self.add("op")
+        self.add(f"let {name} = v(xdut.xint.out) - v(xdut.xint.sum)")
+        self.add(f"set {name} = $&{name}")
+
+    def input(self, dr_pct):
+        self.add(f"alter rsens = {R_SENSOR * (1 + dr_pct / 100):.6f}")
+
+    def static_mode(self):
+        self.add(f"alter vrst dc = {self.vdd}")
+        self.add("alter vclamp dc = 0")
+
+    def trim_search(self):
+        """Sign from code 0, then a binary search of the magnitude, then the better of m and m + 1."""
+        self.add("* trim search on the DC current into SUM")
+        self.static_mode()
+        self.input(0)
+        self.set_code(0)
+        self.error_probe("e0")
+        self.add("if $e0 > 0\n  set sgn = 1\nelse\n  set sgn = -1\nend")
+        self.add("if $e0 > 0\n  alter vt8 dc = %g\nend" % self.vdd)
+        self.add("set mag = 0")
+        for k in reversed(range(8)):
+            self.add(f"alter vt{k} dc = {self.vdd}")
+            self.error_probe("e")
+            self.add("let same = $e * $sgn")
+            self.add(f"if same > 0\n  let m = $mag + {2 ** k}\n  set mag = $&m\nelse\n  alter vt{k} dc = 0\nend")
+        self.error_probe("elow")
+        self.add("let next = $mag + 1\nset next = $&next")
+        self.add("if $next < 256")
+        self.apply_magnitude("next")
+        self.error_probe("ehigh")
+        self.add("let better = abs($ehigh) < abs($elow)")
+        self.add("if better > 0\n  set mag = $next\nend")
+        self.add("end")
+        self.apply_magnitude("mag")
+        self.add("let signed = $mag * (0 - $sgn)")
+        self.add('echo "trim_code = $&signed"')
+
+    def transient(self, label, dr_pct, length, probes=("v(spk_up)", "v(spk_dn)")):
+        self.add(f"* run {label}")
+        self.input(dr_pct)
+        self.add(f"alter vrst dc = {self.vdd}")
+        self.add(f"alter vclamp dc = {self.vdd}")
+        self.add(f"tran {STEP} {T_CLAMP + length}")
+        self.add(f"wrdata {label}.txt {' '.join(probes)}")
+        self.runs.append(label)
+
+    def text(self, supply_ramp=False):
+        return self.circuit(supply_ramp) + "\n.control\nsave v(spk_up) v(spk_dn)\n" + "\n".join(self.lines) + "\n.endc\n.end\n"
+
+
+def run_deck(env, deck_text):
+    folder = pathlib.Path(env["SIGNOFF_DIR"])
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "buffer.spice").write_text(kit_cell("sky130_fd_sc_hd__buf_2") + "\n")
+    (folder / "channel_bench.sp").write_text(deck_text)
+    result = subprocess.run(["ngspice", "-b", "channel_bench.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "channel_bench.log").write_text(log)
+    if result.returncode != 0:
+        raise SystemExit(f"channel bench: ngspice exited {result.returncode}, see {folder / 'channel_bench.log'}")
+    for line in log.splitlines():
+        if re.search(r"\berror\b", line, re.I) and "measure" not in line.lower():
+            raise SystemExit(f"channel bench: ngspice said '{line.strip()}'")
+    return log
+
+
+def echoed(log, name):
+    values = re.findall(rf"^{name} = (\S+)\s*$", log, re.M)
+    if not values:
+        raise SystemExit(f"channel bench: '{name}' missing from the ngspice log")
+    return [float(v) for v in values]
+
+
+def read_waveforms(path):
+    """Columns of an ngspice wrdata file (time, value pairs) as lists."""
+    rows = []
+    for line in pathlib.Path(path).read_text().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            rows.append([float(f) for f in fields])
+        except ValueError as error:
+            raise SystemExit(f"channel bench: unreadable line in {path}: {line!r}") from error
+    if len(rows) < 2:
+        raise SystemExit(f"channel bench: {path} holds no waveform")
+    width = len(rows[0])
+    if any(len(r) != width for r in rows):
+        raise SystemExit(f"channel bench: ragged columns in {path}")
+    return [[r[c] for r in rows] for c in range(width)]
+
+
+def count(env, label, start=T_CLAMP):
+    columns = read_waveforms(pathlib.Path(env["SIGNOFF_DIR"]) / f"{label}.txt")
+    times, up, down = columns[0], columns[1], columns[3]
+    events = measure.spike_events(times, up, down, float(env["SIGNOFF_VDD"]) / 2, start)
+    return measure.counts_per_ms(events)
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def conversion(env):
+    deck = Deck(env, "conversion")
+    deck.trim_search()
+    cases = {"p100": 0.1, "m100": -0.1, "p025": 0.025, "m025": -0.025}
+    for label, dr in cases.items():
+        deck.transient(label, dr, 100e-6)
+    log = run_deck(env, deck.text())
+    figure("trim_code", echoed(log, "trim_code")[-1])
+    counts = {label: count(env, label) for label in cases}
+    for label, value in counts.items():
+        figure(f"c_{label}", value)
+    large = measure.span(counts["p100"], counts["m100"])
+    small = measure.span(counts["p025"], counts["m025"])
+    figure("span_counts", large)
+    figure("ratio", measure.ratio(large, small))
+
+
+MODES = {"conversion": conversion}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in MODES:
+        raise SystemExit(f"usage: channel.py {{{'|'.join(MODES)}}}")
+    MODES[argv[1]](environment())
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,115 @@
+import math
+
+import pytest
+
+from warbl import measure
+
+
+def square_toggle(period, count, start=0.0, high=1.8, step=1e-9):
+    """A toggle waveform that flips every period, sampled every step, with 1 ns edges."""
+    times, values = [0.0], [0.0]
+    level = 0.0
+    for k in range(count):
+        edge = start + (k + 1) * period
+        times += [edge - step / 2, edge + step / 2]
+        values += [level, high - level]
+        level = high - level
+    times.append(start + (count + 1) * period)
+    values.append(level)
+    return times, values
+
+
+def test_crossings_known_times():
+    times, values = square_toggle(1e-6, 4)
+    found = measure.crossings(times, values, 0.9)
+    assert found == pytest.approx([1e-6, 2e-6, 3e-6, 4e-6], abs=1e-12)
+
+
+def test_crossings_interpolates_between_samples():
+    assert measure.crossings([0, 1e-6], [0.0, 1.8], 0.45) == pytest.approx([0.25e-6])
+
+
+def test_crossings_rejects_garbled_input():
+    with pytest.raises(ValueError):
+        measure.crossings([0, 1], [0.0], 0.9)
+    with pytest.raises(ValueError):
+        measure.crossings([0, 1, 2], [0.0, float("nan"), 1.8], 0.9)
+    with pytest.raises(ValueError):
+        measure.crossings([0, 2, 1], [0.0, 1.8, 0.0], 0.9)
+    with pytest.raises(ValueError):
+        measure.crossings([], [], 0.9)
+
+
+def test_rate_from_mean_interval():
+    # 1.6 us between packets is 625 counts per 1 ms
+    times, up = square_toggle(1.6e-6, 20)
+    down = [0.0] * len(times)
+    events = measure.spike_events(times, up, down, 0.9, 0.0)
+    assert measure.counts_per_ms(events) == pytest.approx(625.0, rel=1e-6)
+
+
+def test_rate_sign_follows_the_down_toggles():
+    times, down = square_toggle(3.2e-6, 12)
+    up = [0.0] * len(times)
+    events = measure.spike_events(times, up, down, 0.9, 0.0)
+    assert measure.counts_per_ms(events) == pytest.approx(-312.5, rel=1e-6)
+
+
+def test_rate_ignores_packets_before_the_start():
+    times, up = square_toggle(1e-6, 10)
+    events = measure.spike_events(times, up, [0.0] * len(times), 0.9, 5.5e-6)
+    assert [t for t, _ in events] == pytest.approx([6e-6, 7e-6, 8e-6, 9e-6, 10e-6])
+
+
+def test_rate_counts_opposite_packets_against_the_majority():
+    events = [(1e-6, 1), (2e-6, 1), (2.5e-6, -1), (3e-6, 1), (4e-6, 1), (5e-6, 1)]
+    # four intervals of the majority over 4 us, one opposite packet taken off
+    assert measure.counts_per_ms(events) == pytest.approx(3 * 1e-3 / 4e-6)
+
+
+def test_rate_needs_packets():
+    with pytest.raises(ValueError):
+        measure.counts_per_ms([(1e-6, 1), (2e-6, 1)])
+    with pytest.raises(ValueError):
+        measure.counts_per_ms([])
+
+
+def test_span_ratio_sensitivity_residual():
+    assert measure.span(600.0, -590.0) == 1190.0
+    assert measure.ratio(1190.0, 297.5) == pytest.approx(4.0)
+    assert measure.sensitivity(300.0, -310.0, 0.05) == pytest.approx(6100.0)
+    assert measure.residual(150.0, -130.0) == pytest.approx(10.0)
+    assert measure.residual(-150.0, 130.0) == pytest.approx(10.0)
+    with pytest.raises(ValueError):
+        measure.ratio(1190.0, 0.0)
+    with pytest.raises(ValueError):
+        measure.sensitivity(300.0, -310.0, 0.0)
+
+
+def test_drift_takes_the_worse_end_in_either_order():
+    assert measure.drift_pct({-40: 5760.0, 27: 6000.0, 85: 6120.0}) == pytest.approx(4.0)
+    assert measure.drift_pct({-40: 6120.0, 27: 6000.0, 85: 5760.0}) == pytest.approx(4.0)
+    assert measure.drift_pct({85: 6300.0, 27: 6000.0, -40: 5940.0}) == pytest.approx(5.0)
+
+
+def test_drift_needs_its_reference_and_a_second_point():
+    with pytest.raises(ValueError):
+        measure.drift_pct({-40: 5760.0, 85: 6120.0})
+    with pytest.raises(ValueError):
+        measure.drift_pct({27: 6000.0})
+
+
+def test_ready_window():
+    starts = [0.0, 12.5, 25.0, 37.5, 50.0]
+    intervals = [2.0e-6, 1.7e-6, 1.655e-6, 1.651e-6, 1.65e-6]
+    assert measure.windows_ready(starts, intervals) == 25.0
+    # a later window that falls out again moves the answer on
+    intervals = [1.65e-6, 1.65e-6, 1.8e-6, 1.651e-6, 1.65e-6]
+    assert measure.windows_ready(starts, intervals) == 37.5
+
+
+def test_ready_window_rejects_missing_intervals():
+    with pytest.raises(ValueError):
+        measure.windows_ready([0.0], [1.65e-6])
+    with pytest.raises(ValueError):
+        measure.windows_ready([0.0, 12.5], [1.65e-6, None])

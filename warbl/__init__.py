@@ -1,0 +1,1 @@
+"""warbl measurement and bench support."""

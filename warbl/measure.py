@@ -1,0 +1,110 @@
+"""Figures of the warbl channel from simulated waveforms.
+
+A count is the signed packet rate, taken from the mean spike interval between the first and
+the last packet of a run and scaled to counts per 1 ms. Every function raises ValueError on
+input that cannot give a figure, so that a bench never prints a made-up number.
+"""
+
+import math
+
+WINDOW_S = 1e-3
+
+
+def crossings(times, values, level):
+    """Times at which a waveform crosses level, either way, by linear interpolation."""
+    if len(times) != len(values):
+        raise ValueError("times and values differ in length")
+    if len(times) < 2:
+        raise ValueError("a waveform needs at least two points")
+    found = []
+    for i in range(1, len(times)):
+        v0, v1 = values[i - 1] - level, values[i] - level
+        if not all(math.isfinite(x) for x in (times[i - 1], times[i], v0, v1)):
+            raise ValueError(f"non-finite sample near t={times[i]}")
+        if times[i] < times[i - 1]:
+            raise ValueError(f"time goes backwards at index {i}")
+        if (v0 < 0 <= v1) or (v0 > 0 >= v1):
+            fraction = -v0 / (v1 - v0)
+            found.append(times[i - 1] + fraction * (times[i] - times[i - 1]))
+    return found
+
+
+def spike_events(times, up, down, level, start):
+    """Packets after start as (time, +1) for SPK_UP toggles and (time, -1) for SPK_DN toggles."""
+    events = [(t, 1) for t in crossings(times, up, level) if t > start]
+    events += [(t, -1) for t in crossings(times, down, level) if t > start]
+    return sorted(events)
+
+
+def counts_per_ms(events):
+    """Signed packet rate in counts per 1 ms.
+
+    The majority sign sets the direction. The rate is the number of its intervals, less every
+    packet of the other sign between its first and last packet, over that time.
+    """
+    ups = [t for t, s in events if s > 0]
+    downs = [t for t, s in events if s < 0]
+    sign, main, other = (1, ups, downs) if len(ups) >= len(downs) else (-1, downs, ups)
+    if len(main) < 3:
+        raise ValueError(f"only {len(main)} packets, at least 3 are needed for a spike interval")
+    first, last = main[0], main[-1]
+    if last <= first:
+        raise ValueError("first and last packet coincide")
+    against = sum(1 for t in other if first <= t <= last)
+    return sign * (len(main) - 1 - against) * WINDOW_S / (last - first)
+
+
+def span(count_pos, count_neg):
+    """C(+x) - C(-x)."""
+    return count_pos - count_neg
+
+
+def ratio(span_large, span_small):
+    """[C(+0.1%) - C(-0.1%)] / [C(+0.025%) - C(-0.025%)]."""
+    if span_small == 0:
+        raise ValueError("zero small-signal span")
+    return span_large / span_small
+
+
+def sensitivity(count_pos, count_neg, step_pct):
+    """Counts per % dR/R from runs at +step_pct and -step_pct."""
+    if step_pct <= 0:
+        raise ValueError("the step must be positive")
+    return (count_pos - count_neg) / (2 * step_pct)
+
+
+def residual(count_pos, count_neg):
+    """|C(+x) + C(-x)| / 2, the offset left after the trim."""
+    return abs(count_pos + count_neg) / 2
+
+
+def drift_pct(sensitivity_by_temp, reference=27):
+    """Largest |S(T)/S(reference) - 1| in %, over every temperature given."""
+    if reference not in sensitivity_by_temp:
+        raise ValueError(f"no sensitivity at {reference} C")
+    base = sensitivity_by_temp[reference]
+    if base == 0:
+        raise ValueError("zero reference sensitivity")
+    others = [s for t, s in sensitivity_by_temp.items() if t != reference]
+    if not others:
+        raise ValueError("drift needs a second temperature")
+    return max(abs(s / base - 1) * 100 for s in others)
+
+
+def windows_ready(window_starts, intervals, tolerance=0.01):
+    """Start of the first window from which every spike interval is within tolerance of the last one."""
+    if len(window_starts) != len(intervals) or len(intervals) < 2:
+        raise ValueError("need at least two windows with one interval each")
+    settled = intervals[-1]
+    if not settled or settled <= 0:
+        raise ValueError("the last window has no spike interval")
+    ready = None
+    for start, interval in zip(window_starts, intervals):
+        good = interval is not None and abs(interval / settled - 1) <= tolerance
+        if good and ready is None:
+            ready = start
+        elif not good:
+            ready = None
+    if ready is None:
+        raise ValueError("no window settled")
+    return ready
