@@ -22,7 +22,8 @@ R_DUMMY = 5000.0
 T_RESET = 2e-6
 T_CLAMP = 2.2e-6
 EDGE = 2e-9
-STEP = 5e-9
+STEP = 50e-9
+SAVED = ["v(spk_up)", "v(spk_dn)", "v(xdut.out)", "v(xdut.xint.sum)", "v(inp)", "v(inn)", "i(vdd)"]
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -114,7 +115,7 @@ xdut vdd 0 iptat inp inn trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 r
     def error_probe(self, name):
         """Current into SUM, seen across the closed reset switch: positive when INP is high."""
         self.add("op")
-        self.add(f"let {name} = v(xdut.xint.out) - v(xdut.xint.sum)")
+        self.add(f"let {name} = v(xdut.out) - v(xdut.xint.sum)")
         self.add(f"set {name} = $&{name}")
 
     def input(self, dr_pct):
@@ -161,7 +162,7 @@ xdut vdd 0 iptat inp inn trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 r
         self.runs.append(label)
 
     def text(self, supply_ramp=False):
-        return self.circuit(supply_ramp) + "\n.control\nsave v(spk_up) v(spk_dn)\n" + "\n".join(self.lines) + "\n.endc\n.end\n"
+        return self.circuit(supply_ramp) + "\n.control\nsave " + " ".join(SAVED) + "\n" + "\n".join(self.lines) + "\n.endc\n.end\n"
 
 
 def run_deck(env, deck_text):
@@ -217,15 +218,24 @@ def figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def conversion(env):
-    deck = Deck(env, "conversion")
-    deck.trim_search()
-    cases = {"p100": 0.1, "m100": -0.1, "p025": 0.025, "m025": -0.025}
+def run_cases(env, mode, cases, length, trim=True, extra=None):
+    """Trim, then one transient a case; returns the log and the counts by label."""
+    deck = Deck(env, mode)
+    if trim:
+        deck.trim_search()
     for label, dr in cases.items():
-        deck.transient(label, dr, 100e-6)
+        deck.transient(label, dr, length)
+    if extra:
+        extra(deck)
     log = run_deck(env, deck.text())
-    figure("trim_code", echoed(log, "trim_code")[-1])
-    counts = {label: count(env, label) for label in cases}
+    if trim:
+        figure("trim_code", echoed(log, "trim_code")[-1])
+    return log, {label: count(env, label) for label in cases}
+
+
+def conversion(env):
+    cases = {"p100": 0.1, "m100": -0.1, "p025": 0.025, "m025": -0.025}
+    _, counts = run_cases(env, "conversion", cases, 100e-6)
     for label, value in counts.items():
         figure(f"c_{label}", value)
     large = measure.span(counts["p100"], counts["m100"])
@@ -234,7 +244,81 @@ def conversion(env):
     figure("ratio", measure.ratio(large, small))
 
 
-MODES = {"conversion": conversion}
+def sensitivity(env):
+    _, counts = run_cases(env, "sensitivity", {"p050": 0.05, "m050": -0.05}, 100e-6)
+    figure("c_p050", counts["p050"])
+    figure("c_m050", counts["m050"])
+    figure("counts_per_pct", measure.sensitivity(counts["p050"], counts["m050"], 0.05))
+
+
+def balance(env):
+    """Span of the DAC from DC points, then the residual at the best code."""
+
+    def span_points(deck):
+        deck.static_mode()
+        deck.input(0)
+        for label, code in (("zero", 0), ("plus", 255), ("minus", -255)):
+            deck.set_code(code)
+            deck.error_probe(f"bal_{label}")
+            deck.add(f'echo "bal_{label} = $bal_{label}"')
+        deck.set_code(0)
+        deck.input(0.1)
+        deck.error_probe("bal_slope")
+        deck.add('echo "bal_slope = $bal_slope"')
+
+    log, counts = run_cases(env, "balance", {"p025": 0.025, "m025": -0.025}, 50e-6, extra=span_points)
+    points = {label: echoed(log, f"bal_{label}")[-1] for label in ("zero", "plus", "minus", "slope")}
+    arms_pct = (R_SENSOR / R_DUMMY - 1) * 100
+    figure("span_pct", measure.balance_span(points, arms_pct, 0.1))
+    figure("residual_counts", measure.residual(counts["p025"], counts["m025"]))
+
+
+def drift(env):
+    deck = Deck(env, "drift")
+    temperatures = (-40, 27, 85)
+    for temp in temperatures:
+        deck.add(f"option temp = {temp}")
+        deck.trim_search()
+        deck.transient(f"p050_{temp}", 0.05, 100e-6)
+        deck.transient(f"m050_{temp}", -0.05, 100e-6)
+    run_deck(env, deck.text())
+    by_temp = {}
+    for temp in temperatures:
+        by_temp[temp] = measure.sensitivity(count(env, f"p050_{temp}"), count(env, f"m050_{temp}"), 0.05)
+        figure(f"s_{'m40' if temp < 0 else temp}", by_temp[temp])
+    figure("drift_pct", measure.drift_pct(by_temp))
+
+
+def supply(env):
+    def average(deck):
+        deck.add(f"meas tran idd avg i(vdd) from={T_CLAMP} to={T_CLAMP + 50e-6}")
+        deck.add(f"meas tran vp avg v(inp) from={T_CLAMP} to={T_CLAMP + 50e-6}")
+        deck.add(f"meas tran vn avg v(inn) from={T_CLAMP} to={T_CLAMP + 50e-6}")
+        deck.add(f"let core = -idd - vp / {R_SENSOR * 1.0005:.4f} - vn / {R_DUMMY}")
+        deck.add("let core_ua = core * 1e6")
+        deck.add('echo "idd_ua = $&core_ua"')
+
+    log, _ = run_cases(env, "supply", {"p050": 0.05}, 50e-6, extra=average)
+    figure("idd_ua", echoed(log, "idd_ua")[-1] )
+
+
+def overload(env):
+    """Code 0 with the 2 % arms, then codes +255 and -255: sign and packet rate."""
+    deck = Deck(env, "overload")
+    expected = {"code0": 1, "plus255": 1, "minus255": -1}
+    for label, code in (("code0", 0), ("plus255", 255), ("minus255", -255)):
+        deck.set_code(code)
+        deck.transient(label, 0, 20e-6)
+    run_deck(env, deck.text())
+    rates = {label: count(env, label) for label in expected}
+    for label, rate in rates.items():
+        figure(f"rate_{label}_khz", rate)
+    figure("sign_errors", sum(1 for label, rate in rates.items() if rate * expected[label] <= 0))
+    figure("min_rate_khz", min(abs(rate) for rate in rates.values()))
+
+
+MODES = {"conversion": conversion, "sensitivity": sensitivity, "balance": balance, "drift": drift,
+         "supply": supply, "overload": overload}
 
 
 def main(argv):

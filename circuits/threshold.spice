@@ -80,46 +80,13 @@ XMBL8 module_lo_gate module_lo_gate chain_lo chain_ref sky130_fd_pr__pfet_01v8_l
 
 * replica diodes and followers, 0.5 uA units
 XMDHI gate_hi gate_hi chain_hi chain_hi sky130_fd_pr__pfet_01v8_lvt W=25 L=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ replica of one follower unit, own well
-XMFHI1 VSS gate_hi VTH_HI VTH_HI sky130_fd_pr__pfet_01v8_lvt W=25 L=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ follower unit, own well; wide for low Vsg at ss and -40 C
-XMFHI2 VSS gate_hi VTH_HI VTH_HI sky130_fd_pr__pfet_01v8_lvt W=25 L=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ follower unit, own well; wide for low Vsg at ss and -40 C
-XMFHI3 VSS gate_hi VTH_HI VTH_HI sky130_fd_pr__pfet_01v8_lvt W=25 L=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ follower unit, own well; wide for low Vsg at ss and -40 C
-XMFHI4 VSS gate_hi VTH_HI VTH_HI sky130_fd_pr__pfet_01v8_lvt W=25 L=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ follower unit, own well; wide for low Vsg at ss and -40 C
-XMFHI5 VSS gate_hi VTH_HI VTH_HI sky130_fd_pr__pfet_01v8_lvt W=25 L=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ follower unit, own well; wide for low Vsg at ss and -40 C
-XMFHI6 VSS gate_hi VTH_HI VTH_HI sky130_fd_pr__pfet_01v8_lvt W=25 L=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ follower unit, own well; wide for low Vsg at ss and -40 C
-XMFHI7 VSS gate_hi VTH_HI VTH_HI sky130_fd_pr__pfet_01v8_lvt W=25 L=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ follower unit, own well; wide for low Vsg at ss and -40 C
-XMFHI8 VSS gate_hi VTH_HI VTH_HI sky130_fd_pr__pfet_01v8_lvt W=25 L=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ follower unit, own well; wide for low Vsg at ss and -40 C
+XMFHI VSS gate_hi VTH_HI VTH_HI sky130_fd_pr__pfet_01v8_lvt W=200 L=1 ad=58.0 as=58.0 pd=400.58 ps=400.58 $ 8 follower units of W=25, one device to save simulation time; own well, wide for low Vsg at ss and -40 C
 
 XMDREF gate_ref gate_ref chain_ref chain_ref sky130_fd_pr__pfet_01v8_lvt W=25 L=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ replica of one follower unit, own well
-XMFREF1 VSS gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=25 L=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ follower unit, own well; wide for low Vsg at ss and -40 C
-XMFREF2 VSS gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=25 L=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ follower unit, own well; wide for low Vsg at ss and -40 C
-XMFREF3 VSS gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=25 L=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ follower unit, own well; wide for low Vsg at ss and -40 C
-XMFREF4 VSS gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=25 L=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ follower unit, own well; wide for low Vsg at ss and -40 C
-XMFREF5 VSS gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=25 L=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ follower unit, own well; wide for low Vsg at ss and -40 C
-XMFREF6 VSS gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=25 L=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ follower unit, own well; wide for low Vsg at ss and -40 C
-XMFREF7 VSS gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=25 L=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ follower unit, own well; wide for low Vsg at ss and -40 C
-XMFREF8 VSS gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=25 L=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ follower unit, own well; wide for low Vsg at ss and -40 C
-XMFREF9 VSS gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=25 L=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ follower unit, own well; wide for low Vsg at ss and -40 C
-XMFREF10 VSS gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=25 L=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ follower unit, own well; wide for low Vsg at ss and -40 C
-XMFREF11 VSS gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=25 L=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ follower unit, own well; wide for low Vsg at ss and -40 C
-XMFREF12 VSS gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=25 L=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ follower unit, own well; wide for low Vsg at ss and -40 C
-XMFREF13 VSS gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=25 L=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ follower unit, own well; wide for low Vsg at ss and -40 C
-XMFREF14 VSS gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=25 L=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ follower unit, own well; wide for low Vsg at ss and -40 C
-XMFREF15 VSS gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=25 L=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ follower unit, own well; wide for low Vsg at ss and -40 C
-XMFREF16 VSS gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=25 L=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ follower unit, own well; wide for low Vsg at ss and -40 C
-XMFREF17 VSS gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=25 L=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ follower unit, own well; wide for low Vsg at ss and -40 C
-XMFREF18 VSS gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=25 L=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ follower unit, own well; wide for low Vsg at ss and -40 C
-XMFREF19 VSS gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=25 L=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ follower unit, own well; wide for low Vsg at ss and -40 C
-XMFREF20 VSS gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=25 L=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ follower unit, own well; wide for low Vsg at ss and -40 C
-XMFREF21 VSS gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=25 L=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ follower unit, own well; wide for low Vsg at ss and -40 C
-XMFREF22 VSS gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=25 L=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ follower unit, own well; wide for low Vsg at ss and -40 C
-XMFREF23 VSS gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=25 L=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ follower unit, own well; wide for low Vsg at ss and -40 C
-XMFREF24 VSS gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=25 L=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ follower unit, own well; wide for low Vsg at ss and -40 C
+XMFREF VSS gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=600 L=1 ad=174.0 as=174.0 pd=1200.58 ps=1200.58 $ 24 follower units of W=25, one device to save simulation time; own well, wide for low Vsg at ss and -40 C
 
 XMDLO gate_lo gate_lo chain_lo chain_lo sky130_fd_pr__pfet_01v8_lvt W=25 L=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ replica of one follower unit, own well
-XMFLO1 VSS gate_lo VTH_LO VTH_LO sky130_fd_pr__pfet_01v8_lvt W=25 L=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ follower unit, own well; wide for low Vsg at ss and -40 C
-XMFLO2 VSS gate_lo VTH_LO VTH_LO sky130_fd_pr__pfet_01v8_lvt W=25 L=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ follower unit, own well; wide for low Vsg at ss and -40 C
-XMFLO3 VSS gate_lo VTH_LO VTH_LO sky130_fd_pr__pfet_01v8_lvt W=25 L=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ follower unit, own well; wide for low Vsg at ss and -40 C
-XMFLO4 VSS gate_lo VTH_LO VTH_LO sky130_fd_pr__pfet_01v8_lvt W=25 L=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ follower unit, own well; wide for low Vsg at ss and -40 C
+XMFLO VSS gate_lo VTH_LO VTH_LO sky130_fd_pr__pfet_01v8_lvt W=100 L=1 ad=29.0 as=29.0 pd=200.58 ps=200.58 $ 4 follower units of W=25, one device to save simulation time; own well, wide for low Vsg at ss and -40 C
 
 * divider sets chain_hi near 0.555 VDD
 XR1 VDD divider1 VSS sky130_fd_pr__res_high_po W=0.35 L=160 $ 150 kOhm unit
@@ -131,5 +98,9 @@ XR6 divider4 divider5 VSS sky130_fd_pr__res_high_po W=0.35 L=160 $ 150 kOhm unit
 XR7 divider5 divider6 VSS sky130_fd_pr__res_high_po W=0.35 L=160 $ 150 kOhm unit
 XR8 divider6 divider7 VSS sky130_fd_pr__res_high_po W=0.35 L=160 $ 150 kOhm unit
 XR9 divider7 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=160 $ 150 kOhm unit
+
+* reference decoupling
+XCREF VREF VSS sky130_fd_pr__cap_mim_m3_1 W=70 L=70 $ 10 pF holds VREF to about 35 mV against a packet's return charge
+XCHI VTH_HI VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50 $ 5 pF supplies the precharge charge while the follower recovers
 
 .ends threshold

@@ -113,3 +113,22 @@ def test_ready_window_rejects_missing_intervals():
         measure.windows_ready([0.0], [1.65e-6])
     with pytest.raises(ValueError):
         measure.windows_ready([0.0, 12.5], [1.65e-6, None])
+
+
+def test_balance_span_takes_the_smaller_sign():
+    # 1 mV per % of input; codes +-255 move the error by -+2.8 mV about a 2 % arm imbalance
+    points = {"zero": 2.0e-3, "plus": 4.8e-3, "minus": -0.8e-3, "slope": 2.1e-3}
+    span = measure.balance_span(points, 2.0, 0.1)
+    # code -255 balances +2.8 %, code +255 balances -2.8 %
+    assert span == pytest.approx(2.8)
+    skewed = {"zero": 2.0e-3, "plus": 4.6e-3, "minus": -0.8e-3, "slope": 2.1e-3}
+    assert measure.balance_span(skewed, 2.0, 0.1) == pytest.approx(2.6)
+    mirrored = {"zero": 2.0e-3, "plus": 4.8e-3, "minus": -0.6e-3, "slope": 2.1e-3}
+    assert measure.balance_span(mirrored, 2.0, 0.1) == pytest.approx(2.6)
+
+
+def test_balance_span_rejects_bad_points():
+    with pytest.raises(ValueError):
+        measure.balance_span({"zero": 1.0, "plus": 2.0, "minus": 0.0}, 2.0, 0.1)
+    with pytest.raises(ValueError):
+        measure.balance_span({"zero": 2e-3, "plus": 4.8e-3, "minus": -0.8e-3, "slope": 1.9e-3}, 2.0, 0.1)

@@ -108,3 +108,21 @@ def windows_ready(window_starts, intervals, tolerance=0.01):
     if ready is None:
         raise ValueError("no window settled")
     return ready
+
+
+def balance_span(points, arms_pct, step_pct):
+    """Smaller of the two signs' balancing range in % dR/R, from DC error points.
+
+    points holds the error at code 0, +255 and -255 with the bench arms (zero, plus, minus) and
+    at code 0 with the sensor raised by step_pct (slope). The error is linear in the input, so
+    code c balances an arm imbalance of arms_pct - error(c) / slope.
+    """
+    for key in ("zero", "plus", "minus", "slope"):
+        if key not in points or not math.isfinite(points[key]):
+            raise ValueError(f"missing or non-finite point '{key}'")
+    slope = (points["slope"] - points["zero"]) / step_pct
+    if slope <= 0:
+        raise ValueError("the error does not rise with the input")
+    reach_positive = arms_pct - points["minus"] / slope
+    reach_negative = arms_pct - points["plus"] / slope
+    return min(reach_positive, -reach_negative)
