@@ -22,7 +22,7 @@ R_DUMMY = 5000.0
 T_RESET = 2e-6
 T_CLAMP = 2.2e-6
 EDGE = 2e-9
-STEP = 50e-9
+STEP = 10e-9  # also the largest time step; ngspice would otherwise take up to tstop/50
 SAVED = ["v(spk_up)", "v(spk_dn)", "v(xdut.out)", "v(xdut.xint.sum)", "v(inp)", "v(inn)", "i(vdd)"]
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -91,6 +91,9 @@ xbrst rst_src 0 0 vdig vdig rst sky130_fd_sc_hd__buf_2
 xbclamp clamp_src 0 0 vdig vdig clamp sky130_fd_sc_hd__buf_2
 
 xdut vdd 0 iptat inp inn trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 rst clamp spk_up spk_dn channel
+
+* Gear integration: the trapezoidal rule rang on the timer's latch nodes and flipped their state.
+.option method=gear
 """
 
     def add(self, text):
@@ -157,7 +160,7 @@ xdut vdd 0 iptat inp inn trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 r
         self.input(dr_pct)
         self.add(f"alter vrst dc = {self.vdd}")
         self.add(f"alter vclamp dc = {self.vdd}")
-        self.add(f"tran {STEP} {T_CLAMP + length}")
+        self.add(f"tran {STEP} {T_CLAMP + length} 0 {STEP}")
         self.add(f"wrdata {label}.txt {' '.join(probes)}")
         self.runs.append(label)
 
@@ -317,7 +320,12 @@ def overload(env):
     figure("min_rate_khz", min(abs(rate) for rate in rates.values()))
 
 
-MODES = {"conversion": conversion, "sensitivity": sensitivity, "balance": balance, "drift": drift,
+def smoke(env):
+    _, counts = run_cases(env, "smoke", {"p100": 0.1}, 20e-6)
+    figure("c_p100", counts["p100"])
+
+
+MODES = {"smoke": smoke, "conversion": conversion, "sensitivity": sensitivity, "balance": balance, "drift": drift,
          "supply": supply, "overload": overload}
 
 

@@ -44,13 +44,26 @@ let errors = mean(wrong) * length(wrong)
 echo "rail_errors = $&errors"
 
 * offsets from fine sweeps
-dc vcds 0.95 1.05 0.0005
-meas dc cross_up when v(up)=$half rise=1
-let offset_up = (cross_up - 1.0) * 1000
+* trip points from slow ramps both ways, so the hysteresis shows
+alter vcds pwl = [ 0 0.95 10u 1.05 20u 0.95 ]
+tran 10n 20u
+meas tran rise_up when v(up)=$half rise=1
+meas tran fall_up when v(up)=$half fall=1
+let trip_up = 0.95 + 0.1 * rise_up / 10u
+let release_at = 1.05 - 0.1 * (fall_up - 10u) / 10u
+let offset_up = (trip_up - 1.0) * 1000
+let hyst_up = (trip_up - release_at) * 1000
 echo "offset_up_mv = $&offset_up"
-dc vcds 0.75 0.85 0.0005
-meas dc cross_dn when v(dn)=$half fall=1
-let offset_dn = (cross_dn - 0.8) * 1000
+echo "hysteresis_up_mv = $&hyst_up"
+alter vcds pwl = [ 0 0.85 10u 0.75 20u 0.85 ]
+tran 10n 20u
+meas tran rise_dn when v(dn)=$half rise=1
+meas tran fall_dn when v(dn)=$half fall=1
+let trip_dn = 0.85 - 0.1 * rise_dn / 10u
+let release_dn_at = 0.75 + 0.1 * (fall_dn - 10u) / 10u
+let offset_dn = (trip_dn - 0.8) * 1000
+let hyst_dn = (release_dn_at - trip_dn) * 1000
 echo "offset_dn_mv = $&offset_dn"
+echo "hysteresis_dn_mv = $&hyst_dn"
 .endc
 .end

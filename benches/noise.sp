@@ -12,10 +12,18 @@ vlow low 0 0
 vhigh high 0 {vdd}
 xpre vdd 0 inp inn ib iout preamp
 xint vdd 0 ibi iout vref vth_hi low low high low low high low low out cds integrator
-* DC path for the operating point only, far below the band
-rfb out iout 1g
+* DC servo for the operating point only. It holds OUT at VREF against the preamplifier's
+* offset current, and its loop gain is below 1e-4 from 10 Hz up.
+gs1 0 servo out vref 1u
+cservo servo 0 1
+gs2 0 iout servo 0 1u
+* the servo also admits a solution with SUM below ground, so start the search at VREF
+.nodeset v(xint.sum)=0.9 v(iout)=0.9 v(servo)=0
 
 .control
+op
+let sum_v = v(xint.sum)
+echo "sum_v = $&sum_v"
 noise v(out) vin dec 20 10 1k
 setplot noise2
 let vn = inoise_total * 1e6

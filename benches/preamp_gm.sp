@@ -29,11 +29,19 @@ while i < 3
   op
   let tailnode = v(x1.tail)
   let d1 = v(x1.d1)
-  let tailmeas = (-i(vdd) - 10u*(t+273.15)/300.15)/2
-  echo "tail_ua_$&i = $&tailmeas"
-  let ibv = v(ib)
-  echo "tail_v_$&i = $&tailnode"
-  echo "drain_v_$&i = $&d1"
+  let tailmeas = (-i(vdd) - 10u*(t+273.15)/300.15) / 2 * 1e6
+  if i = 0
+    set where = cold
+  end
+  if i = 1
+    set where = room
+  end
+  if i = 2
+    set where = hot
+  end
+  echo "tail_ua_$where = $&tailmeas"
+  echo "tail_v_$where = $&tailnode"
+  echo "drain_v_$where = $&d1"
   let g = ($iminus - $iplus) / 1e-3
   let it = 6 * 10u * (t + 273.15) / 300.15
   set gm$&i = $&g
@@ -56,5 +64,10 @@ echo "gm_id_27 = $&gm_id_27"
 echo "gm_id_85 = $&gm_id_85"
 echo "gmut_drift_m40_pct = $&drift_m40"
 echo "gmut_drift_85_pct = $&drift_85"
+let worst = abs(drift_m40)
+if abs(drift_85) > worst
+  let worst = abs(drift_85)
+end
+echo "gmut_drift_pct = $&worst"
 .endc
 .end

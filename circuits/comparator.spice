@@ -6,6 +6,10 @@ XM1 D1 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 
 XM2 D2 INM TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XM1, 4 um2 keeps the CDS load near 10 fF
 XMP1 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt diode load leaves headroom at 1.62 V, L=2 against systematic offset
 XMP2 D2 D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMP1
+* The cross-coupled pair, 1.1 times the diodes, gives a few mV of hysteresis. Without it the decision chattered
+* on the slow CDS ramp, because kickback through the input capacitance pushed CDS back across the threshold.
+XMX1 D1 D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4.4 L=2 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ 1.1 times XMP1 sets the hysteresis
+XMX2 D2 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4.4 L=2 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ matches XMX1
 XMP3A Y D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pull-up, two units of XMP1 for gain 2
 XMP3B Y D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second unit, same W avoids a narrow-width offset
 XMP4 D4 D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copies the other side to the NMOS mirror
