@@ -22,6 +22,9 @@ R_DUMMY = 5000.0
 T_RESET = 2e-6
 T_CLAMP = 2.2e-6
 EDGE = 2e-9
+RAMP = 10e-6
+SHORTEST = 200e-9  # below the shortest hold-off, so a closer pair of toggles is no real packet
+WINDOW = 12.5e-6
 STEP = 10e-9  # also the largest time step; ngspice would otherwise take up to tstop/50
 SAVED = ["v(spk_up)", "v(spk_dn)", "v(xdut.out)", "v(xdut.xint.sum)", "v(inp)", "v(inn)", "i(vdd)"]
 SPICEINIT = """set num_threads=1
@@ -60,9 +63,10 @@ class Deck:
         self.mode = mode
         self.runs = []
 
-    def circuit(self, supply_ramp=False):
+    def circuit(self, supply_ramp=False, windows=None):
         vdd = self.vdd
-        supply = f"vdd vdd 0 dc {vdd}" + (f" pwl(0 0 10u {vdd})" if supply_ramp else "")
+        supply = f"vdd vdd 0 dc {vdd}" + (f" pwl(0 0 {RAMP} {vdd})" if supply_ramp else "")
+        rst, clamp = sequence(vdd, windows or [0.0])
         return f"""* warbl channel bench, {self.mode}
 .include {self.env['SIGNOFF_HEADER']}
 .include {self.env['SIGNOFF_NETLIST']}
@@ -85,8 +89,8 @@ rdummy inn 0 {R_DUMMY}
 """ + "\n".join(f"vt{k} trim{k} 0 dc 0" for k in range(9)) + f"""
 
 * reset and clamp through kit buffers, as from the counter
-vrst rst_src 0 dc {vdd} pwl(0 {vdd} {T_RESET} {vdd} {T_RESET + EDGE} 0)
-vclamp clamp_src 0 dc {vdd} pwl(0 {vdd} {T_CLAMP} {vdd} {T_CLAMP + EDGE} 0)
+vrst rst_src 0 dc {vdd} pwl({rst})
+vclamp clamp_src 0 dc {vdd} pwl({clamp})
 xbrst rst_src 0 0 vdig vdig rst sky130_fd_sc_hd__buf_2
 xbclamp clamp_src 0 0 vdig vdig clamp sky130_fd_sc_hd__buf_2
 
@@ -164,8 +168,22 @@ xdut vdd 0 iptat inp inn trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 r
         self.add(f"wrdata {label}.txt {' '.join(probes)}")
         self.runs.append(label)
 
-    def text(self, supply_ramp=False):
-        return self.circuit(supply_ramp) + "\n.control\nsave " + " ".join(SAVED) + "\n" + "\n".join(self.lines) + "\n.endc\n.end\n"
+    def text(self, supply_ramp=False, windows=None):
+        return self.circuit(supply_ramp, windows) + "\n.control\nsave " + " ".join(SAVED) + "\n" + "\n".join(self.lines) + "\n.endc\n.end\n"
+
+
+def sequence(vdd, starts):
+    """PWL points of RST and CLAMP for windows starting at the given times: both high from time 0,
+    RST falling T_RESET after a window's start and CLAMP T_CLAMP after it, both rising again at
+    the next window's start."""
+    rst, clamp = [(0.0, vdd)], [(0.0, vdd)]
+    for k, start in enumerate(starts):
+        if k:
+            rst += [(start, 0.0), (start + EDGE, vdd)]
+            clamp += [(start, 0.0), (start + EDGE, vdd)]
+        rst += [(start + T_RESET, vdd), (start + T_RESET + EDGE, 0.0)]
+        clamp += [(start + T_CLAMP, vdd), (start + T_CLAMP + EDGE, 0.0)]
+    return (" ".join(f"{t:.9g} {v:g}" for t, v in rst), " ".join(f"{t:.9g} {v:g}" for t, v in clamp))
 
 
 def run_deck(env, deck_text):
@@ -210,10 +228,14 @@ def read_waveforms(path):
     return [[r[c] for r in rows] for c in range(width)]
 
 
+GLITCHES = []
+
+
 def count(env, label, start=T_CLAMP):
     columns = read_waveforms(pathlib.Path(env["SIGNOFF_DIR"]) / f"{label}.txt")
     times, up, down = columns[0], columns[1], columns[3]
     events = measure.spike_events(times, up, down, float(env["SIGNOFF_VDD"]) / 2, start)
+    GLITCHES.append(measure.short_intervals(events, SHORTEST))
     return measure.counts_per_ms(events)
 
 
@@ -325,7 +347,38 @@ def smoke(env):
     figure("c_p100", counts["p100"])
 
 
-MODES = {"smoke": smoke, "conversion": conversion, "sensitivity": sensitivity, "balance": balance, "drift": drift,
+def startup(env):
+    """Supply ramp, then windows at +0.1 %: start of the first window whose spike interval stays
+    within 1 % of the last window's."""
+    deck = Deck(env, "startup")
+    deck.trim_search()
+    starts = [RAMP + k * WINDOW for k in range(8)]
+    deck.input(0.1)
+    deck.add("alter vdd dc = 0")
+    deck.add(f"alter vrst dc = {deck.vdd}")
+    deck.add(f"alter vclamp dc = {deck.vdd}")
+    deck.add(f"tran {STEP} {starts[-1] + WINDOW} 0 {STEP}")
+    deck.add("wrdata startup.txt v(spk_up) v(spk_dn)")
+    log = run_deck(env, deck.text(supply_ramp=True, windows=starts))
+    figure("trim_code", echoed(log, "trim_code")[-1])
+    columns = read_waveforms(pathlib.Path(env["SIGNOFF_DIR"]) / "startup.txt")
+    times, up, down = columns[0], columns[1], columns[3]
+    intervals = []
+    for start in starts:
+        events = [e for e in measure.spike_events(times, up, down, deck.vdd / 2, start + T_CLAMP)
+                  if e[0] < start + WINDOW]
+        try:
+            intervals.append(abs(1e-3 / measure.counts_per_ms(events)))
+        except ValueError:
+            intervals.append(None)
+    for k, interval in enumerate(intervals):
+        if interval:
+            figure(f"interval_{k}_ns", interval * 1e9)
+    ready = measure.windows_ready([start - RAMP for start in starts], intervals)
+    figure("ready_us", ready * 1e6)
+
+
+MODES = {"smoke": smoke, "startup": startup, "conversion": conversion, "sensitivity": sensitivity, "balance": balance, "drift": drift,
          "supply": supply, "overload": overload}
 
 
@@ -333,6 +386,8 @@ def main(argv):
     if len(argv) != 2 or argv[1] not in MODES:
         raise SystemExit(f"usage: channel.py {{{'|'.join(MODES)}}}")
     MODES[argv[1]](environment())
+    if GLITCHES:
+        figure("short_intervals", sum(GLITCHES))
 
 
 if __name__ == "__main__":

@@ -76,11 +76,13 @@ XG_BUSYB BUSY BUSY_B VDD VSS timer_inv
 XCB1 BUSY VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7 $ 100 fF of state memory, as in the latches
 XCB2 BUSY_N VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7 $ 100 fF of state memory
 
-* busy delayed by about 12 ns, for non-overlapping latch enables
+* busy delayed by about 40 ns, for non-overlapping latch enables
 XD1 BUSY D1 VDD VSS timer_dly
 XD2 D1 D2 VDD VSS timer_dly
 XD3 D2 D3 VDD VSS timer_dly
-XD4 D3 BUSY_D VDD VSS timer_dly
+XD4 D3 D4 VDD VSS timer_dly
+XD5 D4 D5 VDD VSS timer_dly
+XD6 D5 BUSY_D VDD VSS timer_dly
 
 * A retrigger waits while the delayed busy is still high, so the hold-off ramp starts empty.
 XG_HOLDB BUSY_B BUSY_D HOLD_B VDD VSS timer_nand2
@@ -103,10 +105,10 @@ XMI1 DONE_B RAMP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd
 XMI2 DONE_B RAMP VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the NMOS, trip point near mid supply
 XG_DONE DONE_B DONE VDD VSS timer_inv
 
-* make ramp: switches stay open for about 40 ns after an event while the state settles
+* make ramp: switches stay open for about 70 ns after an event while the state settles
 XMM MRAMP IB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 uA, same unit as the hold-off ramp
 XMMD MRAMP BUSY_B VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets the make ramp between events
-XCM MRAMP VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8 $ 130 fF, about 40 ns to the trip point
+XCM MRAMP VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11 $ 240 fF, about 70 ns to the trip point, after the slaves have settled
 XMM1 MAKE_B MRAMP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L limits crowbar current
 XMM2 MAKE_B MRAMP VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the NMOS
 XG_MAKE MAKE_B MAKE VDD VSS timer_inv

@@ -132,3 +132,10 @@ def test_balance_span_rejects_bad_points():
         measure.balance_span({"zero": 1.0, "plus": 2.0, "minus": 0.0}, 2.0, 0.1)
     with pytest.raises(ValueError):
         measure.balance_span({"zero": 2e-3, "plus": 4.8e-3, "minus": -0.8e-3, "slope": 1.9e-3}, 2.0, 0.1)
+
+
+def test_short_intervals_counts_only_pairs_inside_the_hold_off():
+    events = [(1.0e-6, 1), (2.6e-6, 1), (2.601e-6, 1), (2.602e-6, -1), (4.2e-6, 1)]
+    assert measure.short_intervals(events, 200e-9) == 2
+    assert measure.short_intervals(events, 0.5e-9) == 0
+    assert measure.short_intervals([(1e-6, 1)], 200e-9) == 0

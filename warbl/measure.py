@@ -54,6 +54,12 @@ def counts_per_ms(events):
     return sign * (len(main) - 1 - against) * WINDOW_S / (last - first)
 
 
+def short_intervals(events, shortest):
+    """Number of packet pairs closer than shortest, which the hold-off makes impossible."""
+    times = [t for t, _ in events]
+    return sum(1 for a, b in zip(times, times[1:]) if b - a < shortest)
+
+
 def span(count_pos, count_neg):
     """C(+x) - C(-x)."""
     return count_pos - count_neg
