@@ -34,7 +34,8 @@ Arm mismatch sigma rose to 0.10 % with lvt devices
 
 DAC start-up is slow
    The DAC gate line (about 60 pF on a 0.36 uA reference) settles to 1 mV in about 200 us. This is
-   still open, and it will show in the ``startup`` row with a non-zero trim code.
+   still open. In the ``startup`` bench at tt every window after the supply ramp runs at the
+   saturated packet rate, because the trim current is not there yet, and ``ready_us`` reads 75 us.
 
 Preamplifier
 ------------
@@ -96,15 +97,17 @@ Hold-off started half full on a retrigger
 Kit-cell timer misbehaved in the channel
    With time steps of tens of ns the simulator let the kit flip-flops capture late or sit between
    states, and the first packet came a whole hold-off late. The timer is now own static logic:
-   master and slave latches with non-overlapping enables from a 25 to 40 ns busy delay, a make
-   ramp that keeps every switch open for 33 to 58 ns after an event, and a hold-off ramp. It has
+   master and slave latches with non-overlapping enables from a 40 to 65 ns busy delay, a make
+   ramp that keeps every switch open for 58 to 101 ns after an event, and a hold-off ramp. It has
    about 240 devices against 331.
 
-Trapezoidal ringing flipped latch states
-   Latch nodes rang from step to step under the trapezoidal rule and flipped state. The channel
-   bench integrates with Gear and a 10 ns largest step. With a 5 ns step a decode glitch at the end
-   of a hold-off still shorted a packet capacitor between VTH_HI and SUM, and with a 10 ns step the
-   100 us runs still show about one spurious packet cluster in 15 packets. This is open.
+Latches took either state within one time step
+   Latch and busy nodes had only gate capacitance, so when an enable or the clear changed, one
+   time step could land the latch in either of its states. The busy latch then set itself at the
+   end of a hold-off with no request, and the spike toggles oscillated through master and slave.
+   Each latch node now carries 100 fF of MIM, the busy delay is six slow stages, and the channel
+   bench integrates with Gear and a 10 ns largest step. The 100 us runs at tt then show no toggle
+   pair closer than 200 ns (``short_intervals``, sensitivity bench).
 
 Channel bench
 -------------
@@ -112,7 +115,8 @@ Channel bench
 Transient an order too slow
    The first channel netlist had about 835 MOSFETs and needed ten Newton iterations a time point,
    so 100 us took about 17 minutes. The own-logic timer and merged follower units bring a 100 us run
-   at tt to about 3 to 4 minutes, still well above the 60 s budget.
+   at tt to about 2 minutes (sensitivity bench, tt, 4.4 minutes for the trim and two runs), still
+   well above the 60 s budget.
 
 Noise bench found a second operating point
    The DC servo that holds OUT at VREF also admits a solution with SUM below ground, which read

@@ -25,23 +25,30 @@ whatever time a packet takes.
 
 ## Results
 
-Schematic simulations, one corner at a time, by `signoff sim signoff/warbl.toml BENCH --corner C`
-or by the CI run of `signoff run signoff/warbl.toml`. Every figure is from the schematic; no layout is
-drawn yet. Rows not met are listed, with their reasons, in `signoff/pending`.
+Schematic simulations: every figure below is from the schematic netlists, since no layout is drawn
+yet. They come from the benches of `signoff/warbl.toml`, either one corner at a time with
+`signoff sim signoff/warbl.toml BENCH --corner C` or from CI's `signoff run signoff/warbl.toml`.
+Rows that are not met are listed, with their reasons, in `signoff/pending`.
 
-| Row | Limit | Figure | Run |
-|---|---|---|---|
-| converts_typical, C(+0.1 %) - C(-0.1 %) | 900 to 1,500 | see below | conversion, tt |
-| input_noise, 10 Hz to 1 kHz | at most 5 uVrms | 4.13 tt, 4.19 ss_cold, 7.92 ff_hot | noise |
-| integrator_stability, phase margin | at least 45 deg | 84 (reset loop) at tt | integrator_loop, tt |
-| ota_cmrr, worst of 30 samples | at least 60 dB | 67 at tt, 39 at ff_hot | ota_cmrr |
-| comparator delay at 10 mV | at most 40 ns (block target) | 93 to 101 | comparator_delay |
-| T_min hold-off | 250 to 700 ns (block target) | 295 ff_hot, 355 tt, 466 ss_cold | packet_timer |
-| Vth at 27 C, PTAT error | 0.100 V, within 1 % (block target) | 100.7 mV, 17 % | threshold_vth, tt |
-| DAC DNL over the balance codes | at most 0.3 LSB (block target) | 0.048 nominal, 0.30 worst of 10 samples | bias_dac |
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| converts_typical, converts: C(+0.1 %) - C(-0.1 %) | 900 to 1,500 | 1,191 | fails (spurious toggles) | 1,397 | conversion |
+| linearity_ratio | 3.94 to 4.06 | 3.972 | fails | 3.964 | conversion |
+| sensitivity, counts per % dR/R | 4,500 to 7,500 | 5,973 | fails | 7,229 | sensitivity |
+| input_noise, 10 Hz to 1 kHz, uVrms | at most 5 | 4.13 | 4.19 | 7.92 | noise |
+| ota_cmrr, worst of 30 samples, dB | at least 60 | met | met | 39.4 | ota_cmrr |
+| integrator_stability, phase margin, deg | at least 45 | 84.0 | 84.2 | 83.8 | integrator_loop |
+| supply_current, uA | at most 320 | 246 | | | supply |
+| startup, us | at most 50 | 75 | | | startup |
+| comparator delay at 10 mV, ns (block target) | at most 40 | 101 | 101 | 93 | comparator_delay |
+| T_min hold-off, ns (block target) | 250 to 700 | 372 | 491 | 309 | packet_timer |
+| Vth PTAT error, % (block target) | at most 1 | 17.5 | 17.6 | 17.2 | threshold_vth |
+| DAC DNL over the balance codes, LSB (block target) | at most 0.3 | 0.048, 0.24 worst of 10 samples | 0.066 | 0.044 | bias_dac |
+| Gm Ut/Ibias drift, % (block target) | at most 2 | 2.8 | 5.6 | 2.4 | preamp_gm |
 
-A 100 us channel transient at tt takes about 2.6 minutes on one thread here (conversion bench, tt),
-against the 60 s budget. CI time is given under Testing.
+A 100 us channel transient at tt takes about 2 minutes on one thread (sensitivity bench, tt: 4.4
+minutes for the trim search and two 100 us runs), against the 60 s budget. At ss_cold a 100 us run
+takes up to 12 minutes.
 
 ## Setting up and running
 
@@ -72,5 +79,8 @@ pending list):
 
 ## Testing
 
-`make test` runs in CI through `.ci/run`. The whole-channel benches are slow on this netlist, so the
-balance and drift benches end at their time-outs in CI and stay in `signoff/pending`.
+`make test` runs in CI through `.ci/run`. One whole run of `.ci/run` on a clean clone took 30 minutes
+on 8 cores, set by the conversion bench at ss_cold, which ends at its 30-minute time-out. The
+whole-channel benches are slow on this netlist, so the balance and drift benches end at their
+one-minute time-outs in CI, and every row they leave unmeasured stays in `signoff/pending`. The
+script ends with `SIGNOFF OPEN` while any row is pending.
