@@ -2,7 +2,7 @@
 """warbl whole-channel testbench: DC trim search, then transient runs, then the figures.
 
 Run by signoff as a command bench, once per corner and mismatch sample, with SIGNOFF_HEADER,
-SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_TEMP set. The trim search and every
+SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD set. The trim search and every
 transient of one run share a single ngspice process, so they see the same mismatch draw.
 """
 
@@ -36,7 +36,7 @@ set ngbehavior=hsa
 
 
 def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "PDK_ROOT"]
     missing = [n for n in names if not os.environ.get(n)]
     if missing:
         raise SystemExit(f"channel bench: {', '.join(missing)} not set")
@@ -61,7 +61,6 @@ class Deck:
         self.vdd = float(env["SIGNOFF_VDD"])
         self.lines = []
         self.mode = mode
-        self.runs = []
 
     def circuit(self, supply_ramp=False, windows=None):
         vdd = self.vdd
@@ -166,7 +165,6 @@ xdut vdd 0 iptat inp inn trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 r
         self.add(f"alter vclamp dc = {self.vdd}")
         self.add(f"tran {STEP} {T_CLAMP + length} 0 {STEP}")
         self.add(f"wrdata {label}.txt {' '.join(probes)}")
-        self.runs.append(label)
 
     def text(self, supply_ramp=False, windows=None):
         return self.circuit(supply_ramp, windows) + "\n.control\nsave " + " ".join(SAVED) + "\n" + "\n".join(self.lines) + "\n.endc\n.end\n"
@@ -342,11 +340,6 @@ def overload(env):
     figure("min_rate_khz", min(abs(rate) for rate in rates.values()))
 
 
-def smoke(env):
-    _, counts = run_cases(env, "smoke", {"p100": 0.1}, 20e-6)
-    figure("c_p100", counts["p100"])
-
-
 def startup(env):
     """Supply ramp, then windows at +0.1 %: start of the first window whose spike interval stays
     within 1 % of the last window's."""
@@ -378,7 +371,7 @@ def startup(env):
     figure("ready_us", ready * 1e6)
 
 
-MODES = {"smoke": smoke, "startup": startup, "conversion": conversion, "sensitivity": sensitivity, "balance": balance, "drift": drift,
+MODES = {"startup": startup, "conversion": conversion, "sensitivity": sensitivity, "balance": balance, "drift": drift,
          "supply": supply, "overload": overload}
 
 

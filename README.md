@@ -39,12 +39,13 @@ Rows that are not met are listed, with their reasons, in `signoff/pending`.
 | ota_cmrr, worst of 30 samples, dB | at least 60 | met | met | 39.4 | ota_cmrr |
 | integrator_stability, phase margin, deg | at least 45 | 84.0 | 84.2 | 83.8 | integrator_loop |
 | supply_current, uA | at most 320 | 246 | | | supply |
-| startup, us | at most 50 | 75 | | | startup |
+| startup, us | at most 50 | 87.5 | 75 | 87.5 | startup |
 | comparator delay at 10 mV, ns (block target) | at most 40 | 101 | 101 | 93 | comparator_delay |
 | T_min hold-off, ns (block target) | 250 to 700 | 372 | 491 | 309 | packet_timer |
 | Vth PTAT error, % (block target) | at most 1 | 17.5 | 17.6 | 17.2 | threshold_vth |
 | DAC DNL over the balance codes, LSB (block target) | at most 0.3 | 0.048, 0.24 worst of 10 samples | 0.066 | 0.044 | bias_dac |
 | Gm Ut/Ibias drift, % (block target) | at most 2 | 2.8 | 5.6 | 2.4 | preamp_gm |
+| packet charge spread over 0.5 to 4 us intervals, % | at most 1 | 6.1 (350 to 372 fC) | | | packet_charge |
 
 A 100 us channel transient at tt takes about 2 minutes on one thread (sensitivity bench, tt: 4.4
 minutes for the trim search and two 100 us runs), against the 60 s budget. At ss_cold a 100 us run
