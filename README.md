@@ -36,9 +36,10 @@ Rows that are not met are listed, with their reasons, in `signoff/pending`.
 | linearity_ratio | 3.94 to 4.06 | 3.972 | fails | 3.964 | conversion |
 | sensitivity, counts per % dR/R | 4,500 to 7,500 | 5,973 | fails | 7,229 | sensitivity |
 | input_noise, 10 Hz to 1 kHz, uVrms | at most 5 | 4.13 | 4.19 | 7.92 | noise |
-| ota_cmrr, worst of 30 samples, dB | at least 60 | met | met | 39.4 | ota_cmrr |
+| ota_cmrr, worst of 30 samples, dB | at least 60 | 66.9 | 63.4 | 39.4 | ota_cmrr |
 | integrator_stability, phase margin, deg | at least 45 | 84.0 | 84.2 | 83.8 | integrator_loop |
 | supply_current, uA | at most 320 | 246 | | | supply |
+| overload: slowest of code 0 and +-255, counts per 1 ms | at least 714, right sign | met | 1,699, code -255 counts the wrong sign | met | overload |
 | startup, us | at most 50 | 87.5 | 75 | 87.5 | startup |
 | comparator delay at 10 mV, ns (block target) | at most 40 | 101 | 101 | 93 | comparator_delay |
 | T_min hold-off, ns (block target) | 250 to 700 | 372 | 491 | 309 | packet_timer |
