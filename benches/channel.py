@@ -208,22 +208,10 @@ def echoed(log, name):
 
 
 def read_waveforms(path):
-    """Columns of an ngspice wrdata file (time, value pairs) as lists."""
-    rows = []
-    for line in pathlib.Path(path).read_text().splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            rows.append([float(f) for f in fields])
-        except ValueError as error:
-            raise SystemExit(f"channel bench: unreadable line in {path}: {line!r}") from error
-    if len(rows) < 2:
-        raise SystemExit(f"channel bench: {path} holds no waveform")
-    width = len(rows[0])
-    if any(len(r) != width for r in rows):
-        raise SystemExit(f"channel bench: ragged columns in {path}")
-    return [[r[c] for r in rows] for c in range(width)]
+    try:
+        return measure.read_wrdata(path)
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"channel bench: {error}") from error
 
 
 GLITCHES = []

@@ -24,9 +24,8 @@ def main():
     charges = []
     for k, label in enumerate(labels):
         current = float(label.replace("u", "e-6"))
-        rows = [[float(x) for x in line.split()] for line in (folder / f"packet_{label}").read_text().splitlines() if line.strip()]
-        times = [r[0] for r in rows]
-        events = measure.spike_events(times, [r[1] for r in rows], [r[3] for r in rows], vdd / 2, START)
+        columns = measure.read_wrdata(folder / f"packet_{label}")
+        events = measure.spike_events(columns[0], columns[1], columns[3], vdd / 2, START)
         rate = measure.counts_per_ms(events) / measure.WINDOW_S
         charge = current / abs(rate)
         charges.append(charge)

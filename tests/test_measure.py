@@ -139,3 +139,24 @@ def test_short_intervals_counts_only_pairs_inside_the_hold_off():
     assert measure.short_intervals(events, 200e-9) == 2
     assert measure.short_intervals(events, 0.5e-9) == 0
     assert measure.short_intervals([(1e-6, 1)], 200e-9) == 0
+
+
+def test_read_wrdata_columns(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text(" 0 0.0 0 1.8\n 1e-9 1.8 1e-9 0.0\n")
+    assert measure.read_wrdata(path) == [[0.0, 1e-9], [0.0, 1.8], [0.0, 1e-9], [1.8, 0.0]]
+
+
+def test_read_wrdata_rejects_garbled_files(tmp_path):
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 0.0\n1e-9 nonsense\n")
+    with pytest.raises(ValueError):
+        measure.read_wrdata(garbled)
+    ragged = tmp_path / "ragged.txt"
+    ragged.write_text("0 0.0 0\n1e-9 1.8\n")
+    with pytest.raises(ValueError):
+        measure.read_wrdata(ragged)
+    empty = tmp_path / "empty.txt"
+    empty.write_text("\n")
+    with pytest.raises(ValueError):
+        measure.read_wrdata(empty)

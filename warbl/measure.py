@@ -6,6 +6,7 @@ input that cannot give a figure, so that a bench never prints a made-up number.
 """
 
 import math
+import pathlib
 
 WINDOW_S = 1e-3
 
@@ -132,3 +133,22 @@ def balance_span(points, arms_pct, step_pct):
     reach_positive = arms_pct - points["minus"] / slope
     reach_negative = arms_pct - points["plus"] / slope
     return min(reach_positive, -reach_negative)
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file (time and value pairs) as lists of floats."""
+    rows = []
+    for line in pathlib.Path(path).read_text().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            rows.append([float(f) for f in fields])
+        except ValueError as error:
+            raise ValueError(f"unreadable line in {path}: {line!r}") from error
+    if len(rows) < 2:
+        raise ValueError(f"{path} holds no waveform")
+    width = len(rows[0])
+    if any(len(r) != width for r in rows):
+        raise ValueError(f"ragged columns in {path}")
+    return [[r[c] for r in rows] for c in range(width)]
