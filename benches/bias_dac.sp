@@ -16,7 +16,7 @@ VT6 t6 0 0
 VT7 t7 0 0
 VT8 t8 0 0
 
-X1 vdd 0 iptat t0 t1 t2 t3 t4 t5 t6 t7 t8 inp inn ib_ota ib_int ib_cmp ib_th ib_dly bias
+X1 vdd 0 iptat t0 t1 t2 t3 t4 t5 t6 t7 t8 inp inn ib_ota ib_int ib_cmp ib_th bias
 
 * arms with ammeters
 * The holding sources pin the arms at 0.51 V and 0.50 V for the sweep. For the
@@ -36,7 +36,6 @@ VIB_OTA ib_ota 0 1.2
 VIB_INT ib_int 0 1.2
 VIB_CMP ib_cmp 0 1.2
 VIB_TH ib_th 0 1.2
-VIB_DLY ib_dly 0 1.2
 
 .control
 option klu

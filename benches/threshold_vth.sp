@@ -3,11 +3,11 @@
 VDD vdd 0 {vdd}
 BIB ib 0 I = 5u*(temper+273.15)/300.15
 
-X1 vdd 0 ib vref vth_hi vth_lo threshold
+X1 vdd 0 ib vref vth_hi vth_lo vpre threshold
 
-* packet capacitor, precharged from VTH_HI at 2 us
+* packet capacitor, precharged from VPRE at 2 us
 XCQ packet vref sky130_fd_pr__cap_mim_m3_1 W=50 L=50
-SCHARGE vth_hi packet charge 0 switch
+SCHARGE vpre packet charge 0 switch
 SCLEAR packet vref clear 0 switch
 VCHARGE charge 0 PWL(0 0 2.001u 0 2.003u 1.8)
 VCLEAR clear 0 PWL(0 1.8 1.997u 1.8 1.999u 0)

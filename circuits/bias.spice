@@ -7,7 +7,7 @@ XM2 s2 G s1 VDD sky130_fd_pr__pfet_01v8 W=3.36 L=20 ad=0.9744 as=0.9744 pd=7.3 p
 XM3 D G s2 VDD sky130_fd_pr__pfet_01v8 W=3.36 L=20 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ eight LSB, three in series for matching at 88 nA
 .ends bias_dac_cell
 
-.subckt bias VDD VSS IPTAT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 INP INN IB_OTA IB_INT IB_CMP IB_TH IB_DLY
+.subckt bias VDD VSS IPTAT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 INP INN IB_OTA IB_INT IB_CMP IB_TH
 
 * master diode
 XMN_MASTER0 IPTAT IPTAT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit finger, 2.5 uA, L=8 for output resistance
@@ -26,8 +26,6 @@ XMN_CMP0 IB_CMP IPTAT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 ad=1.45 as=1.45 pd
 XMN_CMP1 IB_CMP IPTAT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ two fingers give 5 uA
 XMN_TH0 IB_TH IPTAT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ two fingers give 5 uA
 XMN_TH1 IB_TH IPTAT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ two fingers give 5 uA
-XMN_DLY0 IB_DLY IPTAT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ two fingers give 5 uA
-XMN_DLY1 IB_DLY IPTAT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ two fingers give 5 uA
 
 * Icom reference and cascode bias sinks
 XMN_REF0 pgate IPTAT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ four fingers, 10 uA of the Icom reference

@@ -10,7 +10,7 @@ XMN A EN B VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps
 XMP A ENB B VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, minimum L, twice W against mobility
 .ends integrator_tg
 
-.subckt integrator VDD VSS IB IOUT VREF VTH_HI RST CLAMP PRE_A UPS_A DNS_A PRE_B UPS_B DNS_B OUT CDS
+.subckt integrator VDD VSS IB IOUT VREF VPRE RST CLAMP PRE_A UPS_A DNS_A PRE_B UPS_B DNS_B OUT CDS
 
 * amplifier, non-inverting input at VREF
 XAMP VDD VSS IB VREF SUM OUT ctia
@@ -39,7 +39,7 @@ XS_CLAMP CDS VREF CLAMP CLAMP_B VDD VSS integrator_tg
 
 * packet capacitor A, top plate A1
 XCQA QA1 QA2 sky130_fd_pr__cap_mim_m3_1 W=42 L=42 $ equal to Cint so a packet moves OUT by Vth
-XS_A1H QA1 VTH_HI PRE_A PRE_A_B VDD VSS integrator_tg
+XS_A1H QA1 VPRE PRE_A PRE_A_B VDD VSS integrator_tg
 XS_A2R QA2 VREF PRE_A PRE_A_B VDD VSS integrator_tg
 XS_A2U QA2 VREF UPS_A UPS_A_B VDD VSS integrator_tg
 XS_A1S QA1 SUM UPS_A UPS_A_B VDD VSS integrator_tg
@@ -48,7 +48,7 @@ XS_A1R QA1 VREF DNS_A DNS_A_B VDD VSS integrator_tg
 
 * packet capacitor B, top plate B1
 XCQB QB1 QB2 sky130_fd_pr__cap_mim_m3_1 W=42 L=42 $ equal to Cint so a packet moves OUT by Vth
-XS_B1H QB1 VTH_HI PRE_B PRE_B_B VDD VSS integrator_tg
+XS_B1H QB1 VPRE PRE_B PRE_B_B VDD VSS integrator_tg
 XS_B2R QB2 VREF PRE_B PRE_B_B VDD VSS integrator_tg
 XS_B2U QB2 VREF UPS_B UPS_B_B VDD VSS integrator_tg
 XS_B1S QB1 SUM UPS_B UPS_B_B VDD VSS integrator_tg

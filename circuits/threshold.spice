@@ -1,6 +1,6 @@
 * warbl threshold generator
 
-.subckt threshold VDD VSS IB VREF VTH_HI VTH_LO
+.subckt threshold VDD VSS IB VREF VTH_HI VTH_LO VPRE
 
 * bias mirror, 1 uA units
 XMPB1 IB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA unit, lvt keeps IB near VDD-0.8 for the sink
@@ -88,6 +88,13 @@ XMFREF VSS gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=600 L=1 ad=174.0 as=
 XMDLO gate_lo gate_lo chain_lo chain_lo sky130_fd_pr__pfet_01v8_lvt W=25 L=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ replica of one follower unit, own well
 XMFLO VSS gate_lo VTH_LO VTH_LO sky130_fd_pr__pfet_01v8_lvt W=100 L=1 ad=29.0 as=29.0 pd=200.58 ps=200.58 $ 4 follower units of W=25, one device to save simulation time; own well, wide for low Vsg at ss and -40 C
 
+* precharge follower, same gate as VTH_HI
+XMPPRE1 VPRE IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 uA, the same as the VTH_HI follower
+XMPPRE2 VPRE IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 uA, the same as the VTH_HI follower
+XMPPRE3 VPRE IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 uA, the same as the VTH_HI follower
+XMPPRE4 VPRE IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 uA, the same as the VTH_HI follower
+XMFPRE VSS gate_hi VPRE VPRE sky130_fd_pr__pfet_01v8_lvt W=200 L=1 ad=58.0 as=58.0 pd=400.58 ps=400.58 $ copy of the VTH_HI follower, so a precharge never loads VTH_HI
+
 * divider sets chain_hi near 0.555 VDD
 XR1 VDD divider1 VSS sky130_fd_pr__res_high_po W=0.35 L=160 $ 150 kOhm unit
 XR2 divider1 divider2 VSS sky130_fd_pr__res_high_po W=0.35 L=160 $ 150 kOhm unit
@@ -101,6 +108,7 @@ XR9 divider7 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=160 $ 150 kOhm unit
 
 * reference decoupling
 XCREF VREF VSS sky130_fd_pr__cap_mim_m3_1 W=70 L=70 $ 10 pF holds VREF to about 35 mV against a packet's return charge
-XCHI VTH_HI VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50 $ 5 pF supplies the precharge charge while the follower recovers
+XCHI VTH_HI VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ 2 pF filters the comparator threshold
+XCPRE VPRE VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50 $ 5 pF supplies the precharge charge while the follower recovers
 
 .ends threshold
