@@ -1,0 +1,491 @@
+# warbl core layout: preamplifier and integrator, drawn from the kit's device generators
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
+
+set out [file normalize [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]]
+file delete -force $out
+file mkdir $out
+cd $out
+snap internal
+
+# Internal units are 5 nm.
+proc u {microns} { return [expr {int(round($microns * 200.0))}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+# vias with 60 nm of metal around the cut on every side
+proc via1 {x y} {
+    rect via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
+    rect metal1 [expr {$x - 38}] [expr {$y - 38}] [expr {$x + 38}] [expr {$y + 38}]
+    rect metal2 [expr {$x - 38}] [expr {$y - 38}] [expr {$x + 38}] [expr {$y + 38}]
+}
+proc via2 {x y} {
+    rect via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
+    rect metal2 [expr {$x - 38}] [expr {$y - 38}] [expr {$x + 38}] [expr {$y + 38}]
+    rect metal3 [expr {$x - 38}] [expr {$y - 38}] [expr {$x + 38}] [expr {$y + 38}]
+}
+proc via3 {x y} {
+    rect via3 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
+    rect metal3 [expr {$x - 44}] [expr {$y - 44}] [expr {$x + 44}] [expr {$y + 44}]
+    rect metal4 [expr {$x - 44}] [expr {$y - 44}] [expr {$x + 44}] [expr {$y + 44}]
+}
+
+# Wires are centred on their path; width in internal units.
+proc hwire {layer y x1 x2 width} {
+    set half [expr {$width / 2}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+proc vwire {layer x y1 y2 width} {
+    set half [expr {$width / 2}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+# Rectangles of one layer in a generated cell, in the cell's own coordinates.
+proc layer_rects {cell layer} {
+    set found {}
+    set current ""
+    set handle [open $cell.mag]
+    foreach line [split [read $handle] "\n"] {
+        if {[regexp {^<< (\S+) >>} $line -> name]} {
+            set current $name
+        } elseif {$current eq $layer && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            lappend found [list $x1 $y1 $x2 $y2]
+        }
+    }
+    close $handle
+    return $found
+}
+
+# The generator's cell for one device, made once for each set of parameters and saved so that
+# its shapes can be read back. The probe instance that the generator places is removed.
+array set generated_cells {}
+proc generated {top name model args} {
+    global generated_cells
+    set key [concat $model $args]
+    if {[info exists generated_cells($key)]} { return $generated_cells($key) }
+    set before [cellname list children $top]
+    box 0 0 0 0
+    magic::gencell sky130::$model $name {*}$args
+    set child ""
+    foreach cell [cellname list children $top] {
+        if {[lsearch $before $cell] < 0} { set child $cell }
+    }
+    if {$child eq ""} { error "no new cell from the generator for $model $args" }
+    select cell $name
+    delete
+    load $child
+    save $child
+    load $top
+    set generated_cells($key) $child
+    return $child
+}
+
+# Exit points of every net, filled as devices and taps are drawn: net -> {x y} list.
+array set exits {}
+proc add_exit {net x y} {
+    global exits
+    lappend exits($net) [list $x $y]
+}
+
+# One transistor from the kit's generator, its body tap at the cursor x and its channel's lower
+# edge at y. Strips alternate source and drain from the left. Source and drain are gathered on
+# metal2 bars that leave the device on the left and right, and the gates on a metal1 bar above
+# with a via up. Returns the right end of what was drawn and the top of the gate via.
+proc mos {top name model w l nf x y drain gate source bulk} {
+    set child [generated $top $name $model w $w l $l nf $nf guard 0 topc 1 botc 0 full_metal 1]
+
+    # device outline and strips
+    set channel {}
+    foreach layer {nmos pmos nmoslvt pmoslvt} { set channel [concat $channel [layer_rects $child $layer]] }
+    set left 1e9; set right -1e9; set bottom 1e9; set top_edge -1e9
+    foreach r $channel {
+        lassign $r x1 y1 x2 y2
+        set left [expr {min($left, $x1)}]; set right [expr {max($right, $x2)}]
+        set bottom [expr {min($bottom, $y1)}]; set top_edge [expr {max($top_edge, $y2)}]
+    }
+    set x [expr {$x + [u 2.6] - $left}]
+    set y [expr {$y - $bottom}]
+    getcell $child child 0 0 parent $x $y
+    set strips {}
+    foreach r [layer_rects $child viali] {
+        lassign $r x1 y1 x2 y2
+        if {$y2 <= $top_edge} { lappend strips [expr {($x1 + $x2) / 2}] }
+    }
+    set strips [lsort -integer $strips]
+    set gate_x1 1e9; set gate_x2 -1e9; set gate_y1 1e9; set gate_y2 -1e9
+    foreach r [layer_rects $child metal1] {
+        lassign $r x1 y1 x2 y2
+        if {$y1 > $top_edge} {
+            set gate_x1 [expr {min($gate_x1, $x1)}]; set gate_x2 [expr {max($gate_x2, $x2)}]
+            set gate_y1 [expr {min($gate_y1, $y1)}]; set gate_y2 [expr {max($gate_y2, $y2)}]
+        }
+    }
+    set pitch [expr {[llength $strips] > 1 ? [lindex $strips 1] - [lindex $strips 0] : 0}]
+    set diff_bottom [expr {$y + $bottom + 12}]
+    set diff_top [expr {$y + $top_edge - 12}]
+
+    # gate bar and via
+    rect metal1 [expr {$x + $gate_x1}] [expr {$y + $gate_y1}] [expr {$x + $gate_x2}] [expr {$y + $gate_y2}]
+    set gx [expr {$x + ($gate_x1 + $gate_x2) / 2}]
+    set gy [expr {$y + $gate_y2 + 40}]
+    vwire metal1 $gx [expr {$y + $gate_y2 - 10}] $gy 76
+    via1 $gx $gy
+    add_exit $gate $gx $gy
+
+    set source_x [expr {$x + $left - [u 1.2]}]
+    set drain_x [expr {$x + $right + [u 1.2]}]
+    if {$pitch >= 110} {
+        # wide pitch: pads on the strips, drains at the top and sources at the bottom
+        set dy [expr {$diff_top - 38}]
+        set sy [expr {$diff_bottom + 38}]
+        set first_drain ""; set last_source ""
+        set index 0
+        foreach strip $strips {
+            set sx [expr {$x + $strip}]
+            if {$index % 2} {
+                via1 $sx $dy
+                if {$first_drain eq ""} { set first_drain $sx }
+            } else {
+                via1 $sx $sy
+                set last_source $sx
+            }
+            incr index
+        }
+        hwire metal2 $dy $first_drain $drain_x 76
+        hwire metal2 $sy $source_x $last_source 76
+        add_exit $drain $drain_x $dy
+        add_exit $source $source_x $sy
+    } else {
+        # narrow pitch, one finger: both strips run down and turn away from each other
+        set sx [expr {$x + [lindex $strips 0]}]
+        set dx [expr {$x + [lindex $strips 1]}]
+        set jog [expr {$diff_bottom - [u 0.5]}]
+        vwire metal1 $sx $diff_bottom $jog 46
+        vwire metal1 $dx $diff_bottom $jog 46
+        hwire metal1 $jog [expr {$sx - [u 0.5]}] $sx 46
+        hwire metal1 $jog $dx [expr {$dx + [u 0.5]}] 46
+        via1 [expr {$sx - [u 0.5]}] $jog
+        via1 [expr {$dx + [u 0.5]}] $jog
+        hwire metal2 $jog $source_x [expr {$sx - [u 0.5]}] 76
+        hwire metal2 $jog [expr {$dx + [u 0.5]}] $drain_x 76
+        add_exit $drain $drain_x $jog
+        add_exit $source $source_x $jog
+    }
+
+    # Body taps: strips under the device and over its gate via, joined on local interconnect
+    # left of the source riser, keep every diffusion within the latch-up distance of a tap.
+    set tap_x [expr {$source_x - [u 1.0]}]
+    set low [expr {$diff_bottom - [u 1.3]}]
+    set high [expr {$gy + [u 0.9]}]
+    set strip_end [expr {$drain_x - [u 0.6]}]
+    set kind [expr {[string match *pfet* $model] ? "n" : "p"}]
+    tap_strip $kind $tap_x $strip_end $low
+    tap_strip $kind $tap_x $strip_end $high
+    vwire locali $tap_x $low $high 70
+    if {$kind eq "n"} {
+        rect nwell [expr {$tap_x - 100}] [expr {$low - 100}] [expr {$strip_end + 100}] [expr {$high + 100}]
+    }
+    tap $kind $tap_x [expr {$low + [u 0.8]}] $bulk
+    return [list [expr {$drain_x + [u 1.6]}] $high]
+}
+
+# Substrate (p) or well (n) tap with its exit on metal2 above it
+proc tap {kind x y net} {
+    if {$kind eq "p"} { set diff psubdiff; set contact psubdiffcont } else { set diff nsubdiff; set contact nsubdiffcont }
+    rect $diff [expr {$x - 60}] [expr {$y - 60}] [expr {$x + 60}] [expr {$y + 60}]
+    rect $contact [expr {$x - 17}] [expr {$y - 17}] [expr {$x + 17}] [expr {$y + 17}]
+    rect locali [expr {$x - 35}] [expr {$y - 35}] [expr {$x + 35}] [expr {$y + 35}]
+    rect viali [expr {$x - 17}] [expr {$y - 17}] [expr {$x + 17}] [expr {$y + 17}]
+    rect metal1 [expr {$x - 35}] [expr {$y - 35}] [expr {$x + 35}] [expr {$y + 35}]
+    if {$kind eq "n"} { rect nwell [expr {$x - 100}] [expr {$y - 100}] [expr {$x + 100}] [expr {$y + 100}] }
+    vwire metal1 $x $y [expr {$y + 120}] 70
+    via1 $x [expr {$y + 120}]
+    add_exit $net $x [expr {$y + 120}]
+}
+
+# A row of tap contacts on local interconnect
+proc tap_strip {kind x1 x2 y} {
+    if {$kind eq "p"} { set diff psubdiff; set contact psubdiffcont } else { set diff nsubdiff; set contact nsubdiffcont }
+    rect $diff [expr {$x1 - 42}] [expr {$y - 42}] [expr {$x2 + 42}] [expr {$y + 42}]
+    rect locali [expr {$x1 - 35}] [expr {$y - 35}] [expr {$x2 + 35}] [expr {$y + 35}]
+    for {set x $x1} {$x <= $x2} {incr x 400} {
+        rect $contact [expr {$x - 17}] [expr {$y - 17}] [expr {$x + 17}] [expr {$y + 17}]
+    }
+}
+
+# Tracks of one row: every exit drawn since the last call rises on metal2 to its net's metal3
+# track above the row, and each track runs right to its net's metal4 spine.
+set spine_x0 0
+set spine_order {}
+array set spine_span {}
+proc route_row {track_y0} {
+    global exits spine_x0 spine_order spine_span
+    set nets [lsort [array names exits]]
+    set k 0
+    foreach net $nets {
+        set ty [expr {$track_y0 + $k * [u 0.8]}]
+        set xs {}
+        foreach exit $exits($net) {
+            lassign $exit x y
+            if {$x > $spine_x0 - [u 1.0]} { error "exit of $net at x = [expr {$x / 200.0}] um reaches the spines" }
+            vwire metal2 $x $y $ty 60
+            via2 $x $ty
+            lappend xs $x
+        }
+        if {[lsearch $spine_order $net] < 0} { lappend spine_order $net }
+        set sx [expr {$spine_x0 + [lsearch $spine_order $net] * [u 2.0]}]
+        hwire metal3 $ty [expr {[tcl::mathfunc::min {*}$xs] - [u 0.6]}] $sx 80
+        via3 $sx $ty
+        lappend spine_span($net) $ty
+        incr k
+    }
+    array unset exits
+    array set exits {}
+    return [expr {$track_y0 + $k * [u 0.8]}]
+}
+
+# Spines on metal4, labelled as the cell's ports
+proc draw_spines {ports} {
+    global spine_x0 spine_order spine_span
+    foreach net $spine_order {
+        set sx [expr {$spine_x0 + [lsearch $spine_order $net] * [u 2.0]}]
+        set ys $spine_span($net)
+        set y1 [tcl::mathfunc::min {*}$ys]
+        set y2 [tcl::mathfunc::max {*}$ys]
+        vwire metal4 $sx $y1 [expr {$y2 + [u 1.0]}] 80
+        if {[lsearch $ports $net] >= 0} {
+            box [expr {$sx - 40}] [expr {$y2 + [u 0.5]}] [expr {$sx + 40}] [expr {$y2 + [u 0.9]}]
+            label $net c metal4
+            port make [expr {[lsearch $ports $net] + 1}]
+        }
+    }
+}
+
+proc reset_routing {x0} {
+    global spine_x0 spine_order exits
+    array unset ::spine_span
+    array set ::spine_span {}
+    array unset exits
+    array set exits {}
+    set spine_x0 $x0
+    set spine_order {}
+}
+
+proc via4 {x y} {
+    rect via4 [expr {$x - 118}] [expr {$y - 118}] [expr {$x + 118}] [expr {$y + 118}]
+    rect metal4 [expr {$x - 150}] [expr {$y - 150}] [expr {$x + 150}] [expr {$y + 150}]
+    rect metal5 [expr {$x - 160}] [expr {$y - 160}] [expr {$x + 160}] [expr {$y + 160}]
+}
+
+# Unit MIM capacitors in a grid, one letter a unit (rows listed bottom first). Each letter maps
+# to its top and bottom net. Every row carries one metal5 strap a net, and each unit reaches
+# its two straps through via4, on the top plate and on the bottom plate's metal4 strip.
+proc cap_array {top x0 y0 w l rows nets} {
+    set child [generated $top cap_probe sky130_fd_pr__cap_mim_m3_1 w $w l $l]
+    set plate {1e9 1e9 -1e9 -1e9}
+    foreach r [layer_rects $child metal3] {
+        lassign $r x1 y1 x2 y2
+        lassign $plate px1 py1 px2 py2
+        set plate [list [expr {min($px1, $x1)}] [expr {min($py1, $y1)}] [expr {max($px2, $x2)}] [expr {max($py2, $y2)}]]
+    }
+    lassign $plate px1 py1 px2 py2
+    set strip_x [lindex [lindex [layer_rects $child via3] 0] 0]
+    set plate_left [lindex [lsort -integer -index 0 [layer_rects $child metal4]] 0 0]
+    set pitch_x [expr {$px2 - $px1 + [u 4.0]}]
+    set pitch_y [expr {$py2 - $py1 + [u 2.6]}]
+
+    set straps {}
+    set row_index 0
+    foreach row $rows {
+        set cy [expr {$y0 + $row_index * $pitch_y}]
+        set row_nets {}
+        foreach letter $row {
+            foreach net [dict get $nets $letter] {
+                if {[lsearch $row_nets $net] < 0} { lappend row_nets $net }
+            }
+        }
+        set k 0
+        array unset strap_y
+        foreach net $row_nets {
+            set strap_y($net) [expr {$cy + $py1 + [u 2.0] + $k * [u 3.2]}]
+            incr k
+        }
+        set column 0
+        foreach letter $row {
+            set cx [expr {$x0 + $column * $pitch_x}]
+            getcell $child child 0 0 parent $cx $cy
+            lassign [dict get $nets $letter] top_net bottom_net
+            set tx [expr {$cx + $px1 - 200}]
+            rect metal4 [expr {$tx - 150}] [expr {$strap_y($top_net) - 150}] [expr {$cx + $plate_left + 100}] [expr {$strap_y($top_net) + 150}]
+            via4 $tx $strap_y($top_net)
+            set px [expr {$cx + $strip_x + 170}]
+            rect metal4 [expr {$cx + $strip_x - 16}] [expr {$strap_y($bottom_net) - 150}] [expr {$px + 150}] [expr {$strap_y($bottom_net) + 150}]
+            via4 $px $strap_y($bottom_net)
+            incr column
+        }
+        foreach net $row_nets {
+            lappend straps [list $net $strap_y($net) [expr {$x0 + $px1 - 400}] [expr {$x0 + ($column - 1) * $pitch_x + $px2 + [u 1.0]}]]
+        }
+        incr row_index
+    }
+    return $straps
+}
+
+# Metal5 straps of a capacitor array run right to their nets' spines
+proc connect_straps {straps} {
+    global spine_x0 spine_order spine_span
+    foreach strap $straps {
+        lassign $strap net y x1 x2
+        if {[lsearch $spine_order $net] < 0} { lappend spine_order $net }
+        set sx [expr {$spine_x0 + [lsearch $spine_order $net] * [u 2.0]}]
+        hwire metal5 $y $x1 $sx 320
+        via4 $sx $y
+        lappend spine_span($net) $y
+    }
+}
+
+# A row of transistors left to right from x, each {name model w l nf drain gate source bulk}.
+# Returns the right end of the row and the top of its highest gate via.
+proc row {top x y devices} {
+    set highest $y
+    foreach device $devices {
+        lassign $device name model w l nf drain gate source bulk
+        lassign [mos $top $name sky130_fd_pr__$model $w $l $nf $x $y $drain $gate $source $bulk] x top_via
+        set highest [expr {max($highest, $top_via)}]
+    }
+    return [list $x $highest]
+}
+
+# Integrator
+proc draw_integrator {} {
+    load integrator -force
+    reset_routing [u 230]
+
+    # packet and integrating capacitors, interleaved about one centre, dummies around them
+    set rows {
+        {D D D D D D D D}
+        {D A B C C B A D}
+        {D C B A A B C E}
+        {D D D D D D D D}
+    }
+    set nets {A {SUM OUT} B {QA1 QA2} C {QB1 QB2} D {VSS VSS} E {CDS OUT}}
+    connect_straps [cap_array integrator [u 12] [u 14] 20 26 $rows $nets]
+
+    # switch and driver NMOS
+    set y [u 128]
+    set nmos {}
+    foreach {name a b en} {
+        s_sum IOUT SUM CLAMP_B  s_dump IOUT VREF CLAMP  s_rst SUM OUT RST  s_clamp CDS VREF CLAMP
+        s_a1h QA1 VPRE PRE_A  s_a2r QA2 VREF PRE_A  s_a2u QA2 VREF UPS_A  s_a1s QA1 SUM UPS_A
+        s_a2s QA2 SUM DNS_A  s_a1r QA1 VREF DNS_A
+        s_b1h QB1 VPRE PRE_B  s_b2r QB2 VREF PRE_B  s_b2u QB2 VREF UPS_B  s_b1s QB1 SUM UPS_B
+        s_b2s QB2 SUM DNS_B  s_b1r QB1 VREF DNS_B
+    } {
+        lappend nmos [list n_$name nfet_01v8_lvt 1 0.15 1 $a $en $b VSS]
+    }
+    foreach input {RST CLAMP PRE_A UPS_A DNS_A PRE_B UPS_B DNS_B} {
+        lappend nmos [list n_d_$input nfet_01v8 0.65 0.15 1 ${input}_B $input VSS VSS]
+    }
+    lassign [row integrator 0 $y $nmos] right top_via
+    set y [expr {[route_row [expr {$top_via + [u 0.8]}]] + [u 2.0]}]
+
+    # switch and driver PMOS
+    set pmos {}
+    foreach {name a b enb} {
+        s_sum IOUT SUM CLAMP  s_dump IOUT VREF CLAMP_B  s_rst SUM OUT RST_B  s_clamp CDS VREF CLAMP_B
+        s_a1h QA1 VPRE PRE_A_B  s_a2r QA2 VREF PRE_A_B  s_a2u QA2 VREF UPS_A_B  s_a1s QA1 SUM UPS_A_B
+        s_a2s QA2 SUM DNS_A_B  s_a1r QA1 VREF DNS_A_B
+        s_b1h QB1 VPRE PRE_B_B  s_b2r QB2 VREF PRE_B_B  s_b2u QB2 VREF UPS_B_B  s_b1s QB1 SUM UPS_B_B
+        s_b2s QB2 SUM DNS_B_B  s_b1r QB1 VREF DNS_B_B
+    } {
+        lappend pmos [list p_$name pfet_01v8_lvt 2 0.35 1 $a $enb $b VDD]
+    }
+    foreach input {RST CLAMP PRE_A UPS_A DNS_A PRE_B UPS_B DNS_B} {
+        lappend pmos [list p_d_$input pfet_01v8 1.3 0.15 1 ${input}_B $input VDD VDD]
+    }
+    lassign [row integrator 0 $y $pmos] right top_via
+    set y [expr {[route_row [expr {$top_via + [u 0.8]}]] + [u 2.0]}]
+
+    # amplifier NMOS
+    lassign [row integrator 0 $y {
+        {a_mb2 nfet_01v8 2 2 1 NB NB VSS VSS}
+        {a_mb4 nfet_01v8 0.5 2 1 NC NC VSS VSS}
+        {a_mb5 nfet_01v8 1 2 1 PC NB VSS VSS}
+        {a_mt nfet_01v8 4 2 1 TAIL NB VSS VSS}
+        {a_m1 nfet_01v8_lvt 5 1 4 F1 VREF TAIL VSS}
+        {a_m2 nfet_01v8_lvt 5 1 4 F2 SUM TAIL VSS}
+        {a_mn5 nfet_01v8 4 0.5 1 X1 NC Y1 VSS}
+        {a_mn6 nfet_01v8 4 0.5 1 OUT NC Y2 VSS}
+        {a_mn3 nfet_01v8 4 2 1 Y1 X1 VSS VSS}
+        {a_mn4 nfet_01v8 4 2 1 Y2 X1 VSS VSS}
+    }] right top_via
+    set y [expr {[route_row [expr {$top_via + [u 0.8]}]] + [u 2.0]}]
+
+    # amplifier PMOS
+    lassign [row integrator 0 $y {
+        {a_mb0 pfet_01v8 4 1 2 IB IB VDD VDD}
+        {a_mb1 pfet_01v8 4 1 2 NB IB VDD VDD}
+        {a_mb3 pfet_01v8 4 1 1 NC IB VDD VDD}
+        {a_mb6 pfet_01v8 0.5 2 1 PC PC VDD VDD}
+        {a_mp1 pfet_01v8 4 1 4 F1 IB VDD VDD}
+        {a_mp2 pfet_01v8 4 1 4 F2 IB VDD VDD}
+        {a_mc1 pfet_01v8 4 0.5 2 X1 PC F1 VDD}
+        {a_mc2 pfet_01v8 4 0.5 2 OUT PC F2 VDD}
+    }] right top_via
+    route_row [expr {$top_via + [u 0.8]}]
+
+    draw_spines {VDD VSS IB IOUT VREF VPRE RST CLAMP PRE_A UPS_A DNS_A PRE_B UPS_B DNS_B OUT CDS}
+    save integrator
+    gds write integrator.gds
+}
+
+# Preamplifier
+proc draw_preamp {} {
+    load preamp -force
+    reset_routing [u 260]
+    set y [u 2]
+
+    # NMOS loads and output mirror
+    lassign [row preamp 0 $y {
+        {n_mn1 nfet_01v8 10 10 4 D1 D1 VSS VSS}
+        {n_mn2 nfet_01v8 10 10 4 D2 D2 VSS VSS}
+        {n_mn3 nfet_01v8 10 10 4 D3 D1 VSS VSS}
+        {n_mn4 nfet_01v8 10 10 4 IOUT D2 VSS VSS}
+    }] right top_via
+    set y [expr {[route_row [expr {$top_via + [u 0.8]}]] + [u 2.0]}]
+
+    # input pair, a common-centroid quad between dummies
+    lassign [row preamp 0 $y {
+        {p_dummy1 pfet_01v8_lvt 25 2 1 TAIL TAIL TAIL TAIL}
+        {p_m1a pfet_01v8_lvt 25 2 8 D1 INP TAIL TAIL}
+        {p_m2a pfet_01v8_lvt 25 2 8 D2 INN TAIL TAIL}
+        {p_dummy2 pfet_01v8_lvt 25 2 1 TAIL TAIL TAIL TAIL}
+    }] right top_via
+    set y [expr {[route_row [expr {$top_via + [u 0.8]}]] + [u 2.0]}]
+    lassign [row preamp 0 $y {
+        {p_dummy3 pfet_01v8_lvt 25 2 1 TAIL TAIL TAIL TAIL}
+        {p_m2b pfet_01v8_lvt 25 2 8 D2 INN TAIL TAIL}
+        {p_m1b pfet_01v8_lvt 25 2 8 D1 INP TAIL TAIL}
+        {p_dummy4 pfet_01v8_lvt 25 2 1 TAIL TAIL TAIL TAIL}
+    }] right top_via
+    set y [expr {[route_row [expr {$top_via + [u 0.8]}]] + [u 2.0]}]
+
+    # tail and output mirror
+    lassign [row preamp 0 $y {
+        {p_mb pfet_01v8 16 2 1 IB IB VDD VDD}
+        {p_mt pfet_01v8 16 2 6 TAIL IB VDD VDD}
+        {p_mp3 pfet_01v8 10 4 2 D3 D3 VDD VDD}
+        {p_mp4 pfet_01v8 10 4 2 IOUT D3 VDD VDD}
+    }] right top_via
+    route_row [expr {$top_via + [u 0.8]}]
+
+    draw_spines {VDD VSS INP INN IB IOUT}
+    save preamp
+    gds write preamp.gds
+}
+
+draw_preamp
+draw_integrator
+quit -noprompt
