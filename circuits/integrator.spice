@@ -10,10 +10,35 @@ XMN A EN B VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps
 XMP A ENB B VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, minimum L, twice W against mobility
 .ends integrator_tg
 
+.subckt integrator_amp VDD VSS IB INP INM OUT
+
+* bias, 5 uA PTAT from IB
+XMB0 IB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reference diode
+XMB1 NB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 5 uA to the NMOS diode
+XMB2 NB NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NMOS unit, 5 uA
+
+* first stage
+XMT1 TAIL NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail unit, three give 15 uA
+XMT2 TAIL NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail unit
+XMT3 TAIL NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail unit
+XM1 A INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ lvt keeps the tail saturated with the inputs at VREF, weak inversion for gm
+XM2 DA INM TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches XM1, SUM on the diode side so OUT inverts SUM
+XMP2 DA DA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt load, A near 1.1 V
+XMP1 A DA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMP2
+
+* second stage
+XM6 OUT A VDD VDD sky130_fd_pr__pfet_01v8_lvt W=18.7 L=1 ad=5.42 as=5.42 pd=37.98 ps=37.98 $ 4.67 times XMP1 for 35 uA, no systematic offset
+XM7 OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=28 L=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ seven NMOS units, 35 uA
+XRZ A CZ VSS sky130_fd_pr__res_high_po W=1 L=20 $ about 6.5 kohm, puts the Miller zero under the second pole
+XCC CZ OUT sky130_fd_pr__cap_mim_m3_1 W=24 L=24 $ 1.2 pF, phase margin over 60 deg in reset with a small SUM error
+
+C_A A VSS 10f $ wire-load estimate
+.ends integrator_amp
+
 .subckt integrator VDD VSS IB IOUT VREF VPRE RST CLAMP PRE_A UPS_A DNS_A PRE_B UPS_B DNS_B OUT CDS
 
 * amplifier, non-inverting input at VREF
-XAMP VDD VSS IB VREF SUM OUT ctia
+XAMP VDD VSS IB VREF SUM OUT integrator_amp
 
 * switch drivers
 XD_RST RST RST_B VDD VSS integrator_inv
@@ -30,7 +55,10 @@ XS_SUM IOUT SUM CLAMP_B CLAMP VDD VSS integrator_tg
 XS_DUMP IOUT VREF CLAMP CLAMP_B VDD VSS integrator_tg
 
 * integrating capacitor and reset
-XCINT SUM OUT sky130_fd_pr__cap_mim_m3_1 W=42 L=42 $ Cint = Cq, sized from the measured Gm for 6,000 counts per %
+XCINT1 SUM OUT sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5 $ unit of 1.03 pF, four give 4.1 pF from Gm = 0.49 mS at tt for 6,000 counts per %
+XCINT2 SUM OUT sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5 $ Cint unit
+XCINT3 SUM OUT sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5 $ Cint unit
+XCINT4 SUM OUT sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5 $ Cint unit
 XS_RST SUM OUT RST RST_B VDD VSS integrator_tg
 
 * CDS capacitor and clamp
@@ -38,7 +66,10 @@ XCCDS CDS OUT sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ 1 pF, twenty times the comp
 XS_CLAMP CDS VREF CLAMP CLAMP_B VDD VSS integrator_tg
 
 * packet capacitor A, top plate A1
-XCQA QA1 QA2 sky130_fd_pr__cap_mim_m3_1 W=42 L=42 $ equal to Cint so a packet moves OUT by Vth
+XCQA1 QA1 QA2 sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5 $ same unit and count as Cint, so a packet moves OUT by Vth
+XCQA2 QA1 QA2 sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5 $ CqA unit
+XCQA3 QA1 QA2 sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5 $ CqA unit
+XCQA4 QA1 QA2 sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5 $ CqA unit
 XS_A1H QA1 VPRE PRE_A PRE_A_B VDD VSS integrator_tg
 XS_A2R QA2 VREF PRE_A PRE_A_B VDD VSS integrator_tg
 XS_A2U QA2 VREF UPS_A UPS_A_B VDD VSS integrator_tg
@@ -47,7 +78,10 @@ XS_A2S QA2 SUM DNS_A DNS_A_B VDD VSS integrator_tg
 XS_A1R QA1 VREF DNS_A DNS_A_B VDD VSS integrator_tg
 
 * packet capacitor B, top plate B1
-XCQB QB1 QB2 sky130_fd_pr__cap_mim_m3_1 W=42 L=42 $ equal to Cint so a packet moves OUT by Vth
+XCQB1 QB1 QB2 sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5 $ same unit and count as Cint
+XCQB2 QB1 QB2 sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5 $ CqB unit
+XCQB3 QB1 QB2 sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5 $ CqB unit
+XCQB4 QB1 QB2 sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5 $ CqB unit
 XS_B1H QB1 VPRE PRE_B PRE_B_B VDD VSS integrator_tg
 XS_B2R QB2 VREF PRE_B PRE_B_B VDD VSS integrator_tg
 XS_B2U QB2 VREF UPS_B UPS_B_B VDD VSS integrator_tg
