@@ -26,7 +26,6 @@ let icases[0] = 0.245e-6
 let icases[1] = -0.245e-6
 let icases[2] = 3e-6
 let icases[3] = -3e-6
-let worst = 0
 let k = 0
 while k lt 4
   let ival = icases[k]
@@ -46,9 +45,7 @@ while k lt 4
       echo "out_neg_v = $&out_v"
       echo "sum_neg_v = $&sum_v"
     end
-    if abs(err_mv) gt worst
-      let worst = abs(err_mv)
-    end
+    set err$&k = $&err_mv
   else
     meas tran out_end find v(out) at=4.4u
     if k = 2
@@ -59,6 +56,11 @@ while k lt 4
   end
   destroy all
   let k = k + 1
+end
+* the packet carries Cq*(SUM - VREF), so the worse sign is the figure
+let worst = abs($err0)
+if abs($err1) gt worst
+  let worst = abs($err1)
 end
 echo "sum_err_mv = $&worst"
 .endc

@@ -1,43 +1,39 @@
 warbl preamplifier common-mode rejection at DC
 vdd vdd 0 {vdd}
-biptat 0 iptat I = 10u*(temper+273.15)/300.15
-riptat iptat 0 10meg
-vcm cm 0 dc 0.51
-vdp inp cm dc 0
-vdn inn cm dc 0
+bib ib 0 I = 10u*(temper+273.15)/300.15
+bcm cm0 0 V = 0.51*(temper+273.15)/300.15
+vcm cm cm0 dc 0
+vdp sp cm dc 0
+vdn sn cm dc 0
+rp sp inp 5k
+rn sn inn 5k
 vload iout 0 0.9
-vt0 t0 0 0
-xbias vdd 0 iptat t0 t0 t0 t0 t0 t0 t0 t0 t0 inp inn ib_ota ib_int ib_cmp ib_th ib_dly bias
-vib1 ib_int 0 1.2
-vib2 ib_cmp 0 1.2
-vib3 ib_th 0 1.2
-vib4 ib_dly 0 1.2
-xpre vdd 0 inp inn ib_ota iout preamp
+x1 vdd 0 inp inn ib iout preamp
 
 .control
 * differential gain
-alter vdp dc = 0.5m
-alter vdn dc = -0.5m
+alter vdp dc = 0.25m
+alter vdn dc = -0.25m
 op
 let iplus = i(vload)
 set iplus = $&iplus
-alter vdp dc = -0.5m
-alter vdn dc = 0.5m
+alter vdp dc = -0.25m
+alter vdn dc = 0.25m
 op
-let gdm = (i(vload) - $iplus) / 2e-3
+let gdm = (i(vload) - ($iplus)) / 1e-3
 set gdm = $&gdm
 
-* common-mode step of 100 mV
+* common-mode step of 100 mV about the arm level
 alter vdp dc = 0
 alter vdn dc = 0
-alter vcm dc = 0.46
+alter vcm dc = -0.05
 op
 let ilow = i(vload)
 set ilow = $&ilow
-alter vcm dc = 0.56
+alter vcm dc = 0.05
 op
-let gcm = (i(vload) - $ilow) / 0.1
-let ratio = abs($gdm / gcm)
+let gcm = (i(vload) - ($ilow)) / 0.1
+let ratio = abs(($gdm) / gcm)
 let cmrr = 20 * log10(ratio)
 let gm = abs($gdm) * 1e3
 echo "gm_ms = $&gm"
