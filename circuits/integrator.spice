@@ -30,7 +30,7 @@ XMP1 A DA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps
 * second stage
 XM6 OUT A VDD VDD sky130_fd_pr__pfet_01v8_lvt W=15 L=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 3.75 times XMP1, set for the least SUM offset at tt against XM7's higher Vds
 XM7 OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ six NMOS units, 30 uA
-XRZ A CZ VSS sky130_fd_pr__res_high_po W=1 L=28 $ about 9 kohm, puts the Miller zero under the second pole
+XRZ A CZ VSS sky130_fd_pr__res_high_po W=0.69 L=19.3 $ about 9 kohm, a width the layout generator draws, puts the Miller zero under the second pole
 XCC CZ OUT sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ 1 pF, phase margin over 60 deg with SUM within 0.5 mV at tt
 
 C_A A VSS 10f $ wire-load estimate

@@ -51,7 +51,7 @@ XMP3 Z3 X3 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=4 ad=17.4 as=17.4 pd=120.5
 XMP4 Z4 X3 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=4 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ matches XMP3, ratio 1
 XMPC3 X3 Y3 Z3 VDD sky130_fd_pr__pfet_01v8_lvt W=600 L=1 ad=174 as=174 pd=1200.58 ps=1200.58 $ wide for a low Vdsat, L=1 holds Z3 and Z4 equal
 XMPC4 IOUT Y3 Z4 VDD sky130_fd_pr__pfet_01v8_lvt W=600 L=1 ad=174 as=174 pd=1200.58 ps=1200.58 $ matches XMPC3
-XR3 X3 Y3 VSS sky130_fd_pr__res_high_po W=1 L=16 $ about 5 kohm, cascode gate 0.15 V under the mirror gate
+XR3 X3 Y3 VSS sky130_fd_pr__res_high_po W=0.69 L=11 $ about 5 kohm, a width the layout generator draws, cascode gate 0.15 V under the mirror gate
 
 C_TAIL TAIL VSS 100f $ wire-load estimate
 C_D1 D1 VSS 50f $ wire-load estimate

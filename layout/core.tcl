@@ -346,13 +346,56 @@ proc connect_straps {straps} {
     }
 }
 
+# A high-sheet poly resistor from the generator, snaked in segments, its lower left at the
+# cursor x and its lower edge at y. Both ends leave on metal2 vias above their contacts.
+proc res {top name width l segments x y first second} {
+    set model sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $width]]
+
+    # Extraction counts each bend of a snake as 2.6 widths short of its drawn length.
+    set segment [format %.2f [expr {($l + ($segments - 1) * 2.6 * $width) / $segments}]]
+    set child [generated $top $name $model w $width l $segment nx $segments snake [expr {$segments > 1}] guard 0]
+    set contacts [lsort -integer -index 1 [layer_rects $child xpolycontact]]
+    set left 1e9; set bottom 1e9; set right -1e9
+    foreach r [concat [layer_rects $child ppolyres] $contacts] {
+        lassign $r x1 y1 x2 y2
+        set left [expr {min($left, $x1)}]; set bottom [expr {min($bottom, $y1)}]; set right [expr {max($right, $x2)}]
+    }
+    set x [expr {$x + [u 2.0] - $left}]
+    set y [expr {$y - $bottom}]
+    getcell $child child 0 0 parent $x $y
+    set highest $y
+    set shift [u 1.4]
+    foreach contact $contacts net [list $first $second] {
+        lassign $contact x1 y1 x2 y2
+        set cx [expr {$x + ($x1 + $x2) / 2}]
+        set cy [expr {$y + ($y1 + $y2) / 2}]
+        if {![llength [layer_rects $child viali]]} {
+            # a snaked resistor comes without its contacts' metal
+            rect locali [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]
+            rect viali [expr {$cx - 17}] [expr {$y + $y1 + 40}] [expr {$cx + 17}] [expr {$y + $y2 - 40}]
+            rect metal1 [expr {$cx - 38}] [expr {$y + $y1 + 20}] [expr {$cx + 38}] [expr {$y + $y2 - 20}]
+        }
+        via1 $cx $cy
+        hwire metal2 $cy [expr {$cx - $shift}] $cx 76
+        add_exit $net [expr {$cx - $shift}] $cy
+        set highest [expr {max($highest, $cy + 38)}]
+        set shift 0
+    }
+    return [list [expr {$x + $right + [u 1.6]}] $highest]
+}
+
 # A row of transistors left to right from x, each {name model w l nf drain gate source bulk}.
 # Returns the right end of the row and the top of its highest gate via.
 proc row {top x y devices} {
     set highest $y
     foreach device $devices {
-        lassign $device name model w l nf drain gate source bulk
-        lassign [mos $top $name sky130_fd_pr__$model $w $l $nf $x $y $drain $gate $source $bulk] x top_via
+        if {[lindex $device 1] eq "res"} {
+            lassign $device name kind width l segments first second
+            lassign [res $top $name $width $l $segments $x $y $first $second] x top_via
+        } else {
+            lassign $device name model w l nf drain gate source bulk
+            lassign [mos $top $name sky130_fd_pr__$model $w $l $nf $x $y $drain $gate $source $bulk] x top_via
+        }
         set highest [expr {max($highest, $top_via)}]
     }
     return [list $x $highest]
