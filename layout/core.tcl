@@ -43,15 +43,20 @@ proc vwire {layer x y1 y2 width} {
 }
 
 # Rectangles of one layer in a generated cell, in the cell's own coordinates.
+# Magic saves a cell on a 10 nm grid when every coordinate allows it, and says so by leaving
+# out its magscale line.
 proc layer_rects {cell layer} {
     set found {}
     set current ""
+    set scale 2
     set handle [open $cell.mag]
     foreach line [split [read $handle] "\n"] {
-        if {[regexp {^<< (\S+) >>} $line -> name]} {
+        if {[regexp {^magscale 1 2} $line]} {
+            set scale 1
+        } elseif {[regexp {^<< (\S+) >>} $line -> name]} {
             set current $name
         } elseif {$current eq $layer && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            lappend found [list $x1 $y1 $x2 $y2]
+            lappend found [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
         }
     }
     close $handle
@@ -351,7 +356,8 @@ proc connect_straps {straps} {
 proc res {top name width l segments x y first second} {
     set model sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $width]]
 
-    # Extraction counts each bend of a snake as 2.6 widths short of its drawn length.
+    # Extraction takes about 2.6 widths off a snake's drawn length at each bend. This was matched
+    # for five segments, the count that every snake here uses.
     set segment [format %.2f [expr {($l + ($segments - 1) * 2.6 * $width) / $segments}]]
     set child [generated $top $name $model w $width l $segment nx $segments snake [expr {$segments > 1}] guard 0]
     set contacts [lsort -integer -index 1 [layer_rects $child xpolycontact]]
@@ -410,11 +416,11 @@ proc draw_integrator {} {
     set rows {
         {D D D D D D D D}
         {D A B C C B A D}
-        {D C B A A B C E}
+        {D C B A A B C D}
         {D D D D D D D D}
     }
-    set nets {A {SUM OUT} B {QA1 QA2} C {QB1 QB2} D {VSS VSS} E {CDS OUT}}
-    connect_straps [cap_array integrator [u 12] [u 14] 20 26 $rows $nets]
+    set nets {A {SUM OUT} B {QA1 QA2} C {QB1 QB2} D {VSS VSS}}
+    connect_straps [cap_array integrator [u 12] [u 14] 22.5 22.5 $rows $nets]
 
     # switch and driver NMOS
     set y [u 128]
@@ -453,31 +459,27 @@ proc draw_integrator {} {
 
     # amplifier NMOS
     lassign [row integrator 0 $y {
-        {a_mb2 nfet_01v8 2 2 1 NB NB VSS VSS}
-        {a_mb4 nfet_01v8 0.5 2 1 NC NC VSS VSS}
-        {a_mb5 nfet_01v8 1 2 1 PC NB VSS VSS}
-        {a_mt nfet_01v8 4 2 1 TAIL NB VSS VSS}
-        {a_m1 nfet_01v8_lvt 5 1 4 F1 VREF TAIL VSS}
-        {a_m2 nfet_01v8_lvt 5 1 4 F2 SUM TAIL VSS}
-        {a_mn5 nfet_01v8 4 0.5 1 X1 NC Y1 VSS}
-        {a_mn6 nfet_01v8 4 0.5 1 OUT NC Y2 VSS}
-        {a_mn3 nfet_01v8 4 2 1 Y1 X1 VSS VSS}
-        {a_mn4 nfet_01v8 4 2 1 Y2 X1 VSS VSS}
+        {a_mb2 nfet_01v8 4 2 1 NB NB VSS VSS}
+        {a_mt nfet_01v8 4 2 4 TAIL NB VSS VSS}
+        {a_m1 nfet_01v8_lvt 10 1 4 A VREF TAIL VSS}
+        {a_m2 nfet_01v8_lvt 10 1 4 DA SUM TAIL VSS}
+        {a_m7 nfet_01v8 6 2 4 OUT NB VSS VSS}
+        {a_rz res 0.69 19.3 1 A CZ}
     }] right top_via
     set y [expr {[route_row [expr {$top_via + [u 0.8]}]] + [u 2.0]}]
 
     # amplifier PMOS
     lassign [row integrator 0 $y {
-        {a_mb0 pfet_01v8 4 1 2 IB IB VDD VDD}
-        {a_mb1 pfet_01v8 4 1 2 NB IB VDD VDD}
-        {a_mb3 pfet_01v8 4 1 1 NC IB VDD VDD}
-        {a_mb6 pfet_01v8 0.5 2 1 PC PC VDD VDD}
-        {a_mp1 pfet_01v8 4 1 4 F1 IB VDD VDD}
-        {a_mp2 pfet_01v8 4 1 4 F2 IB VDD VDD}
-        {a_mc1 pfet_01v8 4 0.5 2 X1 PC F1 VDD}
-        {a_mc2 pfet_01v8 4 0.5 2 OUT PC F2 VDD}
+        {a_mb0 pfet_01v8_lvt 8 2 1 IB IB VDD VDD}
+        {a_mb1 pfet_01v8_lvt 8 2 1 NB IB VDD VDD}
+        {a_mp2 pfet_01v8_lvt 4 1 1 DA DA VDD VDD}
+        {a_mp1 pfet_01v8_lvt 4 1 1 A DA VDD VDD}
+        {a_m6 pfet_01v8_lvt 7.5 1 2 OUT A VDD VDD}
     }] right top_via
-    route_row [expr {$top_via + [u 0.8]}]
+    set y [expr {[route_row [expr {$top_via + [u 0.8]}]] + [u 3.0]}]
+
+    # compensation and CDS capacitors
+    connect_straps [cap_array integrator [u 12] [expr {$y + [u 14]}] 22 22 {{F G}} {F {CZ OUT} G {CDS OUT}}]
 
     draw_spines {VDD VSS IB IOUT VREF VPRE RST CLAMP PRE_A UPS_A DNS_A PRE_B UPS_B DNS_B OUT CDS}
     save integrator
@@ -487,40 +489,56 @@ proc draw_integrator {} {
 # Preamplifier
 proc draw_preamp {} {
     load preamp -force
-    reset_routing [u 260]
+    reset_routing [u 240]
     set y [u 2]
 
-    # NMOS loads and output mirror
+    # NMOS loads, each beside the mirror device it drives
+    foreach pair {{{n_mn1 nfet_01v8 25 10 8 D1 D1 VSS VSS} {n_mn3 nfet_01v8 25 10 8 S3 D1 VSS VSS}}
+                  {{n_mn2 nfet_01v8 25 10 8 D2 D2 VSS VSS} {n_mn4 nfet_01v8 25 10 8 S4 D2 VSS VSS}}} {
+        lassign [row preamp 0 $y $pair] right top_via
+        set y [expr {[route_row [expr {$top_via + [u 0.8]}]] + [u 2.0]}]
+    }
+
+    # output cascodes, their bias, and the tail shaping stack
     lassign [row preamp 0 $y {
-        {n_mn1 nfet_01v8 10 10 4 D1 D1 VSS VSS}
-        {n_mn2 nfet_01v8 10 10 4 D2 D2 VSS VSS}
-        {n_mn3 nfet_01v8 10 10 4 D3 D1 VSS VSS}
-        {n_mn4 nfet_01v8 10 10 4 IOUT D2 VSS VSS}
+        {n_mnc3 nfet_01v8 10 1 4 Y3 VCN S3 VSS}
+        {n_mnc4 nfet_01v8 10 1 4 IOUT VCN S4 VSS}
+        {n_mnb nfet_01v8 6.67 1 1 VCN VCN RB VSS}
+        {r_rb res 0.35 54 5 RB VSS}
+        {n_ns1 nfet_01v8_lvt 10 2 4 G G M VSS}
+        {n_ns2 nfet_01v8_lvt 10 2 4 M M VSS VSS}
+        {n_na nfet_01v8_lvt 5 2 2 IB G SA VSS}
+        {r_ra res 0.35 105 5 SA VSS}
     }] right top_via
     set y [expr {[route_row [expr {$top_via + [u 0.8]}]] + [u 2.0]}]
 
-    # input pair, a common-centroid quad between dummies
+    # input pair: a common-centroid quad of three-finger halves between dummies
+    foreach order {{n_a1 D1 INP n_b1 D2 INN} {n_b2 D2 INN n_a2 D1 INP}} {
+        lassign $order first first_drain first_gate second second_drain second_gate
+        lassign [row preamp 0 $y [list \
+            [list p_dummy_l$first pfet_01v8_lvt 25 2 2 TAIL TAIL TAIL TAIL] \
+            [list p_$first pfet_01v8_lvt 25 2 24 $first_drain $first_gate TAIL TAIL] \
+            [list p_$second pfet_01v8_lvt 25 2 24 $second_drain $second_gate TAIL TAIL] \
+            [list p_dummy_r$first pfet_01v8_lvt 25 2 2 TAIL TAIL TAIL TAIL]]] right top_via
+        set y [expr {[route_row [expr {$top_via + [u 0.8]}]] + [u 2.0]}]
+    }
+
+    # tail, its reference and the bias copies
     lassign [row preamp 0 $y {
-        {p_dummy1 pfet_01v8_lvt 25 2 1 TAIL TAIL TAIL TAIL}
-        {p_m1a pfet_01v8_lvt 25 2 8 D1 INP TAIL TAIL}
-        {p_m2a pfet_01v8_lvt 25 2 8 D2 INN TAIL TAIL}
-        {p_dummy2 pfet_01v8_lvt 25 2 1 TAIL TAIL TAIL TAIL}
-    }] right top_via
-    set y [expr {[route_row [expr {$top_via + [u 0.8]}]] + [u 2.0]}]
-    lassign [row preamp 0 $y {
-        {p_dummy3 pfet_01v8_lvt 25 2 1 TAIL TAIL TAIL TAIL}
-        {p_m2b pfet_01v8_lvt 25 2 8 D2 INN TAIL TAIL}
-        {p_m1b pfet_01v8_lvt 25 2 8 D1 INP TAIL TAIL}
-        {p_dummy4 pfet_01v8_lvt 25 2 1 TAIL TAIL TAIL TAIL}
+        {p_mb pfet_01v8_lvt 8 4 4 IB IB VDD VDD}
+        {p_mt pfet_01v8_lvt 16 4 8 TAIL IB VDD VDD}
+        {p_ms pfet_01v8_lvt 10.65 4 2 G IB VDD VDD}
+        {p_mbc pfet_01v8_lvt 10.67 4 1 VCN IB VDD VDD}
     }] right top_via
     set y [expr {[route_row [expr {$top_via + [u 0.8]}]] + [u 2.0]}]
 
-    # tail and output mirror
+    # output mirror with its self-biased cascode
     lassign [row preamp 0 $y {
-        {p_mb pfet_01v8 16 2 1 IB IB VDD VDD}
-        {p_mt pfet_01v8 16 2 6 TAIL IB VDD VDD}
-        {p_mp3 pfet_01v8 10 4 2 D3 D3 VDD VDD}
-        {p_mp4 pfet_01v8 10 4 2 IOUT D3 VDD VDD}
+        {p_mp3 pfet_01v8_lvt 15 4 4 Z3 X3 VDD VDD}
+        {p_mp4 pfet_01v8_lvt 15 4 4 Z4 X3 VDD VDD}
+        {p_mpc3 pfet_01v8_lvt 25 1 24 X3 Y3 Z3 VDD}
+        {p_mpc4 pfet_01v8_lvt 25 1 24 IOUT Y3 Z4 VDD}
+        {r_r3 res 0.69 11 1 X3 Y3}
     }] right top_via
     route_row [expr {$top_via + [u 0.8]}]
 
