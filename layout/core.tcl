@@ -252,7 +252,7 @@ proc route_row {track_y0} {
 }
 
 # Spines on metal4, labelled as the cell's ports
-proc draw_spines {ports} {
+proc draw_spines {ports {inner {}}} {
     global spine_x0 spine_order spine_span
     foreach net $spine_order {
         set sx [expr {$spine_x0 + [lsearch $spine_order $net] * [u 2.0]}]
@@ -260,10 +260,13 @@ proc draw_spines {ports} {
         set y1 [tcl::mathfunc::min {*}$ys]
         set y2 [tcl::mathfunc::max {*}$ys]
         vwire metal4 $sx $y1 [expr {$y2 + [u 1.0]}] 80
+        box [expr {$sx - 40}] [expr {$y2 + [u 0.5]}] [expr {$sx + 40}] [expr {$y2 + [u 0.9]}]
         if {[lsearch $ports $net] >= 0} {
-            box [expr {$sx - 40}] [expr {$y2 + [u 0.5]}] [expr {$sx + 40}] [expr {$y2 + [u 0.9]}]
             label $net c metal4
             port make [expr {[lsearch $ports $net] + 1}]
+        } elseif {[lsearch $inner $net] >= 0} {
+            # inner nets keep their schematic names in the extracted netlist, for probes
+            label $net c metal4
         }
     }
 }
@@ -481,7 +484,7 @@ proc draw_integrator {} {
     # compensation and CDS capacitors
     connect_straps [cap_array integrator [u 12] [expr {$y + [u 14]}] 22 22 {{F G}} {F {CZ OUT} G {CDS OUT}}]
 
-    draw_spines {VDD VSS IB IOUT VREF VPRE RST CLAMP PRE_A UPS_A DNS_A PRE_B UPS_B DNS_B OUT CDS}
+    draw_spines {VDD VSS IB IOUT VREF VPRE RST CLAMP PRE_A UPS_A DNS_A PRE_B UPS_B DNS_B OUT CDS} {SUM QA1 QA2 QB1 QB2}
     save integrator
     gds write integrator.gds
 }
@@ -489,7 +492,7 @@ proc draw_integrator {} {
 # Preamplifier
 proc draw_preamp {} {
     load preamp -force
-    reset_routing [u 240]
+    reset_routing [u 195]
     set y [u 2]
 
     # NMOS loads, each beside the mirror device it drives
@@ -542,7 +545,7 @@ proc draw_preamp {} {
     }] right top_via
     route_row [expr {$top_via + [u 0.8]}]
 
-    draw_spines {VDD VSS INP INN IB IOUT}
+    draw_spines {VDD VSS INP INN IB IOUT} {TAIL D1 D2 S3 S4 Y3 X3 Z3 Z4 VCN G M SA RB}
     save preamp
     gds write preamp.gds
 }
