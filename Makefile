@@ -3,19 +3,34 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: convert test unit signoff clean
+.PHONY: convert test unit signoff layout crossings clean
 
 # Whole channel converting at typical: trim, then counts at +-0.1 % and +-0.025 %
 convert:
 	signoff sim signoff/warbl.toml conversion --corner tt
 
+# Drawn core: GDS of the preamplifier and integrator from the layout script
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout/preamp.gds build/layout/integrator.gds
+
+layout: $(LAYOUT)
+
+$(LAYOUT) &: layout/core.tcl
+	@mkdir -p build
+	LAYOUT_OUT=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
+	@for gds in $(LAYOUT); do test -s $$gds || { echo "layout: $$gds not written"; exit 1; }; done
+
+# Each block's shortest bench at the crossings, outside CI; writes doc/crossings.rst
+crossings: layout
+	$(PYTHON) benches/crossings.py
+
 # The project's test command: measurement tests, then every sign-off configuration
-test: unit signoff
+test: layout unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
 	@echo "signoff/pending:"; cat signoff/pending
 

@@ -550,6 +550,8 @@ proc draw_preamp {} {
     gds write preamp.gds
 }
 
-draw_preamp
-draw_integrator
+if {[catch {draw_preamp; draw_integrator} message]} {
+    puts stderr "layout: $message"
+    exit 1
+}
 quit -noprompt
