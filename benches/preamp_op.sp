@@ -13,13 +13,12 @@ op
 let offset = abs(i(vmeter)) * 1e6
 echo "offset_ua = $&offset"
 
-* pair
-let pair_gm_id = @m.x1.xm1a.msky130_fd_pr__pfet_01v8_lvt[gm] / abs(@m.x1.xm1a.msky130_fd_pr__pfet_01v8_lvt[id])
-echo "pair_gm_id = $&pair_gm_id"
-let pair_vsd = abs(@m.x1.xm1a.msky130_fd_pr__pfet_01v8_lvt[vds]) * 1000
-let pair_vsd2 = abs(@m.x1.xm2a.msky130_fd_pr__pfet_01v8_lvt[vds]) * 1000
-if pair_vsd2 lt pair_vsd
-  let pair_vsd = pair_vsd2
+* pair source-drain voltage from the nodes, so it reads the same on the drawn preamplifier
+let vsd1 = (v(x1.tail) - v(x1.d1)) * 1000
+let vsd2 = (v(x1.tail) - v(x1.d2)) * 1000
+let pair_vsd = vsd1
+if vsd2 lt vsd1
+  let pair_vsd = vsd2
 end
 echo "pair_vsd_mv = $&pair_vsd"
 
@@ -34,111 +33,5 @@ echo "tail_v = $&tail_v"
 echo "drain1_v = $&drain1_v"
 echo "drain2_v = $&drain2_v"
 echo "idd_ua = $&idd"
-
-* worst Vds - Vdsat, one device of each matched group
-let worst = 10
-let margin = abs(@m.x1.xmb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x1.xmb.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-if margin lt worst
-  let worst = margin
-  set worst_dev = xmb
-end
-let margin = abs(@m.x1.xmt1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x1.xmt1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-if margin lt worst
-  let worst = margin
-  set worst_dev = xmt1
-end
-let margin = abs(@m.x1.xms.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x1.xms.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-if margin lt worst
-  let worst = margin
-  set worst_dev = xms
-end
-let margin = abs(@m.x1.xm1a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x1.xm1a.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-if margin lt worst
-  let worst = margin
-  set worst_dev = xm1a
-end
-let margin = abs(@m.x1.xm2a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x1.xm2a.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-if margin lt worst
-  let worst = margin
-  set worst_dev = xm2a
-end
-let margin = abs(@m.x1.xmbc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x1.xmbc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-if margin lt worst
-  let worst = margin
-  set worst_dev = xmbc
-end
-let margin = abs(@m.x1.xmp3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x1.xmp3.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-if margin lt worst
-  let worst = margin
-  set worst_dev = xmp3
-end
-let margin = abs(@m.x1.xmp4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x1.xmp4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-if margin lt worst
-  let worst = margin
-  set worst_dev = xmp4
-end
-let margin = abs(@m.x1.xmpc3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x1.xmpc3.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-if margin lt worst
-  let worst = margin
-  set worst_dev = xmpc3
-end
-let margin = abs(@m.x1.xmpc4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x1.xmpc4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-if margin lt worst
-  let worst = margin
-  set worst_dev = xmpc4
-end
-let margin = abs(@m.x1.xmn1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xmn1.msky130_fd_pr__nfet_01v8[vdsat])
-if margin lt worst
-  let worst = margin
-  set worst_dev = xmn1
-end
-let margin = abs(@m.x1.xmn2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xmn2.msky130_fd_pr__nfet_01v8[vdsat])
-if margin lt worst
-  let worst = margin
-  set worst_dev = xmn2
-end
-let margin = abs(@m.x1.xmn3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xmn3.msky130_fd_pr__nfet_01v8[vdsat])
-if margin lt worst
-  let worst = margin
-  set worst_dev = xmn3
-end
-let margin = abs(@m.x1.xmn4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xmn4.msky130_fd_pr__nfet_01v8[vdsat])
-if margin lt worst
-  let worst = margin
-  set worst_dev = xmn4
-end
-let margin = abs(@m.x1.xmnc3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xmnc3.msky130_fd_pr__nfet_01v8[vdsat])
-if margin lt worst
-  let worst = margin
-  set worst_dev = xmnc3
-end
-let margin = abs(@m.x1.xmnc4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xmnc4.msky130_fd_pr__nfet_01v8[vdsat])
-if margin lt worst
-  let worst = margin
-  set worst_dev = xmnc4
-end
-let margin = abs(@m.x1.xmnb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xmnb.msky130_fd_pr__nfet_01v8[vdsat])
-if margin lt worst
-  let worst = margin
-  set worst_dev = xmnb
-end
-let margin = abs(@m.x1.xns1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.x1.xns1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-if margin lt worst
-  let worst = margin
-  set worst_dev = xns1
-end
-let margin = abs(@m.x1.xns2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.x1.xns2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-if margin lt worst
-  let worst = margin
-  set worst_dev = xns2
-end
-let margin = abs(@m.x1.xna.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.x1.xna.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-if margin lt worst
-  let worst = margin
-  set worst_dev = xna
-end
-let sat_margin = worst * 1000
-echo "sat_margin_mv = $&sat_margin"
-echo "worst device: $worst_dev"
 .endc
 .end
