@@ -1,7 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who worked concrete cases through it by hand.
+The plan was reviewed before design work by reviewers who worked concrete cases through it by
+reading and calculation, with the kit's model cards for device figures.
 This table keeps each finding, what the plan changed, and where the project now checks it.
 "Pending" names the later part of the work that brings the check.
 
@@ -70,7 +71,8 @@ This table keeps each finding, what the plan changed, and where the project now 
      - Vth of 0.238 V hot drove the CDS node out of the comparator range.
      - medium
      - Vth halved to 0.1 V with Cq doubled.
-     - Pending: the crossings run comes with the corner work
+     - ``make crossings`` (slow and hot, fast and hot at 1.62 V), table in the crossings document;
+       ``comparator_range`` row
    * - R11
      - A saturated input at the longest Tint wraps the 16-bit count.
      - medium
@@ -79,8 +81,8 @@ This table keeps each finding, what the plan changed, and where the project now 
    * - R12
      - After power-up or a reset during a transfer, the first packet of a window is empty.
      - low
-     - RST holds both capacitors in precharge and the timer idle.
-     - ``packet_timer`` bench (reset state); ``startup`` row pending
+     - RST holds both capacitors in precharge and the sequencer idle.
+     - ``sequencer`` bench (RST during a packet); ``startup`` row
    * - R13
      - The preamplifier offset does not scale with Icom, and the span margin fell to 0.11 % cold.
      - medium
@@ -91,3 +93,59 @@ This table keeps each finding, what the plan changed, and where the project now 
      - low
      - Two 50 us residual runs a sample.
      - CI time recorded in the README
+
+Second round
+------------
+
+The plan was revised after the first cut was measured (schematic runs at tt, ss_cold and ff_hot):
+the self-timed packet timer gave way to a clocked sequencer in SystemVerilog, and new device
+targets were set. One reviewer with no part in the plan read the specification, the revised plan
+and the first cut's netlists, worked cases by calculation and ran quick operating-point and .noise
+runs on copies of the preamplifier.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - An lvt pair reaches Ibias/(n Ut) only near 1 nA a finger, so more fingers give little Gm
+       (0.51 to 0.60 mS for 6 to 60 a side) and a Cq sized for 0.83 mS gives 4,050 to 4,340
+       counts per %.
+     - high
+     - Six W/L = 100 fingers a side at gm/Id of about 17 /V, Cq = Cint sized from the measured
+       Gm (4.1 pF), and a tail current shaped against PTAT.
+     - ``preamp_pair_gm_id`` and ``preamp_gm_drift`` rows, ``core_sensitivity`` on the drawn
+       core, ``sensitivity`` and ``drift`` rows
+   * - R16
+     - The regular-Vt PMOS output mirror leaves the NMOS mirror drains 0.15 V from SUM at
+       ss_cold, a systematic offset of -1.75 uA that ran the first cut's trim to -255.
+     - high
+     - lvt PMOS output mirror with a cascode, cascoded NMOS outputs; offset at most 0.1 uA.
+     - ``preamp_offset`` row at every corner; ``balance_span`` with samples
+   * - R17
+     - 40 um loads leave a weak-inversion pair 46 to 76 mV of Vsd with the arms at 0.61 V hot,
+       and the noise bench held the arms at 0.51 V at every temperature.
+     - medium
+     - 200 um loads at L = 10 um; noise, CMRR and preamplifier benches drive the arms at
+       0.51 T/300.15 V.
+     - ``preamp_pair_vsd`` and ``preamp_saturation`` rows, ``input_noise`` and ``ota_cmrr``
+   * - R18
+     - Startup windows of five packets, timed from clocked packet events, read up to 1.5 % off a
+       settled channel; a DAC settled to 0.1 % still moves the arms by 2.2 % of the signal.
+     - medium
+     - Window intervals are timed from UP's rising edges; the DAC current settles to 0.5 nA
+       45 us after the supply ramp.
+     - ``startup`` row; bias settling row
+   * - R19
+     - Two synchroniser flops, a registered break and a make put the make 300 to 400 ns after
+       UP, and a hold-off counted from the make puts makes six clocks apart.
+     - low
+     - The hold-off counts from the accepted event: makes at least five clocks apart, latency at
+       most four clocks.
+     - ``sequencer`` bench rows; ``overload`` rows
+
