@@ -3,112 +3,70 @@
 .subckt threshold VDD VSS IB VREF VTH_HI VTH_LO VPRE
 
 * bias mirror, 1 uA units
-XMPB1 IB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA unit, lvt keeps IB near VDD-0.8 for the sink
-XMPB2 IB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA unit, lvt keeps IB near VDD-0.8 for the sink
-XMPB3 IB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA unit, lvt keeps IB near VDD-0.8 for the sink
-XMPB4 IB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA unit, lvt keeps IB near VDD-0.8 for the sink
-XMPB5 IB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA unit, lvt keeps IB near VDD-0.8 for the sink
+XMPB IB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ takes the 5 uA IB_TH sink, one draw scales every current alike
+XMPGH gate_hi IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ upper MB current, sets the module ratio
+XMPXH chain_hi IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2.2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ upper MA extra current, 0.91 unit, trims Vth to 0.1 V
+XMPGL gate_lo IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lower MB current; lower MA carries all three
 
-XMPREF1 VREF IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 12 uA so VREF can source the 8 uA clamp dump
-XMPREF2 VREF IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 12 uA so VREF can source the 8 uA clamp dump
-XMPREF3 VREF IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 12 uA so VREF can source the 8 uA clamp dump
-XMPREF4 VREF IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 12 uA so VREF can source the 8 uA clamp dump
-XMPREF5 VREF IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 12 uA so VREF can source the 8 uA clamp dump
-XMPREF6 VREF IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 12 uA so VREF can source the 8 uA clamp dump
-XMPREF7 VREF IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 12 uA so VREF can source the 8 uA clamp dump
-XMPREF8 VREF IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 12 uA so VREF can source the 8 uA clamp dump
-XMPREF9 VREF IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 12 uA so VREF can source the 8 uA clamp dump
-XMPREF10 VREF IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 12 uA so VREF can source the 8 uA clamp dump
-XMPREF11 VREF IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 12 uA so VREF can source the 8 uA clamp dump
-XMPREF12 VREF IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 12 uA so VREF can source the 8 uA clamp dump
+* Modules. nfet_01v8 in their own isolated p-wells (deep n-well), each well tied to its MA source.
+* MA runs at about 1 uA a W=3 L=8 unit, near moderate inversion. There the kit's module bows
+* by about 0.9 % over -40 to 85 C with its slope on PTAT, while deep weak inversion leaves
+* a slope error of +2.2/-1.0 %. The ratio is 3 x 1.91 = 5.7 for 0.1 V, not the ideal 47,
+* because the kit's module gives about 1.3 Ut an e-fold at this density.
 
-XMPHI1 VTH_HI IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 uA slews the 0.5 pC packet in about 125 ns
-XMPHI2 VTH_HI IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 uA slews the 0.5 pC packet in about 125 ns
-XMPHI3 VTH_HI IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 uA slews the 0.5 pC packet in about 125 ns
-XMPHI4 VTH_HI IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 uA slews the 0.5 pC packet in about 125 ns
+* upper module, chain_hi over chain_ref
+XMAH0 chain_hi gate_hi chain_ref chain_ref sky130_fd_pr__nfet_01v8 W=3 L=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MA unit, triode
+XMAH1 chain_hi gate_hi chain_ref chain_ref sky130_fd_pr__nfet_01v8 W=3 L=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MA unit, triode
+XMBH0 gate_hi gate_hi chain_hi chain_ref sky130_fd_pr__nfet_01v8 W=3 L=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MB unit, saturated
+XMBH1 gate_hi gate_hi chain_hi chain_ref sky130_fd_pr__nfet_01v8 W=3 L=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MB unit, saturated
+XMBH2 gate_hi gate_hi chain_hi chain_ref sky130_fd_pr__nfet_01v8 W=3 L=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MB unit, saturated
+XMBH3 gate_hi gate_hi chain_hi chain_ref sky130_fd_pr__nfet_01v8 W=3 L=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MB unit, saturated
+XMBH4 gate_hi gate_hi chain_hi chain_ref sky130_fd_pr__nfet_01v8 W=3 L=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MB unit, saturated
+XMBH5 gate_hi gate_hi chain_hi chain_ref sky130_fd_pr__nfet_01v8 W=3 L=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MB unit, saturated
 
-XMPLO1 VTH_LO IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ VTH_LO only loads a comparator gate
-XMPLO2 VTH_LO IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ VTH_LO only loads a comparator gate
+* lower module, chain_ref over chain_lo, same densities at 3 uA
+XMAL0 chain_ref gate_lo chain_lo chain_lo sky130_fd_pr__nfet_01v8 W=3 L=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MA unit, triode
+XMAL1 chain_ref gate_lo chain_lo chain_lo sky130_fd_pr__nfet_01v8 W=3 L=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MA unit, triode
+XMAL2 chain_ref gate_lo chain_lo chain_lo sky130_fd_pr__nfet_01v8 W=3 L=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MA unit, triode
+XMBL0 gate_lo gate_lo chain_ref chain_lo sky130_fd_pr__nfet_01v8 W=3 L=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MB unit, saturated
+XMBL1 gate_lo gate_lo chain_ref chain_lo sky130_fd_pr__nfet_01v8 W=3 L=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MB unit, saturated
+XMBL2 gate_lo gate_lo chain_ref chain_lo sky130_fd_pr__nfet_01v8 W=3 L=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MB unit, saturated
+XMBL3 gate_lo gate_lo chain_ref chain_lo sky130_fd_pr__nfet_01v8 W=3 L=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MB unit, saturated
+XMBL4 gate_lo gate_lo chain_ref chain_lo sky130_fd_pr__nfet_01v8 W=3 L=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MB unit, saturated
+XMBL5 gate_lo gate_lo chain_ref chain_lo sky130_fd_pr__nfet_01v8 W=3 L=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MB unit, saturated
 
-XMPCH1 chain_hi IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ feeds both modules and the three replica diodes
-XMPCH2 chain_hi IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ feeds both modules and the three replica diodes
+* Chain foot. The PTAT chain current in poly lifts the chain as the followers' Vsg falls
+* with temperature, which holds VREF near 0.9 V at every corner.
+XRFOOT chain_lo VSS VSS sky130_fd_pr__res_high_po W=0.35 L=139 $ about 130 kOhm, 0.39 V at 3 uA
 
-XMPNB1 nbias IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference for the NMOS sinks
+* Followers, pfet_01v8_lvt with each well tied to its source. Every follower runs 1 uA per
+* W=10 L=0.5 unit, so their Vsg cancel in VTH_HI - VREF and VREF - VTH_LO.
+XMPFH VTH_HI IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA for the comparator gate
+XMFH drain_hi chain_hi VTH_HI VTH_HI sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two follower units
+XMPFR VREF IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA, sources the 8 uA clamp dump
+XMFR drain_ref chain_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ ten follower units
+XMPFL VTH_LO IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA, VTH_LO only loads a comparator gate
+XMFL VSS chain_lo VTH_LO VTH_LO sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one follower unit
 
-* NMOS sinks, 0.25 uA units
-XMNB1 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ W/L=2 keeps the sinks in weak inversion, saturated at 0.1 V
-XMNB2 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ W/L=2 keeps the sinks in weak inversion, saturated at 0.1 V
-XMNB3 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ W/L=2 keeps the sinks in weak inversion, saturated at 0.1 V
-XMNB4 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ W/L=2 keeps the sinks in weak inversion, saturated at 0.1 V
-XMNMHI1 module_hi_gate nbias VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit sink
-XMNMLO1 module_lo_gate nbias VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit sink
-XMNDHI1 gate_hi nbias VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit sink
-XMNDHI2 gate_hi nbias VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit sink
-XMNDREF1 gate_ref nbias VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit sink
-XMNDREF2 gate_ref nbias VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit sink
-XMNDLO1 gate_lo nbias VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit sink
-XMNDLO2 gate_lo nbias VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit sink
+* Drain resistors step the follower drains by Vth, so that every follower sees the same Vsd
+* and their DIBL cancels along with Vsg.
+XRDH drain_hi VSS VSS sky130_fd_pr__res_high_po W=0.35 L=107 $ 110 kOhm, 0.22 V at 2 uA
+XRDR drain_ref VSS VSS sky130_fd_pr__res_high_po W=0.35 L=10.35 $ 11.5 kOhm, 0.115 V at 10 uA
+XRDP drain_pre VSS VSS sky130_fd_pr__res_high_po W=0.35 L=13.41 $ 14.6 kOhm, 0.22 V at 15 uA
 
-* The kit's lvt PMOS gives this module about 1.9 Ut per e-fold of ratio instead of Ut,
-* so each module uses a ratio of 13 (MB/MA units times MA/MB current) rather than 47.5 for 0.1 V at 27 C.
+* precharge follower on the upper module, apart from the comparator's VTH_HI
+XMPFP VPRE IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 m=15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 15 uA, slews a precharge back in about 30 ns
+XMFP drain_pre chain_hi VPRE VPRE sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 m=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ fifteen follower units, the VTH_HI density
 
-* upper module, chain_hi to chain_ref
-XMAH1 chain_ref module_hi_gate chain_hi chain_hi sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ MA, weak-inversion triode; unit shared with MB so Vth cancels
-XMAH2 chain_ref module_hi_gate chain_hi chain_hi sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ MA, weak-inversion triode; unit shared with MB so Vth cancels
-XMAH3 chain_ref module_hi_gate chain_hi chain_hi sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ MA, weak-inversion triode; unit shared with MB so Vth cancels
-XMAH4 chain_ref module_hi_gate chain_hi chain_hi sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ MA, weak-inversion triode; unit shared with MB so Vth cancels
-XMBH1 module_hi_gate module_hi_gate chain_ref chain_hi sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ MB, weak-inversion saturation
-XMBH2 module_hi_gate module_hi_gate chain_ref chain_hi sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ MB, weak-inversion saturation
-XMBH3 module_hi_gate module_hi_gate chain_ref chain_hi sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ MB, weak-inversion saturation
-XMBH4 module_hi_gate module_hi_gate chain_ref chain_hi sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ MB, weak-inversion saturation
-XMBH5 module_hi_gate module_hi_gate chain_ref chain_hi sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ MB, weak-inversion saturation
-XMBH6 module_hi_gate module_hi_gate chain_ref chain_hi sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ MB, weak-inversion saturation
-XMBH7 module_hi_gate module_hi_gate chain_ref chain_hi sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ MB, weak-inversion saturation
-XMBH8 module_hi_gate module_hi_gate chain_ref chain_hi sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ MB, weak-inversion saturation
-
-* lower module, chain_ref to chain_lo
-XMAL1 chain_lo module_lo_gate chain_ref chain_ref sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ MA, weak-inversion triode
-XMAL2 chain_lo module_lo_gate chain_ref chain_ref sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ MA, weak-inversion triode
-XMBL1 module_lo_gate module_lo_gate chain_lo chain_ref sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ MB, weak-inversion saturation
-XMBL2 module_lo_gate module_lo_gate chain_lo chain_ref sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ MB, weak-inversion saturation
-XMBL3 module_lo_gate module_lo_gate chain_lo chain_ref sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ MB, weak-inversion saturation
-XMBL4 module_lo_gate module_lo_gate chain_lo chain_ref sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ MB, weak-inversion saturation
-XMBL5 module_lo_gate module_lo_gate chain_lo chain_ref sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ MB, weak-inversion saturation
-XMBL6 module_lo_gate module_lo_gate chain_lo chain_ref sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ MB, weak-inversion saturation
-XMBL7 module_lo_gate module_lo_gate chain_lo chain_ref sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ MB, weak-inversion saturation
-XMBL8 module_lo_gate module_lo_gate chain_lo chain_ref sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ MB, weak-inversion saturation
-
-* replica diodes and followers, 0.5 uA units
-XMDHI gate_hi gate_hi chain_hi chain_hi sky130_fd_pr__pfet_01v8_lvt W=25 L=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ replica of one follower unit, own well
-XMFHI VSS gate_hi VTH_HI VTH_HI sky130_fd_pr__pfet_01v8_lvt W=200 L=1 ad=58.0 as=58.0 pd=400.58 ps=400.58 $ 8 follower units of W=25, one device to save simulation time; own well, wide for low Vsg at ss and -40 C
-
-XMDREF gate_ref gate_ref chain_ref chain_ref sky130_fd_pr__pfet_01v8_lvt W=25 L=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ replica of one follower unit, own well
-XMFREF VSS gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=600 L=1 ad=174.0 as=174.0 pd=1200.58 ps=1200.58 $ 24 follower units of W=25, one device to save simulation time; own well, wide for low Vsg at ss and -40 C
-
-XMDLO gate_lo gate_lo chain_lo chain_lo sky130_fd_pr__pfet_01v8_lvt W=25 L=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ replica of one follower unit, own well
-XMFLO VSS gate_lo VTH_LO VTH_LO sky130_fd_pr__pfet_01v8_lvt W=100 L=1 ad=29.0 as=29.0 pd=200.58 ps=200.58 $ 4 follower units of W=25, one device to save simulation time; own well, wide for low Vsg at ss and -40 C
-
-* precharge follower, same gate as VTH_HI
-XMPPRE1 VPRE IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 uA, the same as the VTH_HI follower
-XMPPRE2 VPRE IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 uA, the same as the VTH_HI follower
-XMPPRE3 VPRE IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 uA, the same as the VTH_HI follower
-XMPPRE4 VPRE IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 uA, the same as the VTH_HI follower
-XMFPRE VSS gate_hi VPRE VPRE sky130_fd_pr__pfet_01v8_lvt W=200 L=1 ad=58.0 as=58.0 pd=400.58 ps=400.58 $ copy of the VTH_HI follower, so a precharge never loads VTH_HI
-
-* divider sets chain_hi near 0.555 VDD
-XR1 VDD divider1 VSS sky130_fd_pr__res_high_po W=0.35 L=160 $ 150 kOhm unit
-XR2 divider1 divider2 VSS sky130_fd_pr__res_high_po W=0.35 L=160 $ 150 kOhm unit
-XR3 divider2 divider3 VSS sky130_fd_pr__res_high_po W=0.35 L=160 $ 150 kOhm unit
-XR4 divider3 chain_hi VSS sky130_fd_pr__res_high_po W=0.35 L=160 $ 150 kOhm unit
-XR5 chain_hi divider4 VSS sky130_fd_pr__res_high_po W=0.35 L=160 $ 150 kOhm unit
-XR6 divider4 divider5 VSS sky130_fd_pr__res_high_po W=0.35 L=160 $ 150 kOhm unit
-XR7 divider5 divider6 VSS sky130_fd_pr__res_high_po W=0.35 L=160 $ 150 kOhm unit
-XR8 divider6 divider7 VSS sky130_fd_pr__res_high_po W=0.35 L=160 $ 150 kOhm unit
-XR9 divider7 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=160 $ 150 kOhm unit
-
-* reference decoupling
-XCREF VREF VSS sky130_fd_pr__cap_mim_m3_1 W=70 L=70 $ 10 pF holds VREF to about 35 mV against a packet's return charge
+* decoupling
+XCREF VREF VSS sky130_fd_pr__cap_mim_m3_1 W=70 L=70 $ 10 pF takes a packet's return charge
 XCHI VTH_HI VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ 2 pF filters the comparator threshold
-XCPRE VPRE VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50 $ 5 pF supplies the precharge charge while the follower recovers
+XCPRE VPRE VSS sky130_fd_pr__cap_mim_m3_1 W=39 L=39 $ 3 pF, small so that the follower settles fast
+XCCHAIN chain_hi VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ 2 pF against the VPRE follower's gate coupling
+
+C_CHAIN_REF chain_ref VSS 20f $ wire-load estimate
+C_GATE_HI gate_hi VSS 10f $ wire-load estimate
+C_GATE_LO gate_lo VSS 10f $ wire-load estimate
+C_VPRE VPRE VSS 100f $ wire-load estimate
 
 .ends threshold
