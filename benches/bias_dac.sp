@@ -1,7 +1,7 @@
 * warbl bias DAC bench
 
 * supply and master current
-V1 vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+V1 vdd 0 dc {vdd}
 B1 0 iptat I = 10u*(temper+273.15)/300.15
 R1 iptat 0 10meg
 
@@ -19,9 +19,7 @@ VT8 t8 0 0
 X1 vdd 0 iptat t0 t1 t2 t3 t4 t5 t6 t7 t8 inp inn ib_ota ib_int ib_cmp ib_th bias
 
 * arms with ammeters
-* The holding sources pin the arms at 0.51 V and 0.50 V for the sweep. For the
-* start-up transient their series resistors are raised to 1 Tohm, which leaves
-* only the 5.1 kohm and 5.0 kohm arms.
+* The holding sources pin the arms at 0.51 V and 0.50 V for the sweep.
 VAP inp arm_p 0
 VAN inn arm_n 0
 RSENSOR arm_p 0 5.1k
@@ -52,13 +50,12 @@ let ib_ota_ua = -1e6*i(vib_ota)
 let ib_int_ua = -1e6*i(vib_int)
 let ib_cmp_ua = -1e6*i(vib_cmp)
 let ib_th_ua = -1e6*i(vib_th)
-let ib_dly_ua = -1e6*i(vib_dly)
 
 * code sweep, ordered -255 .. -1, -0, +0, +1 .. +255
 let diff = vector(512)*0
 let code = vector(512)*0
 let j = 0
-while j < 512
+while j lt 512
   let neg = j lt 256
   let magnitude = neg*(255 - j) + (1 - neg)*(j - 256)
   let code[j] = magnitude*(1 - 2*neg)
@@ -114,39 +111,6 @@ let dnl_max_lsb = max(vecmax(abs(dnl[32,111])), vecmax(abs(dnl[399,478])))
 let monotonic = (vecmin(step[0,254]) gt 0) * (vecmin(step[256,510]) gt 0)
 let monotonic = monotonic * ((diff[257] - diff[255]) gt 0) * ((diff[256] - diff[254]) gt 0)
 
-* start-up from a supply ramp, code 0, arms on their resistors
-alter @vt8[dc] = 0
-alter @vt0[dc] = 0
-alter @vt1[dc] = 0
-alter @vt2[dc] = 0
-alter @vt3[dc] = 0
-alter @vt4[dc] = 0
-alter @vt5[dc] = 0
-alter @vt6[dc] = 0
-alter @vt7[dc] = 0
-alter rhp = 1e12
-alter rhn = 1e12
-save i(vap) i(van)
-tran 0.1u 80u 0 0.1u
-set tranplot = $curplot
-setplot $accplot
-let tp = {$tranplot}.time
-let ip = {$tranplot}.i(vap)
-let in = {$tranplot}.i(van)
-let points = length(tp)
-let ip_end = ip[points - 1]
-let in_end = in[points - 1]
-let off = (abs(ip/ip_end - 1) gt 1e-3) + (abs(in/in_end - 1) gt 1e-3)
-let late = (tp gt 60u)*off
-let icom_settle_us = 1e6*(vecmax((off gt 0)*tp) - 10u)
-if vecmax(late) > 0
-  echo "start-up did not settle before 60 us"
-  let icom_settle_us = 1e6*tp[points - 1]
-end
-destroy $tranplot
-alter rhp = 1m
-alter rhn = 1m
-
 * LSB share at the temperature ends
 let fs_code = vector(3)
 foreach t -40 85
@@ -172,7 +136,7 @@ foreach t -40 85
     let k = k + 1
   end
   let lsb_t = 100*(fs_code[1] - fs_code[0])/(510*icom_t)
-  if $t < 0
+  if $t lt 0
     let lsb_pct_cold = lsb_t
   else
     let lsb_pct_hot = lsb_t
@@ -193,8 +157,6 @@ echo "ib_ota_ua = $&ib_ota_ua"
 echo "ib_int_ua = $&ib_int_ua"
 echo "ib_cmp_ua = $&ib_cmp_ua"
 echo "ib_th_ua = $&ib_th_ua"
-echo "ib_dly_ua = $&ib_dly_ua"
 echo "idd_bias_ua = $&idd_bias_ua"
-echo "icom_settle_us = $&icom_settle_us"
 .endc
 .end

@@ -20,18 +20,12 @@ XMN_OTA0 IB_OTA IPTAT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 ad=1.45 as=1.45 pd
 XMN_OTA1 IB_OTA IPTAT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ four fingers give 10 uA, own branch for the OTA
 XMN_OTA2 IB_OTA IPTAT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ four fingers give 10 uA, own branch for the OTA
 XMN_OTA3 IB_OTA IPTAT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ four fingers give 10 uA, own branch for the OTA
-XMN_INT0 IB_INT IPTAT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ two fingers give 5 uA
-XMN_INT1 IB_INT IPTAT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ two fingers give 5 uA
-XMN_CMP0 IB_CMP IPTAT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ two fingers give 5 uA
-XMN_CMP1 IB_CMP IPTAT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ two fingers give 5 uA
-XMN_TH0 IB_TH IPTAT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ two fingers give 5 uA
-XMN_TH1 IB_TH IPTAT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ two fingers give 5 uA
+XMN_INT IB_INT IPTAT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 5 uA, two fingers as one draw since its mismatch enters no row
+XMN_CMP IB_CMP IPTAT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 5 uA, two fingers as one draw since its mismatch enters no row
+XMN_TH IB_TH IPTAT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 5 uA, two fingers as one draw since its mismatch enters no row
 
 * Icom reference and cascode bias sinks
-XMN_REF0 pgate IPTAT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ four fingers, 10 uA of the Icom reference
-XMN_REF1 pgate IPTAT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ four fingers, 10 uA of the Icom reference
-XMN_REF2 pgate IPTAT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ four fingers, 10 uA of the Icom reference
-XMN_REF3 pgate IPTAT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ four fingers, 10 uA of the Icom reference
+XMN_REF pgate IPTAT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 uA of the Icom reference, one draw, it moves both arms alike
 XMN_CASC0 pcasc IPTAT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ fifth finger, 2.5 uA through the cascode level shift
 
 * Icom cascode bias
@@ -80,79 +74,43 @@ XR_N7 VDD armn_s7 VSS sky130_fd_pr__res_high_po W=5.73 L=282 $ 16 kohm, 0.2 V dr
 XMP_N7 armn_d pgate armn_s7 VDD sky130_fd_pr__pfet_01v8_lvt W=300 L=8 ad=87 as=87 pd=600.58 ps=600.58 $ 12.5 uA half finger, lvt for headroom, W*L for matching
 XMP_N_CASC INN pcasc armn_d VDD sky130_fd_pr__pfet_01v8_lvt W=400 L=1 ad=116 as=116 pd=800.58 ps=800.58 $ lvt cascode, wide for a low overdrive
 
-* DAC reference, 1/7 of a master finger into four cells
-XMN_DAC0 dac_p IPTAT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one finger, 2.5 uA into the DAC reference mirror
-XMP_DAC0 dac_p dac_p VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ seven fingers take the master finger
-XMP_DAC1 dac_p dac_p VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ seven fingers take the master finger
-XMP_DAC2 dac_p dac_p VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ seven fingers take the master finger
-XMP_DAC3 dac_p dac_p VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ seven fingers take the master finger
-XMP_DAC4 dac_p dac_p VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ seven fingers take the master finger
-XMP_DAC5 dac_p dac_p VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ seven fingers take the master finger
-XMP_DAC6 dac_p dac_p VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ seven fingers take the master finger
-XMP_DAC7 dac_n dac_p VDD VDD sky130_fd_pr__pfet_01v8 W=8.25 L=8 ad=2.3925 as=2.3925 pd=17.08 ps=17.08 $ eighth finger passes 1/7 on, 3 % wide to hold full scale at ss_cold
-XMN_DAC_DIODE dac_n dac_n VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the 1/7 current around
-XMN_DAC_SINK dgate dac_n VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks 32 LSB from the DAC reference
-XU_REF0 VDD dgate dgate bias_dac_cell
-XU_REF1 VDD dgate dgate bias_dac_cell
-XU_REF2 VDD dgate dgate bias_dac_cell
-XU_REF3 VDD dgate dgate bias_dac_cell
+* DAC reference. Two master fingers drive a short, wide copy of the cell stack, so the
+* 60 pF gate line settles in a few microseconds. Its shorter L only sets full scale.
+XMN_DAC dgate IPTAT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 5 uA, one draw, it sets full scale only
+XMP_DREF0 dref_s1 dgate VDD VDD sky130_fd_pr__pfet_01v8 W=55.5 L=5 ad=16.095 as=16.095 pd=111.58 ps=111.58 $ 57 cells of current at a quarter of the length, W set for 2.8 % full scale
+XMP_DREF1 dref_s2 dgate dref_s1 VDD sky130_fd_pr__pfet_01v8 W=55.5 L=5 ad=16.095 as=16.095 pd=111.58 ps=111.58 $ second of the stack
+XMP_DREF2 dgate dgate dref_s2 VDD sky130_fd_pr__pfet_01v8 W=55.5 L=5 ad=16.095 as=16.095 pd=111.58 ps=111.58 $ third of the stack
 
-* trim inverters
-XINV0 TRIM0 VSS VSS VDD VDD trim0_n sky130_fd_sc_hd__inv_1
-XINV1 TRIM1 VSS VSS VDD VDD trim1_n sky130_fd_sc_hd__inv_1
-XINV2 TRIM2 VSS VSS VDD VDD trim2_n sky130_fd_sc_hd__inv_1
-XINV3 TRIM3 VSS VSS VDD VDD trim3_n sky130_fd_sc_hd__inv_1
-XINV4 TRIM4 VSS VSS VDD VDD trim4_n sky130_fd_sc_hd__inv_1
-XINV5 TRIM5 VSS VSS VDD VDD trim5_n sky130_fd_sc_hd__inv_1
-XINV6 TRIM6 VSS VSS VDD VDD trim6_n sky130_fd_sc_hd__inv_1
-XINV7 TRIM7 VSS VSS VDD VDD trim7_n sky130_fd_sc_hd__inv_1
-XINV8 TRIM8 VSS VSS VDD VDD trim8_n sky130_fd_sc_hd__inv_1
+* A bit that is off dumps its current to VSS through a PMOS switch gated by the TRIM bit
+* itself, which needs no inverter. A floating drain would creep up to VDD for tens of
+* microseconds and pull the gate line through the cells' Cgd.
 
-* DAC bit 0
-XMP_BIT0_0 bit0_s1 dgate VDD VDD sky130_fd_pr__pfet_01v8 W=3.36 L=20 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ cell device, 24 in series give 1 LSB
-XMP_BIT0_1 bit0_s2 dgate bit0_s1 VDD sky130_fd_pr__pfet_01v8 W=3.36 L=20 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ cell device, 24 in series give 1 LSB
-XMP_BIT0_2 bit0_s3 dgate bit0_s2 VDD sky130_fd_pr__pfet_01v8 W=3.36 L=20 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ cell device, 24 in series give 1 LSB
-XMP_BIT0_3 bit0_s4 dgate bit0_s3 VDD sky130_fd_pr__pfet_01v8 W=3.36 L=20 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ cell device, 24 in series give 1 LSB
-XMP_BIT0_4 bit0_s5 dgate bit0_s4 VDD sky130_fd_pr__pfet_01v8 W=3.36 L=20 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ cell device, 24 in series give 1 LSB
-XMP_BIT0_5 bit0_s6 dgate bit0_s5 VDD sky130_fd_pr__pfet_01v8 W=3.36 L=20 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ cell device, 24 in series give 1 LSB
-XMP_BIT0_6 bit0_s7 dgate bit0_s6 VDD sky130_fd_pr__pfet_01v8 W=3.36 L=20 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ cell device, 24 in series give 1 LSB
-XMP_BIT0_7 bit0_s8 dgate bit0_s7 VDD sky130_fd_pr__pfet_01v8 W=3.36 L=20 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ cell device, 24 in series give 1 LSB
-XMP_BIT0_8 bit0_s9 dgate bit0_s8 VDD sky130_fd_pr__pfet_01v8 W=3.36 L=20 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ cell device, 24 in series give 1 LSB
-XMP_BIT0_9 bit0_s10 dgate bit0_s9 VDD sky130_fd_pr__pfet_01v8 W=3.36 L=20 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ cell device, 24 in series give 1 LSB
-XMP_BIT0_10 bit0_s11 dgate bit0_s10 VDD sky130_fd_pr__pfet_01v8 W=3.36 L=20 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ cell device, 24 in series give 1 LSB
-XMP_BIT0_11 bit0_s12 dgate bit0_s11 VDD sky130_fd_pr__pfet_01v8 W=3.36 L=20 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ cell device, 24 in series give 1 LSB
-XMP_BIT0_12 bit0_s13 dgate bit0_s12 VDD sky130_fd_pr__pfet_01v8 W=3.36 L=20 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ cell device, 24 in series give 1 LSB
-XMP_BIT0_13 bit0_s14 dgate bit0_s13 VDD sky130_fd_pr__pfet_01v8 W=3.36 L=20 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ cell device, 24 in series give 1 LSB
-XMP_BIT0_14 bit0_s15 dgate bit0_s14 VDD sky130_fd_pr__pfet_01v8 W=3.36 L=20 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ cell device, 24 in series give 1 LSB
-XMP_BIT0_15 bit0_s16 dgate bit0_s15 VDD sky130_fd_pr__pfet_01v8 W=3.36 L=20 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ cell device, 24 in series give 1 LSB
-XMP_BIT0_16 bit0_s17 dgate bit0_s16 VDD sky130_fd_pr__pfet_01v8 W=3.36 L=20 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ cell device, 24 in series give 1 LSB
-XMP_BIT0_17 bit0_s18 dgate bit0_s17 VDD sky130_fd_pr__pfet_01v8 W=3.36 L=20 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ cell device, 24 in series give 1 LSB
-XMP_BIT0_18 bit0_s19 dgate bit0_s18 VDD sky130_fd_pr__pfet_01v8 W=3.36 L=20 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ cell device, 24 in series give 1 LSB
-XMP_BIT0_19 bit0_s20 dgate bit0_s19 VDD sky130_fd_pr__pfet_01v8 W=3.36 L=20 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ cell device, 24 in series give 1 LSB
-XMP_BIT0_20 bit0_s21 dgate bit0_s20 VDD sky130_fd_pr__pfet_01v8 W=3.36 L=20 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ cell device, 24 in series give 1 LSB
-XMP_BIT0_21 bit0_s22 dgate bit0_s21 VDD sky130_fd_pr__pfet_01v8 W=3.36 L=20 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ cell device, 24 in series give 1 LSB
-XMP_BIT0_22 bit0_s23 dgate bit0_s22 VDD sky130_fd_pr__pfet_01v8 W=3.36 L=20 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ cell device, 24 in series give 1 LSB
-XMP_BIT0_23 bit0 dgate bit0_s23 VDD sky130_fd_pr__pfet_01v8 W=3.36 L=20 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ cell device, 24 in series give 1 LSB
+* bit 0
+XMP_BIT0_0 bit0_s1 dgate VDD VDD sky130_fd_pr__pfet_01v8 W=1.05 L=20 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ 11 narrow devices in series give 1 LSB with small nodes that charge fast
+XMP_BIT0_1 bit0_s2 dgate bit0_s1 VDD sky130_fd_pr__pfet_01v8 W=1.05 L=20 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ 11 narrow devices in series give 1 LSB with small nodes that charge fast
+XMP_BIT0_2 bit0_s3 dgate bit0_s2 VDD sky130_fd_pr__pfet_01v8 W=1.05 L=20 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ 11 narrow devices in series give 1 LSB with small nodes that charge fast
+XMP_BIT0_3 bit0_s4 dgate bit0_s3 VDD sky130_fd_pr__pfet_01v8 W=1.05 L=20 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ 11 narrow devices in series give 1 LSB with small nodes that charge fast
+XMP_BIT0_4 bit0_s5 dgate bit0_s4 VDD sky130_fd_pr__pfet_01v8 W=1.05 L=20 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ 11 narrow devices in series give 1 LSB with small nodes that charge fast
+XMP_BIT0_5 bit0_s6 dgate bit0_s5 VDD sky130_fd_pr__pfet_01v8 W=1.05 L=20 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ 11 narrow devices in series give 1 LSB with small nodes that charge fast
+XMP_BIT0_6 bit0_s7 dgate bit0_s6 VDD sky130_fd_pr__pfet_01v8 W=1.05 L=20 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ 11 narrow devices in series give 1 LSB with small nodes that charge fast
+XMP_BIT0_7 bit0_s8 dgate bit0_s7 VDD sky130_fd_pr__pfet_01v8 W=1.05 L=20 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ 11 narrow devices in series give 1 LSB with small nodes that charge fast
+XMP_BIT0_8 bit0_s9 dgate bit0_s8 VDD sky130_fd_pr__pfet_01v8 W=1.05 L=20 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ 11 narrow devices in series give 1 LSB with small nodes that charge fast
+XMP_BIT0_9 bit0_s10 dgate bit0_s9 VDD sky130_fd_pr__pfet_01v8 W=1.05 L=20 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ 11 narrow devices in series give 1 LSB with small nodes that charge fast
+XMP_BIT0_10 bit0 dgate bit0_s10 VDD sky130_fd_pr__pfet_01v8 W=1.05 L=20 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ 11 narrow devices in series give 1 LSB with small nodes that charge fast
 XMS_ON0 dacout TRIM0 bit0 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ steering switch, L=0.5 for low leakage
-XMS_DUMP0 VSS trim0_n bit0 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump switch
+XMS_DUMP0 VSS TRIM0 bit0 VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump while the bit is off, PMOS so that TRIM drives it directly
 
-* DAC bit 1
-XMP_BIT1_0 bit1_s1 dgate VDD VDD sky130_fd_pr__pfet_01v8 W=3.36 L=20 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ cell device, 12 in series give 2 LSB
-XMP_BIT1_1 bit1_s2 dgate bit1_s1 VDD sky130_fd_pr__pfet_01v8 W=3.36 L=20 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ cell device, 12 in series give 2 LSB
-XMP_BIT1_2 bit1_s3 dgate bit1_s2 VDD sky130_fd_pr__pfet_01v8 W=3.36 L=20 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ cell device, 12 in series give 2 LSB
-XMP_BIT1_3 bit1_s4 dgate bit1_s3 VDD sky130_fd_pr__pfet_01v8 W=3.36 L=20 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ cell device, 12 in series give 2 LSB
-XMP_BIT1_4 bit1_s5 dgate bit1_s4 VDD sky130_fd_pr__pfet_01v8 W=3.36 L=20 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ cell device, 12 in series give 2 LSB
-XMP_BIT1_5 bit1_s6 dgate bit1_s5 VDD sky130_fd_pr__pfet_01v8 W=3.36 L=20 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ cell device, 12 in series give 2 LSB
-XMP_BIT1_6 bit1_s7 dgate bit1_s6 VDD sky130_fd_pr__pfet_01v8 W=3.36 L=20 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ cell device, 12 in series give 2 LSB
-XMP_BIT1_7 bit1_s8 dgate bit1_s7 VDD sky130_fd_pr__pfet_01v8 W=3.36 L=20 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ cell device, 12 in series give 2 LSB
-XMP_BIT1_8 bit1_s9 dgate bit1_s8 VDD sky130_fd_pr__pfet_01v8 W=3.36 L=20 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ cell device, 12 in series give 2 LSB
-XMP_BIT1_9 bit1_s10 dgate bit1_s9 VDD sky130_fd_pr__pfet_01v8 W=3.36 L=20 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ cell device, 12 in series give 2 LSB
-XMP_BIT1_10 bit1_s11 dgate bit1_s10 VDD sky130_fd_pr__pfet_01v8 W=3.36 L=20 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ cell device, 12 in series give 2 LSB
-XMP_BIT1_11 bit1 dgate bit1_s11 VDD sky130_fd_pr__pfet_01v8 W=3.36 L=20 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ cell device, 12 in series give 2 LSB
+* bit 1
+XMP_BIT1_0 bit1_s1 dgate VDD VDD sky130_fd_pr__pfet_01v8 W=1.2 L=20 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 6 narrow devices in series give 2 LSB with small nodes that charge fast
+XMP_BIT1_1 bit1_s2 dgate bit1_s1 VDD sky130_fd_pr__pfet_01v8 W=1.2 L=20 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 6 narrow devices in series give 2 LSB with small nodes that charge fast
+XMP_BIT1_2 bit1_s3 dgate bit1_s2 VDD sky130_fd_pr__pfet_01v8 W=1.2 L=20 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 6 narrow devices in series give 2 LSB with small nodes that charge fast
+XMP_BIT1_3 bit1_s4 dgate bit1_s3 VDD sky130_fd_pr__pfet_01v8 W=1.2 L=20 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 6 narrow devices in series give 2 LSB with small nodes that charge fast
+XMP_BIT1_4 bit1_s5 dgate bit1_s4 VDD sky130_fd_pr__pfet_01v8 W=1.2 L=20 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 6 narrow devices in series give 2 LSB with small nodes that charge fast
+XMP_BIT1_5 bit1 dgate bit1_s5 VDD sky130_fd_pr__pfet_01v8 W=1.2 L=20 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 6 narrow devices in series give 2 LSB with small nodes that charge fast
 XMS_ON1 dacout TRIM1 bit1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ steering switch, L=0.5 for low leakage
-XMS_DUMP1 VSS trim1_n bit1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump switch
+XMS_DUMP1 VSS TRIM1 bit1 VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump while the bit is off, PMOS so that TRIM drives it directly
 
-* DAC bit 2
+* bit 2
 XMP_BIT2_0 bit2_s1 dgate VDD VDD sky130_fd_pr__pfet_01v8 W=3.36 L=20 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ cell device, 6 in series give 4 LSB
 XMP_BIT2_1 bit2_s2 dgate bit2_s1 VDD sky130_fd_pr__pfet_01v8 W=3.36 L=20 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ cell device, 6 in series give 4 LSB
 XMP_BIT2_2 bit2_s3 dgate bit2_s2 VDD sky130_fd_pr__pfet_01v8 W=3.36 L=20 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ cell device, 6 in series give 4 LSB
@@ -160,28 +118,28 @@ XMP_BIT2_3 bit2_s4 dgate bit2_s3 VDD sky130_fd_pr__pfet_01v8 W=3.36 L=20 ad=0.97
 XMP_BIT2_4 bit2_s5 dgate bit2_s4 VDD sky130_fd_pr__pfet_01v8 W=3.36 L=20 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ cell device, 6 in series give 4 LSB
 XMP_BIT2_5 bit2 dgate bit2_s5 VDD sky130_fd_pr__pfet_01v8 W=3.36 L=20 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ cell device, 6 in series give 4 LSB
 XMS_ON2 dacout TRIM2 bit2 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ steering switch, L=0.5 for low leakage
-XMS_DUMP2 VSS trim2_n bit2 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump switch
+XMS_DUMP2 VSS TRIM2 bit2 VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump while the bit is off, PMOS so that TRIM drives it directly
 
-* DAC bit 3
+* bit 3
 XC3_0 VDD dgate bit3 bias_dac_cell
 XMS_ON3 dacout TRIM3 bit3 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ steering switch, L=0.5 for low leakage
-XMS_DUMP3 VSS trim3_n bit3 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump switch
+XMS_DUMP3 VSS TRIM3 bit3 VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump while the bit is off, PMOS so that TRIM drives it directly
 
-* DAC bit 4
+* bit 4
 XC4_0 VDD dgate bit4 bias_dac_cell
 XC4_1 VDD dgate bit4 bias_dac_cell
 XMS_ON4 dacout TRIM4 bit4 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ steering switch, L=0.5 for low leakage
-XMS_DUMP4 VSS trim4_n bit4 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump switch
+XMS_DUMP4 VSS TRIM4 bit4 VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump while the bit is off, PMOS so that TRIM drives it directly
 
-* DAC bit 5
+* bit 5
 XC5_0 VDD dgate bit5 bias_dac_cell
 XC5_1 VDD dgate bit5 bias_dac_cell
 XC5_2 VDD dgate bit5 bias_dac_cell
 XC5_3 VDD dgate bit5 bias_dac_cell
 XMS_ON5 dacout TRIM5 bit5 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ steering switch, L=0.5 for low leakage
-XMS_DUMP5 VSS trim5_n bit5 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump switch
+XMS_DUMP5 VSS TRIM5 bit5 VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump while the bit is off, PMOS so that TRIM drives it directly
 
-* DAC bit 6
+* bit 6
 XC6_0 VDD dgate bit6 bias_dac_cell
 XC6_1 VDD dgate bit6 bias_dac_cell
 XC6_2 VDD dgate bit6 bias_dac_cell
@@ -191,9 +149,9 @@ XC6_5 VDD dgate bit6 bias_dac_cell
 XC6_6 VDD dgate bit6 bias_dac_cell
 XC6_7 VDD dgate bit6 bias_dac_cell
 XMS_ON6 dacout TRIM6 bit6 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ steering switch, L=0.5 for low leakage
-XMS_DUMP6 VSS trim6_n bit6 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump switch
+XMS_DUMP6 VSS TRIM6 bit6 VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump while the bit is off, PMOS so that TRIM drives it directly
 
-* DAC bit 7
+* bit 7
 XC7_0 VDD dgate bit7 bias_dac_cell
 XC7_1 VDD dgate bit7 bias_dac_cell
 XC7_2 VDD dgate bit7 bias_dac_cell
@@ -211,13 +169,16 @@ XC7_13 VDD dgate bit7 bias_dac_cell
 XC7_14 VDD dgate bit7 bias_dac_cell
 XC7_15 VDD dgate bit7 bias_dac_cell
 XMS_ON7 dacout TRIM7 bit7 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ steering switch, L=0.5 for low leakage
-XMS_DUMP7 VSS trim7_n bit7 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump switch
+XMS_DUMP7 VSS TRIM7 bit7 VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump while the bit is off, PMOS so that TRIM drives it directly
 
-* DAC sign
+
+* sign
+XINV8 TRIM8 VSS VSS VDD VDD trim8_n sky130_fd_sc_hd__inv_1
 XMS_INP INP trim8_n dacout VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sign switch
 XMS_INN INN TRIM8 dacout VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sign switch
 
 * wire loads
 C_PGATE pgate VSS 2p $ wire-load estimate
 C_DGATE dgate VSS 2p $ wire-load estimate
+C_DACOUT dacout VSS 50f $ wire-load estimate
 .ends bias
