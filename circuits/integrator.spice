@@ -64,9 +64,4 @@ XS_B1S QB1 SUM UPS_B UPS_B_B VDD VSS integrator_tg
 XS_B2S QB2 SUM DNS_B DNS_B_B VDD VSS integrator_tg
 XS_B1R QB1 VREF DNS_B DNS_B_B VDD VSS integrator_tg
 
-C_SUM SUM VSS 20f $ wire-load estimate
-C_OUT OUT VSS 40f $ wire-load estimate
-C_CDS CDS VSS 10f $ wire-load estimate
-C_QA QA1 VSS 15f $ wire-load estimate
-C_QB QB1 VSS 15f $ wire-load estimate
 .ends integrator

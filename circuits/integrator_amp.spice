@@ -22,5 +22,4 @@ XM7 OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=2 ad=6.96 as=6.96 pd=48.58 ps=
 XRZ A CZ VSS sky130_fd_pr__res_high_po W=0.69 L=19.3 $ about 9 kohm, a width the layout generator draws, puts the Miller zero under the second pole
 XCC CZ OUT sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ 1 pF, phase margin over 60 deg with SUM within 0.5 mV at tt
 
-C_A A VSS 10f $ wire-load estimate
 .ends integrator_amp

@@ -53,9 +53,4 @@ XMPC3 X3 Y3 Z3 VDD sky130_fd_pr__pfet_01v8_lvt W=600 L=1 ad=174 as=174 pd=1200.5
 XMPC4 IOUT Y3 Z4 VDD sky130_fd_pr__pfet_01v8_lvt W=600 L=1 ad=174 as=174 pd=1200.58 ps=1200.58 $ matches XMPC3
 XR3 X3 Y3 VSS sky130_fd_pr__res_high_po W=0.69 L=11 $ about 5 kohm, a width the layout generator draws, cascode gate 0.15 V under the mirror gate
 
-C_TAIL TAIL VSS 100f $ wire-load estimate
-C_D1 D1 VSS 50f $ wire-load estimate
-C_D2 D2 VSS 50f $ wire-load estimate
-C_Y3 Y3 VSS 30f $ wire-load estimate
-C_OUT IOUT VSS 50f $ wire-load estimate
 .ends preamp
