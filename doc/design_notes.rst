@@ -121,3 +121,102 @@ Transient an order too slow
 Noise bench found a second operating point
    The DC servo that holds OUT at VREF also admits a solution with SUM below ground, which read
    184 uVrms. A nodeset at VREF starts the search on the right side.
+
+Second round: clocked sequencer, new device targets, drawn core
+----------------------------------------------------------------
+
+Figures in this part are schematic runs of the block benches named, unless they say extracted.
+
+Preamplifier offset ran the trim to the rail at ss_cold
+   The regular-Vt PMOS output mirror needed about 1.47 V of Vsg, so the NMOS mirror drains sat
+   0.15 V from SUM and the output carried -1.75 uA at zero input. The output mirror is now
+   pfet_01v8_lvt (W = 60, L = 4) with a self-biased cascode, and both NMOS outputs are cascoded.
+   The offset reads 0.010, 0.015 and 0.042 uA at tt, ss_cold and ff_hot (``preamp_op``), and
+   stays under 0.06 uA with the output anywhere between 0.74 and 0.98 V, the range VREF takes.
+
+Pair in triode at ff_hot
+   40 um loads sat at 0.77 V, which left a weak-inversion pair under 80 mV of Vsd with the arms
+   at 0.61 V. The loads are W = 200, L = 10 with a cascode, and the benches now drive the arms at
+   0.51 T/300.15 V. Pair Vsd is 325, 380 and 270 mV and the worst device margin 144, 141 and
+   109 mV (``preamp_op``, ``preamp_devices``). Noise fell to 2.44, 2.42 and 2.43 uVrms.
+
+Gm Ut/Ibias drift, three attempts (``preamp_gm_drift``, 2 % limit, still open)
+   1. Plain PTAT tail of six fingers a side: -9.2 / +7.9 % at tt from 27 C to -40 and 85 C, so
+      the tail must be shaped.
+   2. A near-flat current (an lvt Vgs across a poly resistor) added to the PTAT reference, 5 to
+      7 uA of 15 uA: +1.5 / +1.6 % at tt and 3.1 % at ff_hot. The shape is convex, so both ends
+      stay high.
+   3. A sweep of 153 sizings of that shaper (resistor 60 to 220 um, stack width 2 to 80,
+      follower width 3 to 80, stack current 2.5 to 10 uA): the best worst case is 2.05, 2.54 and
+      2.41 % at tt, ss_cold and ff_hot, with about 3 % between ss and ff at -40 C.
+   A concave correction (subtracting a super-PTAT current) is needed for +-1 %; it was not built.
+   The channel's own ``drift`` row, which also holds Vth, is the figure that the specification
+   judges.
+
+SUM error while integrating, three attempts (``integrator_sum_error``, 0.5 mV, open at ff_hot)
+   1. A two-stage Miller amplifier with a 15 uA input tail and 1.17 pF: 0.97 mV. The error is
+      I Cc/(Cint gm1) plus a systematic offset.
+   2. 20 uA tail and W = 40 lvt inputs: the dynamic part fell to +-0.4 mV.
+   3. 1 pF Miller capacitor with a 9 kohm zero resistor and the second stage at 15 um: 0.41,
+      0.46 and 0.66 mV on the schematic, 0.48 mV at tt extracted. A +0.33 mV systematic offset
+      remains at ff_hot.
+   A larger gm1 or a cascoded first stage would cut the offset's spread; it was not tried.
+
+Threshold module 17 % from PTAT
+   The kit's pfet_01v8_lvt weak-inversion slope does not follow the body effect. The modules are
+   now nfet_01v8, each in its own well tied to its source, at about 1 uA a W = 3, L = 8 unit,
+   near moderate inversion, where the slope lands on PTAT. Deep weak inversion stayed at +2.2 /
+   -1.0 % with ideal PTAT currents. Drain resistors give every follower the same Vsd, so their
+   DIBL cancels (worth about 4 mV). Vth is 0.94, 0.94 and 0.97 % from PTAT (``threshold_vth``),
+   a thin margin against 1 %.
+
+Precharge moved the comparator threshold
+   VTH_HI dipped 36 to 38 mV at every precharge. VPRE has its own 15 uA follower with 3 pF, and
+   VTH_HI now moves 0.53, 0.27 and 0.88 mV; VPRE is back within 0.1 % of VTH_HI in 213, 285 and
+   178 ns. The packet voltage is still 0.5 to 2 % low 400 ns after a make, because VREF (10 pF,
+   10 uA follower) recovers with a time constant of about 150 ns; 5 pF gave -1.45 % at ss_cold.
+
+DAC took 200 us to start
+   The 0.36 uA reference drove about 60 pF of gate line. Two master fingers (5 uA) now feed a
+   short, wide reference stack, off bits dump through PMOS switches gated by their own TRIM bit,
+   and bits 0 and 1 are short stacks of narrow devices. Every bias line is within 0.1 % and the
+   DAC current within 0.5 nA 22.8, 25.5 and 21.8 us after the supply ramp (``bias_settle``).
+
+DAC device count, three attempts (target: far fewer than the first cut's 150)
+   1. Two-device stacks (W = 4, 16 LSB a unit) with width-trimmed low bits, 52 devices: worst of
+      10 samples 0.45 LSB, because a 40 um stack is too short for matching.
+   2. Four-device stacks (W = 16, 32 LSB a unit) with width-trimmed low bits, 62 devices: 0.19
+      LSB at tt, but 0.88 at ss_cold and 0.31 at ff_hot, since narrow bits drift 3 to 25 %
+      against the wide unit over corner and temperature.
+   3. The first cut's W = 3.36 cells, where ratios are set by stacking one device, with the fast
+      reference and PMOS dumps: 116 current-source devices, DNL 0.264 LSB worst of 10 samples.
+   An R-2R ladder of identical devices with cascoded outputs would cut the count; it was not
+   built.
+
+Comparator too slow for its 40 ns row
+   L = 2 diode loads and a 1.1 cross-coupled ratio gave 101 ns at 10 mV. The loads and pull-ups are
+   now L = 1 and the mirror L = 1, with the cross-coupled pair kept at 1.1 times the diode: 26,
+   28 and 22 ns, with 2 to 3 mV of hysteresis. The clocked sequencer's synchronisers and hold-off
+   take over the job of ignoring a second edge.
+
+Layout
+------
+
+Generated cells saved on a coarser grid
+   Magic saves a generated cell on a 10 nm grid, without its magscale line, when every coordinate
+   allows, and the layout script read such a device at half its size. The shape reader now scales
+   by the magscale line.
+
+Snaked resistors came out short in LVS
+   Extraction takes about 2.6 widths off a snake's drawn length at each bend, so a five-segment
+   105 um resistor extracted at 101.4 um. The script lengthens the segments by that amount; a
+   three-segment snake still came out 3.9 % short, so every snake has five segments.
+
+Resistor widths without a generator
+   The generator draws high-sheet poly at 0.35, 0.69, 1.41, 2.85 and 5.73 um only. The W = 1
+   resistors of the preamplifier's cascode bias and the Miller zero are W = 0.69 with the same
+   number of squares.
+
+Latch-up distance from a single tap
+   One tap a device left the far diffusion of the 25 um fingers more than 15 um away. Each device
+   now has tap strips under it and over its gate contacts, joined on local interconnect.
