@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""warbl whole-channel testbench: DC trim search, then transient runs, then the figures.
-
-Run by signoff as a command bench, once per corner and mismatch sample, with SIGNOFF_HEADER,
-SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD set. The trim search and every
-transient of one run share a single ngspice process, so they see the same mismatch draw.
-"""
+"""warbl whole-channel testbench, with the sequencer co-simulated in Icarus."""
 
 import os
 import pathlib
@@ -23,10 +18,11 @@ T_RESET = 2e-6
 T_CLAMP = 2.2e-6
 EDGE = 2e-9
 RAMP = 10e-6
-SHORTEST = 200e-9  # below the shortest hold-off, so a closer pair of toggles is no real packet
 WINDOW = 12.5e-6
-STEP = 10e-9  # also the largest time step; ngspice would otherwise take up to tstop/50
-SAVED = ["v(spk_up)", "v(spk_dn)", "v(xdut.out)", "v(xdut.xint.sum)", "v(inp)", "v(inn)", "i(vdd)"]
+STEP = 50e-9  # largest time step; the step bench runs it against half of it
+SEQUENCER = ROOT / "build/sequencer_cosim"
+PHASES = ["pre_a", "ups_a", "dns_a", "pre_b", "ups_b", "dns_b"]
+SAVED = ["v(ev_up)", "v(ev_dn)", "v(up)", "v(dn)", "v(xdut.out)", "v(xdut.xint.sum)", "v(inp)", "v(inn)", "i(vdd)"]
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -54,16 +50,33 @@ def kit_cell(name):
 
 
 class Deck:
-    """Builds the ngspice deck: bench circuit, trim search and transient runs."""
+    """One bench circuit and the ngspice runs made on it.
 
-    def __init__(self, env, mode):
+    The co-simulated sequencer works in the first analysis of an ngspice process only, so every
+    transient runs in a process of its own. Each process reads the same circuit text, so a
+    mismatch sample draws the same devices in all of them.
+    """
+
+    def __init__(self, env, mode, supply_ramp=False, windows=None):
         self.env = env
         self.vdd = float(env["SIGNOFF_VDD"])
-        self.lines = []
         self.mode = mode
+        self.folder = pathlib.Path(env["SIGNOFF_DIR"])
+        self.lines = []
+        self.logs = []
+        self.text = self.circuit(supply_ramp, windows)
+        (self.folder / ".spiceinit").write_text(SPICEINIT)
+        (self.folder / "buffer.spice").write_text(kit_cell("sky130_fd_sc_hd__buf_2") + "\n")
+        (self.folder / "nodeset.spice").write_text("* no nodesets yet\n")
 
-    def circuit(self, supply_ramp=False, windows=None):
+    def circuit(self, supply_ramp, windows):
         vdd = self.vdd
+        if not SEQUENCER.exists():
+            raise SystemExit(f"channel bench: {SEQUENCER} missing, run make rtl first")
+        phases = " ".join(PHASES)
+        digital = " ".join(f"d_{name}" for name in PHASES)
+        sources = " ".join(f"{name}_src" for name in PHASES)
+        buffers = "\n".join(f"xb{name} {name}_src 0 0 vdig vdig {name} sky130_fd_sc_hd__buf_2" for name in PHASES)
         supply = f"vdd vdd 0 dc {vdd}" + (f" pwl(0 0 {RAMP} {vdd})" if supply_ramp else "")
         rst, clamp = sequence(vdd, windows or [0.0])
         return f"""* warbl channel bench, {self.mode}
@@ -71,6 +84,7 @@ class Deck:
 .include {self.env['SIGNOFF_NETLIST']}
 .include {ROOT / 'circuits/channel.spice'}
 .include buffer.spice
+.include nodeset.spice
 
 * supplies, the counter's apart
 {supply}
@@ -93,14 +107,67 @@ vclamp clamp_src 0 dc {vdd} pwl({clamp})
 xbrst rst_src 0 0 vdig vdig rst sky130_fd_sc_hd__buf_2
 xbclamp clamp_src 0 0 vdig vdig clamp sky130_fd_sc_hd__buf_2
 
-xdut vdd 0 iptat inp inn trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 rst clamp spk_up spk_dn channel
+xdut vdd 0 iptat inp inn trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 rst clamp {phases} up dn channel
 
-* Gear integration: the trapezoidal rule rang on the timer's latch nodes and flipped their state.
-.option method=gear
+* sequencer, co-simulated with its own 10 MHz clock
+* An unknown phase reaches the buffers as low, so the switches stay open before the first clock.
+.model sequencer d_cosim simulation="ivlng" sim_args=["{SEQUENCER}"]
+.model to_digital adc_bridge(in_low={vdd / 2} in_high={vdd / 2})
+.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=1n t_fall=1n)
+cup up 0 5f $ wire-load estimate with the synchroniser's input
+cdn dn 0 5f $ wire-load estimate with the synchroniser's input
+crst_seq rst 0 5f $ wire-load estimate with the sequencer's reset input
+aseq_in [up dn rst] [d_up d_dn d_rst] to_digital
+aseq [d_up d_dn d_rst] [{digital} d_ev_up d_ev_dn] sequencer
+aseq_out [{digital} d_ev_up d_ev_dn] [{sources} ev_up ev_dn] to_analog
+
+* phases through kit buffers, as from the sequencer's output cells
+{buffers}
+
+.option klu
 """
 
     def add(self, text):
         self.lines.append(text)
+
+    def run(self, name, save=True):
+        """One ngspice process on the circuit with the control lines gathered so far."""
+        control = ("save " + " ".join(SAVED) + "\n" if save else "") + "\n".join(self.lines)
+        self.lines = []
+        deck = f"{name}.sp"
+        (self.folder / deck).write_text(self.text + "\n.control\n" + control + "\n.endc\n.end\n")
+        result = subprocess.run(["ngspice", "-b", deck], cwd=self.folder, capture_output=True, text=True)
+        log = result.stdout + result.stderr
+        (self.folder / f"{name}.log").write_text(log)
+        if result.returncode != 0:
+            raise SystemExit(f"channel bench: ngspice exited {result.returncode}, see {self.folder / name}.log")
+        for line in log.splitlines():
+            if re.search(r"\berror\b", line, re.I) and "measure" not in line.lower():
+                raise SystemExit(f"channel bench: ngspice said '{line.strip()}' in {name}")
+        self.logs.append(log)
+        return log
+
+    def nodesets(self, temp=None):
+        """Operating point at code 0 in reset, kept as nodesets for every later process.
+
+        Without them each operating point of the trim search fell into dynamic gmin stepping.
+        """
+        (self.folder / "nodeset.spice").write_text("* no nodesets yet\n")
+        if temp is not None:
+            self.add(f"option temp = {temp}")
+        self.static_mode()
+        self.input(0)
+        self.add("op")
+        self.add("print all")
+        self.add("rusage totiter")
+        log = self.run("nodes", save=False)
+        values = re.findall(r"^([\w.#:\[\]]+) = (\S+)\s*$", log, re.M)
+        lines = [f".nodeset v({node})={float(value):.6g}" for node, value in values
+                 if "#" not in node and not node.startswith(("d_", "ev_")) and node not in ("vdd", "vdig")]
+        if len(lines) < 20:
+            raise SystemExit("channel bench: the operating point printed too few nodes for nodesets")
+        (self.folder / "nodeset.spice").write_text("\n".join(lines) + "\n")
+        figure("nodeset_iterations", echoed(log, "Total iterations")[-1])
 
     def set_code(self, code):
         """Static TRIM levels for a signed code (sign bit set for a negative code)."""
@@ -138,36 +205,61 @@ xdut vdd 0 iptat inp inn trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 r
         self.input(0)
         self.set_code(0)
         self.error_probe("e0")
-        self.add("if $e0 > 0\n  set sgn = 1\nelse\n  set sgn = -1\nend")
-        self.add("if $e0 > 0\n  alter vt8 dc = %g\nend" % self.vdd)
+        self.add("if $e0 gt 0\n  set sgn = 1\nelse\n  set sgn = -1\nend")
+        self.add("if $e0 gt 0\n  alter vt8 dc = %g\nend" % self.vdd)
         self.add("set mag = 0")
         for k in reversed(range(8)):
             self.add(f"alter vt{k} dc = {self.vdd}")
             self.error_probe("e")
             self.add("let same = $e * $sgn")
-            self.add(f"if same > 0\n  let m = $mag + {2 ** k}\n  set mag = $&m\nelse\n  alter vt{k} dc = 0\nend")
+            self.add(f"if same gt 0\n  let m = $mag + {2 ** k}\n  set mag = $&m\nelse\n  alter vt{k} dc = 0\nend")
         self.error_probe("elow")
         self.add("let next = $mag + 1\nset next = $&next")
-        self.add("if $next < 256")
+
+        # The last step must show in the log: a comparison that made no vector once skipped it silently.
+        self.add("if $next lt 256")
         self.apply_magnitude("next")
         self.error_probe("ehigh")
-        self.add("let better = abs($ehigh) < abs($elow)")
-        self.add("if better > 0\n  set mag = $next\nend")
+        self.add("let better = abs($ehigh) lt abs($elow)")
+        self.add('echo "trim_next_better = $&better"')
+        self.add("if better gt 0\n  set mag = $next\nend")
+        self.add("else")
+        self.add('echo "trim_next_better = -1"')
         self.add("end")
         self.apply_magnitude("mag")
         self.add("let signed = $mag * (0 - $sgn)")
         self.add('echo "trim_code = $&signed"')
+        self.add("rusage totiter")
 
-    def transient(self, label, dr_pct, length, probes=("v(spk_up)", "v(spk_dn)")):
-        self.add(f"* run {label}")
+    def trim(self, temp=None, extra=None):
+        """Nodesets, then the trim search in a process of its own; returns the signed code."""
+        self.nodesets(temp)
+        if temp is not None:
+            self.add(f"option temp = {temp}")
+        self.trim_search()
+        if extra:
+            extra(self)
+        log = self.run(f"trim{'' if temp is None else temp}")
+        figure("trim_iterations", echoed(log, "Total iterations")[-1])
+        return check_trim(log)[-1], log
+
+    def transient(self, label, code, dr_pct, length, step=STEP, temp=None, probes=("v(ev_up)", "v(ev_dn)"), after=None):
+        """One transient from reset at a fixed code, in a process of its own."""
+        if temp is not None:
+            self.add(f"option temp = {temp}")
+        self.set_code(code)
         self.input(dr_pct)
         self.add(f"alter vrst dc = {self.vdd}")
         self.add(f"alter vclamp dc = {self.vdd}")
-        self.add(f"tran {STEP} {T_CLAMP + length} 0 {STEP}")
+        self.add(f"tran {step} {T_CLAMP + length} 0 {step}")
+        self.add(f'echo "run {label}"')
+        self.add("rusage all")
         self.add(f"wrdata {label}.txt {' '.join(probes)}")
-
-    def text(self, supply_ramp=False, windows=None):
-        return self.circuit(supply_ramp, windows) + "\n.control\nsave " + " ".join(SAVED) + "\n" + "\n".join(self.lines) + "\n.endc\n.end\n"
+        if after:
+            after(self)
+        log = self.run(label)
+        cost(log)
+        return log
 
 
 def sequence(vdd, starts):
@@ -184,22 +276,6 @@ def sequence(vdd, starts):
     return (" ".join(f"{t:.9g} {v:g}" for t, v in rst), " ".join(f"{t:.9g} {v:g}" for t, v in clamp))
 
 
-def run_deck(env, deck_text):
-    folder = pathlib.Path(env["SIGNOFF_DIR"])
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "buffer.spice").write_text(kit_cell("sky130_fd_sc_hd__buf_2") + "\n")
-    (folder / "channel_bench.sp").write_text(deck_text)
-    result = subprocess.run(["ngspice", "-b", "channel_bench.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "channel_bench.log").write_text(log)
-    if result.returncode != 0:
-        raise SystemExit(f"channel bench: ngspice exited {result.returncode}, see {folder / 'channel_bench.log'}")
-    for line in log.splitlines():
-        if re.search(r"\berror\b", line, re.I) and "measure" not in line.lower():
-            raise SystemExit(f"channel bench: ngspice said '{line.strip()}'")
-    return log
-
-
 def echoed(log, name):
     values = re.findall(rf"^{name} = (\S+)\s*$", log, re.M)
     if not values:
@@ -214,33 +290,57 @@ def read_waveforms(path):
         raise SystemExit(f"channel bench: {error}") from error
 
 
-GLITCHES = []
+def events(env, label, start=T_CLAMP):
+    columns = read_waveforms(pathlib.Path(env["SIGNOFF_DIR"]) / f"{label}.txt")
+    times, up, down = columns[0], columns[1], columns[3]
+    return measure.packet_events(times, up, down, float(env["SIGNOFF_VDD"]) / 2, start)
 
 
 def count(env, label, start=T_CLAMP):
-    columns = read_waveforms(pathlib.Path(env["SIGNOFF_DIR"]) / f"{label}.txt")
-    times, up, down = columns[0], columns[1], columns[3]
-    events = measure.spike_events(times, up, down, float(env["SIGNOFF_VDD"]) / 2, start)
-    GLITCHES.append(measure.short_intervals(events, SHORTEST))
-    return measure.counts_per_ms(events)
+    try:
+        return measure.counts_per_ms(events(env, label, start))
+    except ValueError as error:
+        raise SystemExit(f"channel bench: run {label}: {error}") from error
+
+
+def check_trim(log):
+    """Every trim search must have compared m + 1 with m, unless m was already the largest code."""
+    codes = echoed(log, "trim_code")
+    steps = re.findall(r"^trim_next_better = (\S+)\s*$", log, re.M)
+    if len(steps) != len(codes):
+        raise SystemExit(f"channel bench: {len(codes)} trim searches but {len(steps)} last steps in the log")
+    for code, step in zip(codes, steps):
+        if float(step) < 0 and abs(code) != 255:
+            raise SystemExit(f"channel bench: the trim search skipped its last step at code {code:g}")
+    return codes
+
+
+def cost(log):
+    """Seconds, accepted and rejected points of each transient, from the rusage after it."""
+    runs = re.findall(r"^run (\S+)\s*$", log, re.M)
+    columns = [re.findall(rf"^{name}\s*=\s*(\S+)", log, re.M)
+               for name in ("Transient analysis time", "Accepted timepoints", "Rejected timepoints", "Total iterations")]
+    if any(len(c) != len(runs) for c in columns):
+        raise SystemExit("channel bench: rusage lines do not match the runs")
+    for label, *values in zip(runs, *columns):
+        seconds, accepted, rejected, iterations = map(float, values)
+        figure(f"tran_s_{label}", seconds)
+        figure(f"points_{label}", accepted)
+        figure(f"rejected_{label}", rejected)
+        figure(f"iterations_{label}", iterations)
 
 
 def figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def run_cases(env, mode, cases, length, trim=True, extra=None):
-    """Trim, then one transient a case; returns the log and the counts by label."""
+def run_cases(env, mode, cases, length, extra=None):
+    """Trim, then one transient a case at the best code; returns the trim log and the counts by label."""
     deck = Deck(env, mode)
-    if trim:
-        deck.trim_search()
+    code, log = deck.trim(extra=extra)
+    figure("trim_code", code)
     for label, dr in cases.items():
-        deck.transient(label, dr, length)
-    if extra:
-        extra(deck)
-    log = run_deck(env, deck.text())
-    if trim:
-        figure("trim_code", echoed(log, "trim_code")[-1])
+        deck.transient(label, code, dr, length)
     return log, {label: count(env, label) for label in cases}
 
 
@@ -286,21 +386,23 @@ def balance(env):
 
 def drift(env):
     deck = Deck(env, "drift")
-    temperatures = (-40, 27, 85)
-    for temp in temperatures:
-        deck.add(f"option temp = {temp}")
-        deck.trim_search()
-        deck.transient(f"p050_{temp}", 0.05, 100e-6)
-        deck.transient(f"m050_{temp}", -0.05, 100e-6)
-    run_deck(env, deck.text())
     by_temp = {}
-    for temp in temperatures:
-        by_temp[temp] = measure.sensitivity(count(env, f"p050_{temp}"), count(env, f"m050_{temp}"), 0.05)
-        figure(f"s_{'m40' if temp < 0 else temp}", by_temp[temp])
+    for temp in (-40, 27, 85):
+        name = "m40" if temp < 0 else str(temp)
+        code, _ = deck.trim(temp=temp)
+        figure(f"trim_code_{name}", code)
+        deck.transient(f"p050_{name}", code, 0.05, 100e-6, temp=temp)
+        deck.transient(f"m050_{name}", code, -0.05, 100e-6, temp=temp)
+        by_temp[temp] = measure.sensitivity(count(env, f"p050_{name}"), count(env, f"m050_{name}"), 0.05)
+        figure(f"s_{name}", by_temp[temp])
     figure("drift_pct", measure.drift_pct(by_temp))
 
 
 def supply(env):
+    deck = Deck(env, "supply")
+    code, _ = deck.trim()
+    figure("trim_code", code)
+
     def average(deck):
         deck.add(f"meas tran idd avg i(vdd) from={T_CLAMP} to={T_CLAMP + 50e-6}")
         deck.add(f"meas tran vp avg v(inp) from={T_CLAMP} to={T_CLAMP + 50e-6}")
@@ -309,18 +411,17 @@ def supply(env):
         deck.add("let core_ua = core * 1e6")
         deck.add('echo "idd_ua = $&core_ua"')
 
-    log, _ = run_cases(env, "supply", {"p050": 0.05}, 50e-6, extra=average)
-    figure("idd_ua", echoed(log, "idd_ua")[-1] )
+    log = deck.transient("p050", code, 0.05, 50e-6, after=average)
+    figure("idd_ua", echoed(log, "idd_ua")[-1])
 
 
 def overload(env):
     """Code 0 with the 2 % arms, then codes +255 and -255: sign and packet rate."""
     deck = Deck(env, "overload")
+    deck.nodesets()
     expected = {"code0": 1, "plus255": 1, "minus255": -1}
     for label, code in (("code0", 0), ("plus255", 255), ("minus255", -255)):
-        deck.set_code(code)
-        deck.transient(label, 0, 20e-6)
-    run_deck(env, deck.text())
+        deck.transient(label, code, 0, 20e-6)
     rates = {label: count(env, label) for label in expected}
     for label, rate in rates.items():
         figure(f"rate_{label}_khz", rate)
@@ -331,25 +432,30 @@ def overload(env):
 def startup(env):
     """Supply ramp, then windows at +0.1 %: start of the first window whose spike interval stays
     within 1 % of the last window's."""
-    deck = Deck(env, "startup")
-    deck.trim_search()
     starts = [RAMP + k * WINDOW for k in range(8)]
+    deck = Deck(env, "startup", supply_ramp=True, windows=starts)
+    code, _ = deck.trim()
+    figure("trim_code", code)
+
+    # The ramp starts from 0 V, where nodesets taken at the full supply would mislead.
+    (deck.folder / "nodeset.spice").write_text("* none from a dead supply\n")
+    deck.set_code(code)
     deck.input(0.1)
-    deck.add("alter vdd dc = 0")
-    deck.add(f"alter vrst dc = {deck.vdd}")
-    deck.add(f"alter vclamp dc = {deck.vdd}")
     deck.add(f"tran {STEP} {starts[-1] + WINDOW} 0 {STEP}")
-    deck.add("wrdata startup.txt v(spk_up) v(spk_dn)")
-    log = run_deck(env, deck.text(supply_ramp=True, windows=starts))
-    figure("trim_code", echoed(log, "trim_code")[-1])
+    deck.add('echo "run startup"')
+    deck.add("rusage all")
+    deck.add("wrdata startup.txt v(up) v(dn)")
+    cost(deck.run("startup"))
     columns = read_waveforms(pathlib.Path(env["SIGNOFF_DIR"]) / "startup.txt")
     times, up, down = columns[0], columns[1], columns[3]
+
+    # Windows are timed from the comparator's rising edges, which the clock does not quantise.
     intervals = []
     for start in starts:
-        events = [e for e in measure.spike_events(times, up, down, deck.vdd / 2, start + T_CLAMP)
+        window = [e for e in measure.packet_events(times, up, down, deck.vdd / 2, start + T_CLAMP)
                   if e[0] < start + WINDOW]
         try:
-            intervals.append(abs(1e-3 / measure.counts_per_ms(events)))
+            intervals.append(abs(1e-3 / measure.counts_per_ms(window)))
         except ValueError:
             intervals.append(None)
     for k, interval in enumerate(intervals):
@@ -359,16 +465,29 @@ def startup(env):
     figure("ready_us", ready * 1e6)
 
 
+def step(env):
+    """+0.1 % at the largest time step and at half of it: the count must not move by more than a packet."""
+    deck = Deck(env, "step")
+    code, _ = deck.trim()
+    figure("trim_code", code)
+    deck.transient("full", code, 0.1, 100e-6, step=STEP)
+    deck.transient("half", code, 0.1, 100e-6, step=STEP / 2)
+    packets = {label: measure.packet_count(events(env, label)) for label in ("full", "half")}
+    figure("packets_full", packets["full"])
+    figure("packets_half", packets["half"])
+    figure("c_full", count(env, "full"))
+    figure("c_half", count(env, "half"))
+    figure("count_change_packets", abs(packets["full"] - packets["half"]))
+
+
 MODES = {"startup": startup, "conversion": conversion, "sensitivity": sensitivity, "balance": balance, "drift": drift,
-         "supply": supply, "overload": overload}
+         "supply": supply, "overload": overload, "step": step}
 
 
 def main(argv):
     if len(argv) != 2 or argv[1] not in MODES:
         raise SystemExit(f"usage: channel.py {{{'|'.join(MODES)}}}")
     MODES[argv[1]](environment())
-    if GLITCHES:
-        figure("short_intervals", sum(GLITCHES))
 
 
 if __name__ == "__main__":

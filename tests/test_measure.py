@@ -19,6 +19,18 @@ def square_toggle(period, count, start=0.0, high=1.8, step=1e-9):
     return times, values
 
 
+def pulse_train(period, count, width=100e-9, start=0.0, high=1.8, edge=1e-9):
+    """One-clock event pulses every period, as the sequencer gives them, with 1 ns edges."""
+    times, values = [0.0], [0.0]
+    for k in range(count):
+        rise = start + (k + 1) * period
+        times += [rise, rise + edge, rise + width, rise + width + edge]
+        values += [0.0, high, high, 0.0]
+    times.append(start + (count + 1) * period + width)
+    values.append(0.0)
+    return times, values
+
+
 def test_crossings_known_times():
     times, values = square_toggle(1e-6, 4)
     found = measure.crossings(times, values, 0.9)
@@ -40,25 +52,47 @@ def test_crossings_rejects_garbled_input():
         measure.crossings([], [], 0.9)
 
 
+def test_crossings_rising_only():
+    times, values = square_toggle(1e-6, 4)
+    found = measure.crossings(times, values, 0.9, rising_only=True)
+    assert found == pytest.approx([1e-6, 3e-6], abs=1e-12)
+
+
 def test_rate_from_mean_interval():
-    # 1.6 us between packets is 625 counts per 1 ms
-    times, up = square_toggle(1.6e-6, 20)
+    # 1.6 us between packets is 625 counts per 1 ms; a toggle counting would read twice that
+    times, up = pulse_train(1.6e-6, 20)
     down = [0.0] * len(times)
-    events = measure.spike_events(times, up, down, 0.9, 0.0)
+    events = measure.packet_events(times, up, down, 0.9, 0.0)
+    assert len(events) == 20
     assert measure.counts_per_ms(events) == pytest.approx(625.0, rel=1e-6)
 
 
-def test_rate_sign_follows_the_down_toggles():
-    times, down = square_toggle(3.2e-6, 12)
+def test_rate_sign_follows_the_down_pulses():
+    times, down = pulse_train(3.2e-6, 12)
     up = [0.0] * len(times)
-    events = measure.spike_events(times, up, down, 0.9, 0.0)
+    events = measure.packet_events(times, up, down, 0.9, 0.0)
     assert measure.counts_per_ms(events) == pytest.approx(-312.5, rel=1e-6)
+    assert measure.packet_count(events) == -12
+
+
+def test_events_at_rising_edges():
+    # a wide pulse would move the interval if falling edges counted
+    times, up = pulse_train(2e-6, 5, width=700e-9)
+    events = measure.packet_events(times, up, [0.0] * len(times), 0.9, 0.0)
+    assert [t for t, _ in events] == pytest.approx([2.0005e-6, 4.0005e-6, 6.0005e-6, 8.0005e-6, 10.0005e-6])
+
+
+def test_packet_count_of_mixed_signs():
+    events = [(1e-6, 1), (2e-6, -1), (3e-6, 1), (4e-6, 1)]
+    assert measure.packet_count(events) == 2
+    assert measure.packet_count([(1e-6, -1), (2e-6, -1)]) == -2
+    assert measure.packet_count([]) == 0
 
 
 def test_rate_ignores_packets_before_the_start():
-    times, up = square_toggle(1e-6, 10)
-    events = measure.spike_events(times, up, [0.0] * len(times), 0.9, 5.5e-6)
-    assert [t for t, _ in events] == pytest.approx([6e-6, 7e-6, 8e-6, 9e-6, 10e-6])
+    times, up = pulse_train(1e-6, 10)
+    events = measure.packet_events(times, up, [0.0] * len(times), 0.9, 5.5e-6)
+    assert [t for t, _ in events] == pytest.approx([6.0005e-6, 7.0005e-6, 8.0005e-6, 9.0005e-6, 10.0005e-6])
 
 
 def test_rate_counts_opposite_packets_against_the_majority():
@@ -132,13 +166,6 @@ def test_balance_span_rejects_bad_points():
         measure.balance_span({"zero": 1.0, "plus": 2.0, "minus": 0.0}, 2.0, 0.1)
     with pytest.raises(ValueError):
         measure.balance_span({"zero": 2e-3, "plus": 4.8e-3, "minus": -0.8e-3, "slope": 1.9e-3}, 2.0, 0.1)
-
-
-def test_short_intervals_counts_only_pairs_inside_the_hold_off():
-    events = [(1.0e-6, 1), (2.6e-6, 1), (2.601e-6, 1), (2.602e-6, -1), (4.2e-6, 1)]
-    assert measure.short_intervals(events, 200e-9) == 2
-    assert measure.short_intervals(events, 0.5e-9) == 0
-    assert measure.short_intervals([(1e-6, 1)], 200e-9) == 0
 
 
 def test_read_wrdata_columns(tmp_path):

@@ -11,8 +11,8 @@ import pathlib
 WINDOW_S = 1e-3
 
 
-def crossings(times, values, level):
-    """Times at which a waveform crosses level, either way, by linear interpolation."""
+def crossings(times, values, level, rising_only=False):
+    """Times at which a waveform crosses level, by linear interpolation; either way unless rising_only."""
     if len(times) != len(values):
         raise ValueError("times and values differ in length")
     if len(times) < 2:
@@ -24,17 +24,22 @@ def crossings(times, values, level):
             raise ValueError(f"non-finite sample near t={times[i]}")
         if times[i] < times[i - 1]:
             raise ValueError(f"time goes backwards at index {i}")
-        if (v0 < 0 <= v1) or (v0 > 0 >= v1):
+        if (v0 < 0 <= v1) or (not rising_only and v0 > 0 >= v1):
             fraction = -v0 / (v1 - v0)
             found.append(times[i - 1] + fraction * (times[i] - times[i - 1]))
     return found
 
 
-def spike_events(times, up, down, level, start):
-    """Packets after start as (time, +1) for SPK_UP toggles and (time, -1) for SPK_DN toggles."""
-    events = [(t, 1) for t in crossings(times, up, level) if t > start]
-    events += [(t, -1) for t in crossings(times, down, level) if t > start]
+def packet_events(times, up, down, level, start):
+    """Packets after start as (time, +1) for EV_UP pulses and (time, -1) for EV_DN pulses, at their rising edges."""
+    events = [(t, 1) for t in crossings(times, up, level, rising_only=True) if t > start]
+    events += [(t, -1) for t in crossings(times, down, level, rising_only=True) if t > start]
     return sorted(events)
+
+
+def packet_count(events):
+    """Signed number of packets, EV_UP less EV_DN."""
+    return sum(sign for _, sign in events)
 
 
 def counts_per_ms(events):
@@ -53,12 +58,6 @@ def counts_per_ms(events):
         raise ValueError("first and last packet coincide")
     against = sum(1 for t in other if first <= t <= last)
     return sign * (len(main) - 1 - against) * WINDOW_S / (last - first)
-
-
-def short_intervals(events, shortest):
-    """Number of packet pairs closer than shortest, which the hold-off makes impossible."""
-    times = [t for t, _ in events]
-    return sum(1 for a, b in zip(times, times[1:]) if b - a < shortest)
 
 
 def span(count_pos, count_neg):
