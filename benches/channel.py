@@ -141,7 +141,12 @@ aseq_out [{digital} d_ev_up d_ev_dn] [{sources} ev_up ev_dn] to_analog
         (self.folder / f"{name}.log").write_text(log)
         if result.returncode != 0:
             raise SystemExit(f"channel bench: ngspice exited {result.returncode}, see {self.folder / name}.log")
+        # Icarus cannot step back when ngspice rejects a time point, so its shim reports a time
+        # reversal and holds the logic until ngspice catches up. An input edge then reaches the
+        # sequencer a few ns late, which at most moves one decision by a clock.
         for line in log.splitlines():
+            if "time reversal" in line and "Icarus Shim" in line:
+                continue
             if re.search(r"\berror\b", line, re.I) and "measure" not in line.lower():
                 raise SystemExit(f"channel bench: ngspice said '{line.strip()}' in {name}")
         self.logs.append(log)
@@ -150,7 +155,9 @@ aseq_out [{digital} d_ev_up d_ev_dn] [{sources} ev_up ev_dn] to_analog
     def nodesets(self, temp=None):
         """Operating point at code 0 in reset, kept as nodesets for every later process.
 
-        Without them each operating point of the trim search fell into dynamic gmin stepping.
+        Without them each operating point of the trim search fell into dynamic gmin stepping. The
+        bias block's inner nodes get none, because its DAC branches move with the code and a
+        nodeset from code 0 held Newton away from the solution at other codes.
         """
         (self.folder / "nodeset.spice").write_text("* no nodesets yet\n")
         if temp is not None:
@@ -163,7 +170,8 @@ aseq_out [{digital} d_ev_up d_ev_dn] [{sources} ev_up ev_dn] to_analog
         log = self.run("nodes", save=False)
         values = re.findall(r"^([\w.#:\[\]]+) = (\S+)\s*$", log, re.M)
         lines = [f".nodeset v({node})={float(value):.6g}" for node, value in values
-                 if "#" not in node and not node.startswith(("d_", "ev_")) and node not in ("vdd", "vdig")]
+                 if "#" not in node and not node.startswith(("d_", "ev_", "xdut.xbias."))
+                 and node not in ("vdd", "vdig")]
         if len(lines) < 20:
             raise SystemExit("channel bench: the operating point printed too few nodes for nodesets")
         (self.folder / "nodeset.spice").write_text("\n".join(lines) + "\n")
@@ -241,7 +249,7 @@ aseq_out [{digital} d_ev_up d_ev_dn] [{sources} ev_up ev_dn] to_analog
             extra(self)
         log = self.run(f"trim{'' if temp is None else temp}")
         figure("trim_iterations", echoed(log, "Total iterations")[-1])
-        return check_trim(log)[-1], log
+        return int(check_trim(log)[-1]), log
 
     def transient(self, label, code, dr_pct, length, step=STEP, temp=None, probes=("v(ev_up)", "v(ev_dn)"), after=None):
         """One transient from reset at a fixed code, in a process of its own."""
@@ -328,6 +336,7 @@ def cost(log):
         figure(f"points_{label}", accepted)
         figure(f"rejected_{label}", rejected)
         figure(f"iterations_{label}", iterations)
+    figure("time_reversals", len(re.findall(r"time reversal .* in Icarus Shim", log)))
 
 
 def figure(name, value):

@@ -1,28 +1,54 @@
 warbl charge delivered per packet against the spike interval
+.include $HEADER
+.include $NETLIST
+.include buffer.spice
 vdd vdd 0 {vdd}
 bint ib_int 0 I = 5u*(temper+273.15)/300.15
 bcmp ib_cmp 0 I = 5u*(temper+273.15)/300.15
 bth ib_th 0 I = 5u*(temper+273.15)/300.15
-bdly ib_dly 0 I = 5u*(temper+273.15)/300.15
-vrst rst 0 pwl(0 {vdd} 2u {vdd} 2.002u 0)
-vclamp clamp 0 pwl(0 {vdd} 2.2u {vdd} 2.202u 0)
 
-* a known current drawn out of SUM in place of the preamplifier
-iin iout 0 dc 0.7u
+* reset and clamp through kit buffers, as from the counter
+vrst rst_src 0 pwl(0 {vdd} 2u {vdd} 2.002u 0)
+vclamp clamp_src 0 pwl(0 {vdd} 2.2u {vdd} 2.202u 0)
+xbrst rst_src 0 0 vdd vdd rst sky130_fd_sc_hd__buf_2
+xbclamp clamp_src 0 0 vdd vdd clamp sky130_fd_sc_hd__buf_2
 
-xint vdd 0 ib_int iout vref vth_hi rst clamp pre_a ups_a dns_a pre_b ups_b dns_b out cds integrator
+* Known currents drawn out of SUM in place of the preamplifier, with a 100 Mohm source
+* impedance. They follow PTAT like the packet charge, so the four levels keep their spike
+* intervals near 0.6, 1, 2 and 4 us at every corner. 0.6 us is the shortest that stays clear of
+* the sequencer's 500 ns spacing, where the loop saturates.
+bin src 0 I = (temper+273.15)/300.15 * pwl(time, 0, 0.61u, 10.2u, 0.61u, 10.3u, 0.365u, 24.2u, 0.365u, 24.3u, 0.183u, 52.2u, 0.183u, 52.3u, 0.0913u, 104.2u, 0.0913u)
+rsrc src 0 100meg
+vmeter iout src 0
+
+xint vdd 0 ib_int iout vref vpre rst clamp pre_a ups_a dns_a pre_b ups_b dns_b out cds integrator
 xcmp vdd 0 ib_cmp cds vth_hi vth_lo up dn comparator
-xth vdd 0 ib_th vref vth_hi vth_lo threshold
-xtim vdd 0 ib_dly up dn rst pre_a ups_a dns_a pre_b ups_b dns_b spk_up spk_dn packet_timer
+xth vdd 0 ib_th vref vth_hi vth_lo vpre threshold
 
-.option method=gear
+* sequencer, co-simulated with its own 10 MHz clock
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer_cosim"]
+.model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2})
+.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=1n t_fall=1n)
+cup up 0 5f $ wire-load estimate with the synchroniser's input
+cdn dn 0 5f $ wire-load estimate with the synchroniser's input
+aseq_in [up dn rst] [d_up d_dn d_rst] to_digital
+aseq [d_up d_dn d_rst] [d_pre_a d_ups_a d_dns_a d_pre_b d_ups_b d_dns_b d_ev_up d_ev_dn] sequencer
+aseq_out [d_pre_a d_ups_a d_dns_a d_pre_b d_ups_b d_dns_b d_ev_up d_ev_dn] [pre_a_src ups_a_src dns_a_src pre_b_src ups_b_src dns_b_src ev_up ev_dn] to_analog
+
+* phases through kit buffers
+xbpre_a pre_a_src 0 0 vdd vdd pre_a sky130_fd_sc_hd__buf_2
+xbups_a ups_a_src 0 0 vdd vdd ups_a sky130_fd_sc_hd__buf_2
+xbdns_a dns_a_src 0 0 vdd vdd dns_a sky130_fd_sc_hd__buf_2
+xbpre_b pre_b_src 0 0 vdd vdd pre_b sky130_fd_sc_hd__buf_2
+xbups_b ups_b_src 0 0 vdd vdd ups_b sky130_fd_sc_hd__buf_2
+xbdns_b dns_b_src 0 0 vdd vdd dns_b sky130_fd_sc_hd__buf_2
+
+.option klu
 .control
-save v(spk_up) v(spk_dn)
-foreach current 0.7u 0.35u 0.175u 0.0875u
-  alter iin dc = $current
-  tran 10n 22.2u 0 10n
-  echo "input current $current"
-  wrdata packet_$current v(spk_up) v(spk_dn)
-end
+set num_threads=1
+save v(cds) v(vth_hi) v(dn) v(ev_up) i(vmeter)
+tran 50n 104.2u 0 50n
+echo "packet charge run complete"
+wrdata packet_charge.txt v(cds) v(vth_hi) v(dn) v(ev_up) i(vmeter)
 .endc
 .end

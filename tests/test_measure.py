@@ -108,6 +108,39 @@ def test_rate_needs_packets():
         measure.counts_per_ms([])
 
 
+def test_packet_charge_of_a_known_current():
+    # 0.42 uA for 1 us between edges is 420 fC a packet; a sign flip must not change it
+    times = [0.0, 10e-6]
+    current = [0.42e-6, 0.42e-6]
+    edges = [1e-6, 2e-6, 3e-6, 4e-6]
+    assert measure.packet_charge(times, current, edges) == pytest.approx(420e-15)
+    assert measure.packet_charge(times, [-0.42e-6, -0.42e-6], edges) == pytest.approx(420e-15)
+
+
+def test_integral_interpolates_a_ramp():
+    times = [0.0, 1.0, 2.0]
+    values = [0.0, 1.0, 2.0]
+    assert measure.integral(times, values, 0.5, 1.5) == pytest.approx(1.0)
+    with pytest.raises(ValueError):
+        measure.integral(times, values, 1.5, 2.5)
+    with pytest.raises(ValueError):
+        measure.integral(times, values[:2], 0.0, 1.0)
+
+
+def test_packet_charge_needs_two_edges():
+    with pytest.raises(ValueError):
+        measure.packet_charge([0.0, 1.0], [1.0, 1.0], [0.5])
+
+
+def test_spread_in_either_order():
+    assert measure.spread_pct([99.0, 101.0, 100.0]) == pytest.approx(2.0)
+    assert measure.spread_pct([101.0, 100.0, 99.0]) == pytest.approx(2.0)
+    with pytest.raises(ValueError):
+        measure.spread_pct([1.0])
+    with pytest.raises(ValueError):
+        measure.spread_pct([1.0, -1.0])
+
+
 def test_span_ratio_sensitivity_residual():
     assert measure.span(600.0, -590.0) == 1190.0
     assert measure.ratio(1190.0, 297.5) == pytest.approx(4.0)

@@ -60,6 +60,45 @@ def counts_per_ms(events):
     return sign * (len(main) - 1 - against) * WINDOW_S / (last - first)
 
 
+def integral(times, values, start, end):
+    """Trapezoidal integral of a sampled waveform from start to end, interpolating at both ends."""
+    if len(times) != len(values) or len(times) < 2:
+        raise ValueError("a waveform needs at least two points of equal length")
+    if not times[0] <= start < end <= times[-1]:
+        raise ValueError(f"integral bounds {start}, {end} outside the waveform")
+
+    def at(t):
+        for i in range(1, len(times)):
+            if times[i] >= t:
+                span_t = times[i] - times[i - 1]
+                fraction = (t - times[i - 1]) / span_t if span_t > 0 else 1.0
+                return values[i - 1] + fraction * (values[i] - values[i - 1])
+        return values[-1]
+
+    points = [(start, at(start))] + [(t, v) for t, v in zip(times, values) if start < t < end] + [(end, at(end))]
+    total = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    if not math.isfinite(total):
+        raise ValueError("non-finite integral")
+    return total
+
+
+def packet_charge(times, current, edges):
+    """Charge per packet: the current's integral between the first and last edge over the intervals."""
+    if len(edges) < 2:
+        raise ValueError("a packet charge needs at least two edges")
+    return abs(integral(times, current, edges[0], edges[-1])) / (len(edges) - 1)
+
+
+def spread_pct(values):
+    """(largest - smallest) / mean in %."""
+    if len(values) < 2:
+        raise ValueError("a spread needs at least two values")
+    mean = sum(values) / len(values)
+    if mean == 0 or not math.isfinite(mean):
+        raise ValueError("zero or non-finite mean")
+    return (max(values) - min(values)) / abs(mean) * 100
+
+
 def span(count_pos, count_neg):
     """C(+x) - C(-x)."""
     return count_pos - count_neg
