@@ -19,11 +19,14 @@ T_CLAMP = 2.2e-6
 EDGE = 2e-9
 RAMP = 10e-6
 WINDOW = 12.5e-6
-STEP = 50e-9  # largest time step; the step bench runs it against half of it
+STEP = 100e-9  # largest time step; the step bench runs it against half of it
 SEQUENCER = ROOT / "build/sequencer_cosim"
 PHASES = ["pre_a", "ups_a", "dns_a", "pre_b", "ups_b", "dns_b"]
 SAVED = ["v(ev_up)", "v(ev_dn)", "v(up)", "v(dn)", "v(xdut.out)", "v(xdut.xint.sum)", "v(inp)", "v(inn)", "i(vdd)"]
+# XSPICE devices cut trtol to 1 unless xtrtol is set. At the default 7 a 100 us run takes about
+# 40 % less time and gives the same count to the packet.
 SPICEINIT = """set num_threads=1
+set xtrtol=7
 set ng_nomodcheck
 set norefvalue
 set numdgt=10
@@ -336,7 +339,7 @@ def cost(log):
         figure(f"points_{label}", accepted)
         figure(f"rejected_{label}", rejected)
         figure(f"iterations_{label}", iterations)
-    figure("time_reversals", len(re.findall(r"time reversal .* in Icarus Shim", log)))
+        figure(f"reversals_{label}", len(re.findall(r"time reversal .* in Icarus Shim", log)))
 
 
 def figure(name, value):
