@@ -43,7 +43,7 @@ def environment():
 
 
 def kit_cell(name):
-    """The kit's own netlist of one standard cell, for the bench's RST and CLAMP buffers."""
+    """The kit's own netlist of one standard cell, for the buffers of RST, CLAMP and the phases."""
     library = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     text = library.read_text()
     match = re.search(rf"^\.subckt {name} .*?^\.ends.*?$", text, re.M | re.S)
