@@ -19,12 +19,12 @@ T_CLAMP = 2.2e-6
 EDGE = 2e-9
 RAMP = 10e-6
 WINDOW = 12.5e-6
-STEP = 100e-9  # largest time step; the step bench runs it against half of it
+STEP = 50e-9  # largest time step; the step bench runs it against half of it
 SEQUENCER = ROOT / "build/sequencer_cosim"
 PHASES = ["pre_a", "ups_a", "dns_a", "pre_b", "ups_b", "dns_b"]
 SAVED = ["v(ev_up)", "v(ev_dn)", "v(up)", "v(dn)", "v(xdut.out)", "v(xdut.xint.sum)", "v(inp)", "v(inn)", "i(vdd)"]
-# XSPICE devices cut trtol to 1 unless xtrtol is set. At the default 7 a 100 us run takes about
-# 40 % less time and gives the same count to the packet.
+# XSPICE devices cut trtol to 1 unless xtrtol is set. At the default 7 and a 50 ns step a 100 us
+# run takes half the time and gives the same counts. At 100 ns it lost a comparator edge.
 SPICEINIT = """set num_threads=1
 set xtrtol=7
 set ng_nomodcheck
@@ -254,7 +254,8 @@ aseq_out [{digital} d_ev_up d_ev_dn] [{sources} ev_up ev_dn] to_analog
         figure("trim_iterations", echoed(log, "Total iterations")[-1])
         return int(check_trim(log)[-1]), log
 
-    def transient(self, label, code, dr_pct, length, step=STEP, temp=None, probes=("v(ev_up)", "v(ev_dn)"), after=None):
+    def transient(self, label, code, dr_pct, length, step=STEP, temp=None, probes=("v(ev_up)", "v(ev_dn)", "v(up)", "v(dn)"),
+                  after=None):
         """One transient from reset at a fixed code, in a process of its own."""
         if temp is not None:
             self.add(f"option temp = {temp}")
@@ -302,14 +303,30 @@ def read_waveforms(path):
 
 
 def events(env, label, start=T_CLAMP):
+    """Packet events of one run, after a check that each has its comparator decision.
+
+    A make comes three to four clocks after the comparator sample it acts on. An event with its
+    comparator low over that whole window means that the co-simulation lost an input edge (seen
+    once with coarse time steps, when ngspice took back a time point), and the count is void.
+    """
     columns = read_waveforms(pathlib.Path(env["SIGNOFF_DIR"]) / f"{label}.txt")
-    times, up, down = columns[0], columns[1], columns[3]
-    return measure.packet_events(times, up, down, float(env["SIGNOFF_VDD"]) / 2, start)
+    times, ev_up, ev_down, up, down = columns[0], columns[1], columns[3], columns[5], columns[7]
+    level = float(env["SIGNOFF_VDD"]) / 2
+    found = measure.packet_events(times, ev_up, ev_down, level, start)
+    try:
+        orphans = measure.orphan_events(found, times, up, down, level, 420e-9, 280e-9)
+    except ValueError as error:
+        raise SystemExit(f"channel bench: run {label}: {error}") from error
+    figure(f"orphans_{label}", orphans)
+    if orphans:
+        raise SystemExit(f"channel bench: run {label}: {orphans} packet events without a comparator decision")
+    return found
 
 
 def count(env, label, start=T_CLAMP):
+    found = events(env, label, start)
     try:
-        return measure.counts_per_ms(events(env, label, start))
+        return measure.counts_per_ms(found)
     except ValueError as error:
         raise SystemExit(f"channel bench: run {label}: {error}") from error
 
@@ -478,18 +495,20 @@ def startup(env):
 
 
 def step(env):
-    """+0.1 % at the largest time step and at half of it: the count must not move by more than a packet."""
+    """+-0.1 % at the largest time step and at half of it: no count may move by more than a packet."""
     deck = Deck(env, "step")
     code, _ = deck.trim()
     figure("trim_code", code)
-    deck.transient("full", code, 0.1, 100e-6, step=STEP)
-    deck.transient("half", code, 0.1, 100e-6, step=STEP / 2)
-    packets = {label: measure.packet_count(events(env, label)) for label in ("full", "half")}
-    figure("packets_full", packets["full"])
-    figure("packets_half", packets["half"])
-    figure("c_full", count(env, "full"))
-    figure("c_half", count(env, "half"))
-    figure("count_change_packets", abs(packets["full"] - packets["half"]))
+    changes = []
+    for label, dr in (("p100", 0.1), ("m100", -0.1)):
+        deck.transient(f"{label}_full", code, dr, 100e-6, step=STEP)
+        deck.transient(f"{label}_half", code, dr, 100e-6, step=STEP / 2)
+        full = measure.packet_count(events(env, f"{label}_full"))
+        half = measure.packet_count(events(env, f"{label}_half"))
+        figure(f"packets_{label}_full", full)
+        figure(f"packets_{label}_half", half)
+        changes.append(abs(full - half))
+    figure("count_change_packets", max(changes))
 
 
 MODES = {"startup": startup, "conversion": conversion, "sensitivity": sensitivity, "balance": balance, "drift": drift,

@@ -82,6 +82,21 @@ def test_events_at_rising_edges():
     assert [t for t, _ in events] == pytest.approx([2.0005e-6, 4.0005e-6, 6.0005e-6, 8.0005e-6, 10.0005e-6])
 
 
+def test_orphan_events_need_their_own_comparator():
+    times = [k * 10e-9 for k in range(200)]
+    up = [1.8 if 20 <= k < 60 else 0.0 for k in range(200)]
+    down = [0.0] * 200
+    # an UP event 1 us after UP went high has its cause; a DN event at the same time has none
+    assert measure.orphan_events([(1.0e-6, 1)], times, up, down, 0.9, 450e-9, 250e-9) == 0
+    assert measure.orphan_events([(1.0e-6, -1)], times, up, down, 0.9, 450e-9, 250e-9) == 1
+    # an UP event long after UP fell is an orphan
+    assert measure.orphan_events([(1.5e-6, 1), (1.0e-6, 1)], times, up, down, 0.9, 450e-9, 250e-9) == 1
+    with pytest.raises(ValueError):
+        measure.orphan_events([(1.0e-6, 1)], times, up[:10], down, 0.9, 450e-9, 250e-9)
+    with pytest.raises(ValueError):
+        measure.orphan_events([(0.1e-6, 1)], times, up, down, 0.9, 450e-9, 250e-9)
+
+
 def test_packet_count_of_mixed_signs():
     events = [(1e-6, 1), (2e-6, -1), (3e-6, 1), (4e-6, 1)]
     assert measure.packet_count(events) == 2

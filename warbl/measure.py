@@ -37,6 +37,25 @@ def packet_events(times, up, down, level, start):
     return sorted(events)
 
 
+def orphan_events(events, times, up, down, level, earliest, latest):
+    """Packet events whose comparator was low over the whole window in which it was sampled.
+
+    A make follows the comparator sample that it acts on by between latest and earliest seconds,
+    so an event whose comparator stayed below level from t - earliest to t - latest had no cause.
+    """
+    if len(times) != len(up) or len(times) != len(down):
+        raise ValueError("times and comparator waveforms differ in length")
+    orphans = 0
+    for t, sign in events:
+        wave = up if sign > 0 else down
+        window = [v for u, v in zip(times, wave) if t - earliest <= u <= t - latest]
+        if not window:
+            raise ValueError(f"no comparator sample before the event at {t}")
+        if max(window) < level:
+            orphans += 1
+    return orphans
+
+
 def packet_count(events):
     """Signed number of packets, EV_UP less EV_DN."""
     return sum(sign for _, sign in events)
