@@ -473,16 +473,21 @@ def startup(env):
     deck.add(f"tran {STEP} {starts[-1] + WINDOW} 0 {STEP}")
     deck.add('echo "run startup"')
     deck.add("rusage all")
-    deck.add("wrdata startup.txt v(up) v(dn)")
+    deck.add("wrdata startup.txt v(up) v(dn) v(ev_up) v(ev_dn)")
     cost(deck.run("startup"))
     columns = read_waveforms(pathlib.Path(env["SIGNOFF_DIR"]) / "startup.txt")
-    times, up, down = columns[0], columns[1], columns[3]
+    times, up, down, ev_up, ev_down = columns[0], columns[1], columns[3], columns[5], columns[7]
 
-    # Windows are timed from the comparator's rising edges, which the clock does not quantise.
+    # Windows are timed from the comparator's rising edges, which the clock does not quantise. A
+    # window that runs saturated keeps its comparator high and has no such interval; its packet
+    # rate from the events is printed to show it.
     intervals = []
-    for start in starts:
+    for k, start in enumerate(starts):
         window = [e for e in measure.packet_events(times, up, down, deck.vdd / 2, start + T_CLAMP)
                   if e[0] < start + WINDOW]
+        packets = [e for e in measure.packet_events(times, ev_up, ev_down, deck.vdd / 2, start + T_CLAMP)
+                   if e[0] < start + WINDOW]
+        figure(f"packets_{k}", measure.packet_count(packets))
         try:
             intervals.append(abs(1e-3 / measure.counts_per_ms(window)))
         except ValueError:
@@ -490,7 +495,10 @@ def startup(env):
     for k, interval in enumerate(intervals):
         if interval:
             figure(f"interval_{k}_ns", interval * 1e9)
-    ready = measure.windows_ready([start - RAMP for start in starts], intervals)
+    try:
+        ready = measure.windows_ready([start - RAMP for start in starts], intervals)
+    except ValueError as error:
+        raise SystemExit(f"channel bench: startup: {error}") from error
     figure("ready_us", ready * 1e6)
 
 
