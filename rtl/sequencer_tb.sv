@@ -31,7 +31,7 @@ module sequencer_tb;
   // decided at edge k + 2 and made at edge k + 3, and decisions are at least five edges apart.
   // Reset holds decisions off from its assertion until the second edge after its release.
   int edge_count = 0;
-  bit sample_up[$], sample_dn[$], sample_reset[$];
+  bit sample_up[$], sample_dn[$];
   int last_decision = -100;
   int expected_make_edge = -1;
   bit expected_make_up;
@@ -59,7 +59,6 @@ module sequencer_tb;
 
     sample_up.push_back(up);
     sample_dn.push_back(dn);
-    sample_reset.push_back(in_reset);
     if (rst) begin
       last_decision = -100;
       expected_make_edge = -1;
@@ -81,7 +80,7 @@ module sequencer_tb;
 
     #1;
     phases = {pre_a, ups_a, dns_a, pre_b, ups_b, dns_b};
-    if (edge_count > 2 + (rst ? 0 : 2)) check((^{phases, ev_up, ev_dn}) !== 1'bx, $sformatf("unknown output %b %b%b", phases, ev_up, ev_dn));
+    if (edge_count > 2) check((^{phases, ev_up, ev_dn}) !== 1'bx, $sformatf("unknown output %b %b%b", phases, ev_up, ev_dn));
 
     if ((^phases) !== 1'bx) begin
       logic [1:0] state_a, state_b;
