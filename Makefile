@@ -2,11 +2,23 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+RTL := rtl/sequencer.sv
 
-.PHONY: convert test unit signoff layout crossings clean
+.PHONY: rtl convert test unit signoff layout crossings clean
+
+# Sequencer for the channel benches' co-simulation, and its testbench
+rtl: build/sequencer_cosim build/sequencer_tb
+
+build/sequencer_cosim: $(RTL) rtl/sequencer_cosim.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $^
+
+build/sequencer_tb: $(RTL) rtl/sequencer_tb.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $^
 
 # Whole channel converting at typical: trim, then counts at +-0.1 % and +-0.025 %
-convert:
+convert: rtl
 	signoff sim signoff/warbl.toml conversion --corner tt
 
 # Drawn core: GDS of the preamplifier and integrator from the layout script
@@ -21,16 +33,16 @@ $(LAYOUT) &: layout/core.tcl
 	@for gds in $(LAYOUT); do test -s $$gds || { echo "layout: $$gds not written"; exit 1; }; done
 
 # Each block's shortest bench at the crossings, outside CI; writes doc/crossings.rst
-crossings: layout
+crossings: rtl layout
 	$(PYTHON) benches/crossings.py
 
 # The project's test command: measurement tests, then every sign-off configuration
-test: layout unit signoff
+test: rtl layout unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: rtl layout
 	@for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
 	@echo "signoff/pending:"; cat signoff/pending
 

@@ -11,8 +11,8 @@ import pathlib
 WINDOW_S = 1e-3
 
 
-def crossings(times, values, level):
-    """Times at which a waveform crosses level, either way, by linear interpolation."""
+def crossings(times, values, level, rising_only=False):
+    """Times at which a waveform crosses level, by linear interpolation; either way unless rising_only."""
     if len(times) != len(values):
         raise ValueError("times and values differ in length")
     if len(times) < 2:
@@ -24,17 +24,41 @@ def crossings(times, values, level):
             raise ValueError(f"non-finite sample near t={times[i]}")
         if times[i] < times[i - 1]:
             raise ValueError(f"time goes backwards at index {i}")
-        if (v0 < 0 <= v1) or (v0 > 0 >= v1):
+        if (v0 < 0 <= v1) or (not rising_only and v0 > 0 >= v1):
             fraction = -v0 / (v1 - v0)
             found.append(times[i - 1] + fraction * (times[i] - times[i - 1]))
     return found
 
 
-def spike_events(times, up, down, level, start):
-    """Packets after start as (time, +1) for SPK_UP toggles and (time, -1) for SPK_DN toggles."""
-    events = [(t, 1) for t in crossings(times, up, level) if t > start]
-    events += [(t, -1) for t in crossings(times, down, level) if t > start]
+def packet_events(times, up, down, level, start):
+    """Packets after start as (time, +1) for EV_UP pulses and (time, -1) for EV_DN pulses, at their rising edges."""
+    events = [(t, 1) for t in crossings(times, up, level, rising_only=True) if t > start]
+    events += [(t, -1) for t in crossings(times, down, level, rising_only=True) if t > start]
     return sorted(events)
+
+
+def orphan_events(events, times, up, down, level, earliest, latest):
+    """Packet events whose comparator was low over the whole window in which it was sampled.
+
+    A make follows the comparator sample that it acts on by between latest and earliest seconds,
+    so an event whose comparator stayed below level from t - earliest to t - latest had no cause.
+    """
+    if len(times) != len(up) or len(times) != len(down):
+        raise ValueError("times and comparator waveforms differ in length")
+    orphans = 0
+    for t, sign in events:
+        wave = up if sign > 0 else down
+        window = [v for u, v in zip(times, wave) if t - earliest <= u <= t - latest]
+        if not window:
+            raise ValueError(f"no comparator sample before the event at {t}")
+        if max(window) < level:
+            orphans += 1
+    return orphans
+
+
+def packet_count(events):
+    """Signed number of packets, EV_UP less EV_DN."""
+    return sum(sign for _, sign in events)
 
 
 def counts_per_ms(events):
@@ -55,10 +79,43 @@ def counts_per_ms(events):
     return sign * (len(main) - 1 - against) * WINDOW_S / (last - first)
 
 
-def short_intervals(events, shortest):
-    """Number of packet pairs closer than shortest, which the hold-off makes impossible."""
-    times = [t for t, _ in events]
-    return sum(1 for a, b in zip(times, times[1:]) if b - a < shortest)
+def integral(times, values, start, end):
+    """Trapezoidal integral of a sampled waveform from start to end, interpolating at both ends."""
+    if len(times) != len(values) or len(times) < 2:
+        raise ValueError("a waveform needs at least two points of equal length")
+    if not times[0] <= start < end <= times[-1]:
+        raise ValueError(f"integral bounds {start}, {end} outside the waveform")
+
+    def at(t):
+        for i in range(1, len(times)):
+            if times[i] >= t:
+                span_t = times[i] - times[i - 1]
+                fraction = (t - times[i - 1]) / span_t if span_t > 0 else 1.0
+                return values[i - 1] + fraction * (values[i] - values[i - 1])
+        return values[-1]
+
+    points = [(start, at(start))] + [(t, v) for t, v in zip(times, values) if start < t < end] + [(end, at(end))]
+    total = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    if not math.isfinite(total):
+        raise ValueError("non-finite integral")
+    return total
+
+
+def packet_charge(times, current, edges):
+    """Charge per packet: the current's integral between the first and last edge over the intervals."""
+    if len(edges) < 2:
+        raise ValueError("a packet charge needs at least two edges")
+    return abs(integral(times, current, edges[0], edges[-1])) / (len(edges) - 1)
+
+
+def spread_pct(values):
+    """(largest - smallest) / mean in %."""
+    if len(values) < 2:
+        raise ValueError("a spread needs at least two values")
+    mean = sum(values) / len(values)
+    if mean == 0 or not math.isfinite(mean):
+        raise ValueError("zero or non-finite mean")
+    return (max(values) - min(values)) / abs(mean) * 100
 
 
 def span(count_pos, count_neg):
