@@ -5,6 +5,8 @@ from warbl import crossings
 OUTPUT = """comparator_delay ss_hot_low: idd_ua=30.991, delay_up_ns=26.043, rail_errors=0
 row comparator_range, met on the schematic: 0 (at most 0) at ss_hot_low
 row comparator_speed, missed on the schematic: 41.5 ns (at most 40) at ss_hot_low
+row core_sensitivity, met: 4875.52 counts per % dR/R (at least 4500, at most 7500) at ss_hot_low
+row preamp_saturation, not measured: 1 of 1 runs gave no value: at ss_hot_low, ngspice: Error
 Not a sign-off. Schematic of comparator
 """
 
@@ -28,7 +30,8 @@ def test_garbled_figure_fails():
 
 def test_rows_keep_verdict_and_value():
     found = crossings.rows(OUTPUT)
-    assert found == {"comparator_range": (True, 0.0), "comparator_speed": (False, 41.5)}
+    assert found == {"comparator_range": ("met", 0.0), "comparator_speed": ("missed", 41.5),
+                     "core_sensitivity": ("met", 4875.52), "preamp_saturation": ("not measured", None)}
 
 
 def test_unreadable_row_line_fails():

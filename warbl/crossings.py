@@ -3,8 +3,8 @@
 import re
 
 FIGURE_LINE = re.compile(r"^(?P<bench>[\w.]+) (?P<corner>\w+): (?P<body>.+)$")
-ROW_LINE = re.compile(r"^row (?P<row>\w+), (?P<verdict>met|missed) on the (?:schematic|extracted layout|layout)"
-                      r"(?:[^:]*)?: (?P<value>\S+)")
+ROW_LINE = re.compile(r"^row (?P<row>\w+), (?:(?P<verdict>met|missed)(?: on the schematic)?: (?P<value>\S+)"
+                      r"|(?P<unmeasured>not measured): )")
 
 
 def figures(text, bench, corner):
@@ -29,7 +29,7 @@ def figures(text, bench, corner):
 
 
 def rows(text):
-    """Row name to (met, value) from the verdict lines."""
+    """Row name to (verdict, value) from the verdict lines; an unmeasured row has no value."""
     found = {}
     for line in text.splitlines():
         if not line.startswith("row "):
@@ -37,5 +37,8 @@ def rows(text):
         match = ROW_LINE.match(line.strip())
         if not match:
             raise ValueError(f"unreadable row line '{line.strip()}'")
-        found[match["row"]] = (match["verdict"] == "met", float(match["value"]))
+        if match["unmeasured"]:
+            found[match["row"]] = ("not measured", None)
+        else:
+            found[match["row"]] = (match["verdict"], float(match["value"]))
     return found
