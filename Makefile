@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/sequencer.sv
 
-.PHONY: rtl convert test unit signoff layout crossings clean
+.PHONY: rtl convert test unit signoff layout picture crossings clean
 
 # Sequencer for the channel benches' co-simulation, and its testbench
 rtl: build/sequencer_cosim build/sequencer_tb
@@ -31,6 +31,10 @@ $(LAYOUT) &: layout/core.tcl
 	@mkdir -p build
 	LAYOUT_OUT=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
 	@for gds in $(LAYOUT); do test -s $$gds || { echo "layout: $$gds not written"; exit 1; }; done
+
+# The committed picture of the drawn core
+picture: layout
+	$(PYTHON_EXE) layout/render.py doc/core_layout.png $(LAYOUT)
 
 # Each block's shortest bench at the crossings, outside CI; writes doc/crossings.rst
 crossings: rtl layout
