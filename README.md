@@ -16,73 +16,115 @@ whatever time a packet takes.
  IPTAT ──► bias ──Icom (+dI if TRIM[8]=0)──► INP ──┬── sensor 5.1 kohm (testbench)
  TRIM[8:0] ─►│ ──Icom (+dI if TRIM[8]=1)──► INN ──┼── dummy 5.0 kohm (testbench)
              │                                     ▼
-             ├─ IB_OTA ──► preamp ── IOUT ──► integrator: steering (SUM or VREF dump), CTIA with Cint,
-             ├─ IB_INT ──► integrator         reset switch, CDS capacitor and clamp, packet capacitors
-             ├─ IB_CMP ──► comparator         CqA and CqB used in turn
-             ├─ IB_TH  ──► threshold ── VREF, VTH_HI, VTH_LO
-             └─ IB_DLY ──► packet_timer ── switch phases, SPK_UP, SPK_DN toggles ──► counter
+             ├─ IB_OTA ──► preamp ── IOUT ──► integrator: steering (SUM or VREF dump), two-stage
+             ├─ IB_INT ──► integrator         amplifier with Cint, reset switch, CDS capacitor and
+             ├─ IB_CMP ──► comparator         clamp, packet capacitors CqA and CqB used in turn
+             └─ IB_TH  ──► threshold ── VREF, VTH_HI, VTH_LO, VPRE (precharge)
+ comparator ── UP, DN ──► sequencer (rtl/, 10 MHz) ── PRE_A UPS_A DNS_A PRE_B UPS_B DNS_B ──► integrator
+                                                   └─ EV_UP, EV_DN packet events ──► counter
 ```
+
+The packet phases come from a clocked sequencer in SystemVerilog (`rtl/sequencer.sv`). UP and DN
+pass two synchroniser flops; the clock after an accepted event opens every switch of both packet
+capacitors, and the next one puts the precharged capacitor onto SUM with the event's orientation
+and sends the other to precharge. Makes are at least five clocks apart (2 MHz at most), and a make
+comes at most four clocks after a comparator edge. In the channel benches ngspice co-simulates the
+sequencer with Icarus through `d_cosim`, and its outputs reach the channel through kit buffers.
+
+The preamplifier and the integrator are drawn (`layout/core.tcl`, Magic and the kit's device
+generators): the input pair is a common-centroid quad of three-finger halves between dummies, and
+Cint, CqA and CqB are four unit MIM capacitors each, interleaved about one centre inside a ring of
+dummies.
+
+![Drawn core: preamplifier (left) and integrator](doc/core_layout.png)
 
 ## Results
 
-Schematic simulations: every figure below is from the schematic netlists, since no layout is drawn
-yet. They come from the benches of `signoff/warbl.toml`, either one corner at a time with
-`signoff sim signoff/warbl.toml BENCH --corner C` or from CI's `signoff run signoff/warbl.toml`.
-Rows that are not met are listed, with their reasons, in `signoff/pending`.
+Every row below comes from one whole run of `signoff run signoff/warbl.toml` on 8 cores (the run
+of this commit's CI, also made with `make test`). In the channel rows the preamplifier and the
+integrator are extracted from the drawn layout and the other blocks are schematics; block rows
+say which. Mismatch rows give the worst sample. Rows that are not met are listed, with their
+reasons, in `signoff/pending`.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
+| Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| converts_typical, converts: C(+0.1 %) - C(-0.1 %) | 900 to 1,500 | 1,191 | fails (spurious toggles) | 1,397 | conversion |
-| linearity_ratio | 3.94 to 4.06 | 3.972 | fails | 3.964 | conversion |
-| sensitivity, counts per % dR/R | 4,500 to 7,500 | 5,973 | fails | 7,229 | sensitivity |
-| input_noise, 10 Hz to 1 kHz, uVrms | at most 5 | 4.13 | 4.19 | 7.92 | noise |
-| ota_cmrr, worst of 30 samples, dB | at least 60 | 66.9 | 63.4 | 39.4 | ota_cmrr |
-| integrator_stability, phase margin, deg | at least 45 | 84.0 | 84.2 | 83.8 | integrator_loop |
-| supply_current, uA | at most 320 | 246 | | | supply |
-| overload: slowest of code 0 and +-255, counts per 1 ms | at least 714, right sign | met | 1,699, code -255 counts the wrong sign | met | overload |
-| startup, us | at most 50 | 87.5 | 75 | 87.5 | startup |
-| comparator delay at 10 mV, ns (block target) | at most 40 | 101 | 101 | 93 | comparator_delay |
-| T_min hold-off, ns (block target) | 250 to 700 | 372 | 491 | 309 | packet_timer |
-| Vth PTAT error, % (block target) | at most 1 | 17.5 | 17.6 | 17.2 | threshold_vth |
-| DAC DNL over the balance codes, LSB (block target) | at most 0.3 | 0.048, 0.24 worst of 10 samples | 0.066 | 0.044 | bias_dac |
-| Gm Ut/Ibias drift, % (block target) | at most 2 | 2.8 | 5.6 | 2.4 | preamp_gm |
-| packet charge spread over 0.5 to 4 us intervals, % | at most 1 | 6.1 (350 to 372 fC) | | | packet_charge |
+| converts_typical, converts: C(+0.1 %) - C(-0.1 %), counts per 1 ms | 900 to 1,500 | 1,115 | 958 | 1,289 | channel |
+| linearity_ratio | 3.94 to 4.06 | 4.001 | 4.030 | 4.002 | channel |
+| sensitivity, counts per % dR/R | 4,500 to 7,500 | 5,577 | 4,791 | 6,432 | channel |
+| input_noise, 10 Hz to 1 kHz, uVrms (.noise estimate) | at most 5 | 2.44 | 2.42 | 2.43 | extracted |
+| balance_span, % dR/R, worst of 10 samples | at least 2.2 | 2.58 | 2.51 | 2.51 | channel |
+| balance_residual, counts per 1 ms, worst of 10 samples | at most 60 | 25.8 | 33.3 | 43.0 | channel |
+| ota_cmrr, dB, worst of 30 samples | at least 60 | 98.7 | 85.4 | 83.2 | extracted |
+| drift, % (drift_stretch: 1.5, printed) | at most 4 | 0.83 | 1.91 | 1.88 | channel |
+| supply_current, uA | at most 320 | 291 | | | channel |
+| integrator_stability, phase margin, deg | at least 45 | 68.9 | 76.1 | 62.3 | amplifier schematic |
+| startup, us | at most 50 | 12.5 | 25 | 12.5 | channel |
+| overload: sign errors, slowest rate in counts per 1 ms | 0, at least 1,000 | 0, 2,000 | 0, 2,000 | 0, 2,000 | channel |
+| step_count: change of a 100 us count at half the largest step, packets | at most 1 | 0 | | | channel |
+| DAC DNL over the balance codes, LSB, worst of 10 samples | at most 0.3 | 0.264 | | | schematic |
+| preamp offset, uA | at most 0.1 | 0.010 | 0.015 | 0.041 | extracted |
+| pair Vsd, mV | at least 150 | 325 | 380 | 270 | extracted |
+| pair gm/Id, /V | at least 17 at tt | 17.7 | | | schematic only, pending (tool) |
+| worst Vds - Vdsat in the preamplifier, mV | at least 100 | 147 | 143 | 106 | schematic only, pending (tool) |
+| Gm Ut/Ibias drift, % | at most 2 | 2.09 | 2.53 | 2.24 | extracted, pending |
+| SUM error integrating the 0.1 % current, mV | at most 0.5 | 0.48 | 0.37 | 0.72 | extracted, pending |
+| Vth PTAT error, % | at most 1 | 0.94 | 0.94 | 0.97 | schematic |
+| VTH_HI move at a precharge, mV; VPRE recovery, ns | at most 2; at most 400 | 0.53; 213 | 0.27; 285 | 0.88; 178 | schematic |
+| bias lines and DAC settled after the supply ramp, us | at most 45 | 22.8 | 25.5 | 21.8 | schematic |
+| comparator delay at 10 mV, ns; wrong outputs rail to rail | at most 40; 0 | 26.0; 0 | 27.6; 0 | 22.3; 0 | schematic |
+| sequencer: failures, latency, closest makes | 0, at most 4, at least 5 clocks | 0, 3.995, 5 | | | Icarus |
+| packet charge spread over 0.8 to 4.6 us intervals, % | at most 1 | 6.1 | 6.1 | 1.8 | channel blocks, pending |
 
-A 100 us channel transient at tt takes about 2 minutes on one thread (sensitivity bench, tt: 4.4
-minutes for the trim search and two 100 us runs), against the 60 s budget. At ss_cold a 100 us run
-takes up to 12 minutes.
+The drawn core alone (`signoff run signoff/core.toml`) passes DRC, LVS and its row: the
+integration slope of the extracted preamplifier and integrator, as counts per % in 1 ms with
+0.1 V packets, reads 5,512, 4,876 and 6,311 at tt, ss_cold and ff_hot (4,500 to 7,500). Its
+layout fault (a packet switch drawn onto a stray net) fails LVS as it must.
+
+The block benches at the crossings of the ranges (slow and hot or fast and hot at 1.62 V, and
+passives against transistors) are run by `make crossings` outside CI, and their figures are in
+`doc/crossings.rst`.
+
+### Simulation time
+
+A 100 us channel transient with the sequencer co-simulated took 31.7 s at tt, 29.8 s at ss_cold
+and 40.8 s at ff_hot on one thread of an otherwise idle machine (conversion bench, +0.1 % run,
+`signoff sim signoff/warbl.toml conversion --corner C`). Inside the whole CI run, with eight
+simulations at once, the same runs took 64.3, 45.7 and 64.9 s.
 
 ## Setting up and running
 
-The tools are the ones this machine image carries: ngspice, the SKY130 PDK under `$PDK_ROOT`, Python 3
-with pytest, and `signoff`. `signoff` is the project's sign-off tool; the last line of its run says
-whether the design is signed off, and only `SIGNOFF PASS` is. `SIGNOFF OPEN` means that everything
-that failed is listed in `signoff/pending`.
+The tools are the ones this machine image carries: ngspice, Icarus Verilog, Magic, Netgen and
+KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3 with pytest, and `signoff`. `signoff` is the
+project's sign-off tool; the last line of its run says whether the design is signed off, and only
+`SIGNOFF PASS` is. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-The channel converting at typical (trim search, then counts at +-0.1 % and +-0.025 %):
+The channel converting at typical (the sequencer is compiled first, then the trim search and the
+counts at +-0.1 % and +-0.025 %):
 
     make convert
 
-The tests (measurement tests, then `signoff run` on every configuration in `signoff/`, then the
-pending list):
+The tests (the sequencer and the core layout are built from source, then the measurement tests,
+then `signoff run` on every configuration in `signoff/`, then the pending list):
 
     make test
+
+Outside CI, `make crossings` runs every block's shortest bench at the crossings and rewrites
+`doc/crossings.rst`, and `make picture` redraws `doc/core_layout.png` from the GDS.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| circuits/ | one block a file: bias, preamp, ctia, integrator, comparator, threshold, packet_timer, and channel, which joins them |
-| benches/ | ngspice testbenches of the blocks, and `channel.py`, the whole-channel testbench |
-| warbl/measure.py | spike interval, counts per 1 ms, span, ratio, residual, balance span and drift arithmetic |
-| tests/ | pytest tests of the measurement code |
-| signoff/ | `warbl.toml`, the locked `warbl.limits.toml`, and `pending` |
-| doc/ | the design review table and the design notes |
+| circuits/ | one block a file: bias, preamp, integrator, integrator_amp, comparator, threshold, and channel, which joins them |
+| rtl/ | the packet sequencer, its self-checking testbench and its co-simulation wrapper |
+| layout/ | `core.tcl`, the Magic script that draws the preamplifier and the integrator, and `render.py`, which makes the picture |
+| benches/ | ngspice testbenches of the blocks and the core, `channel.py` (the whole channel), `sequencer.py`, `packet_charge.py` and `crossings.py` |
+| warbl/ | packet events, counts per 1 ms, span, ratio, residual, balance span, drift and packet charge arithmetic, and the crossings table's reader |
+| tests/ | pytest tests of that code, and `faults/`, the planted faults |
+| signoff/ | `warbl.toml` (the channel), `core.toml` (the drawn core alone), the locked `warbl.limits.toml`, and `pending` |
+| doc/ | the design review table, the design notes, the crossings table and the core's picture |
 
 ## Testing
 
-`make test` runs in CI through `.ci/run`. One whole run of `.ci/run` on a clean clone took 30 minutes
-on 8 cores, set by the conversion bench at ss_cold, which ends at its 30-minute time-out. The
-whole-channel benches are slow on this netlist, so the balance and drift benches end at their
-one-minute time-outs in CI, and every row they leave unmeasured stays in `signoff/pending`. The
-script ends with `SIGNOFF OPEN` while any row is pending.
+`make test` runs in CI through `.ci/run`, which prints the run's wall time and the CPU time of
+everything it ran.
