@@ -42,7 +42,8 @@ def run(bench, corner):
         command.append("--schematic")
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     text = result.stdout + result.stderr
-    if result.returncode != 0:
+    # signoff sim exits 1 when a row is missed there, which the table records; anything else is a failure.
+    if result.returncode not in (0, 1):
         raise SystemExit(f"crossings: {bench} at {corner} exited {result.returncode}:\n{text[-2000:]}")
     return text
 
@@ -54,11 +55,14 @@ def main():
 
     table = {}
     for (block, bench, shown, corner), text in zip(jobs, outputs):
-        found = crossings.figures(text, bench, corner)
+        log = ROOT / "build/crossings" / f"{bench}.{corner}" / "spec" / bench / corner / "run.log"
+        if not log.exists():
+            raise SystemExit(f"crossings: {bench} at {corner} left no {log.relative_to(ROOT)}")
+        try:
+            found = crossings.echoed(log.read_text(), shown)
+        except ValueError as error:
+            raise SystemExit(f"crossings: {bench} at {corner}: {error}") from error
         verdicts = crossings.rows(text)
-        missing = [name for name in shown if name not in found]
-        if missing:
-            raise SystemExit(f"crossings: {bench} at {corner} did not print {', '.join(missing)}")
         for name in shown:
             table.setdefault((block, bench, name), {})[corner] = f"{found[name]:.4g}"
         for row, (verdict, value) in verdicts.items():

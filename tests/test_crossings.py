@@ -2,6 +2,13 @@ import pytest
 
 from warbl import crossings
 
+LOG = """Circuit: warbl threshold generator testbench
+vth_85_mv = 1.215430e+02
+ptat_err_pct = 0.942039
+ptat_err_pct = 0.96
+Note: no compatibility mode selected!
+"""
+
 OUTPUT = """comparator_delay ss_hot_low: idd_ua=30.991, delay_up_ns=26.043, rail_errors=0
 row comparator_range, met on the schematic: 0 (at most 0) at ss_hot_low
 row comparator_speed, missed on the schematic: 41.5 ns (at most 40) at ss_hot_low
@@ -11,21 +18,21 @@ Not a sign-off. Schematic of comparator
 """
 
 
-def test_figures_of_the_named_bench_and_corner():
-    found = crossings.figures(OUTPUT, "comparator_delay", "ss_hot_low")
-    assert found == {"idd_ua": 30.991, "delay_up_ns": 26.043, "rail_errors": 0.0}
+def test_echoed_values_last_one_wins():
+    found = crossings.echoed(LOG, ["vth_85_mv", "ptat_err_pct"])
+    assert found == {"vth_85_mv": pytest.approx(121.543), "ptat_err_pct": pytest.approx(0.96)}
 
 
-def test_other_corner_is_not_taken():
+def test_missing_echo_fails():
     with pytest.raises(ValueError):
-        crossings.figures(OUTPUT, "comparator_delay", "ff_hot_low")
+        crossings.echoed(LOG, ["vth_85_mv", "vref_v"])
 
 
-def test_garbled_figure_fails():
+def test_garbled_or_nan_echo_fails():
     with pytest.raises(ValueError):
-        crossings.figures("preamp_gm tt: gm_ms=0.5, drift_pct=abc\n", "preamp_gm", "tt")
+        crossings.echoed("vref_v = 0.9x\n", ["vref_v"])
     with pytest.raises(ValueError):
-        crossings.figures("preamp_gm tt: gm_ms=0.5, junk\n", "preamp_gm", "tt")
+        crossings.echoed("vref_v = nan\n", ["vref_v"])
 
 
 def test_rows_keep_verdict_and_value():

@@ -1,31 +1,30 @@
-"""Figures and row verdicts from the output of `signoff sim`, for the crossings table."""
+"""Figures and row verdicts of `signoff sim` runs, for the crossings table."""
 
+import math
 import re
 
-FIGURE_LINE = re.compile(r"^(?P<bench>[\w.]+) (?P<corner>\w+): (?P<body>.+)$")
+ECHO_LINE = re.compile(r"^(?P<name>[A-Za-z_]\w*) = (?P<value>\S+)\s*$")
 ROW_LINE = re.compile(r"^row (?P<row>\w+), (?:(?P<verdict>met|missed)(?: on the schematic)?: (?P<value>\S+)"
                       r"|(?P<unmeasured>not measured): )")
 
 
-def figures(text, bench, corner):
-    """The `name=value` pairs that one bench printed at one corner."""
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line.strip())
-        if not match or match["bench"] != bench or match["corner"] != corner:
-            continue
-        found = {}
-        for item in match["body"].split(", "):
-            name, sep, value = item.partition("=")
-            if not sep or not name:
-                raise ValueError(f"unreadable figure '{item}' in {bench} at {corner}")
+def echoed(log, wanted):
+    """The last value that a deck's log echoes as `name = number` for each wanted name."""
+    found = {}
+    for line in log.splitlines():
+        match = ECHO_LINE.match(line.strip())
+        if match and match["name"] in wanted:
             try:
-                found[name] = float(value)
+                value = float(match["value"])
             except ValueError as error:
-                raise ValueError(f"figure {name} of {bench} at {corner} is not a number: '{value}'") from error
-        if not found:
-            raise ValueError(f"{bench} at {corner} printed no figure")
-        return found
-    raise ValueError(f"no figure line of {bench} at {corner}")
+                raise ValueError(f"{match['name']} is not a number: '{match['value']}'") from error
+            if not math.isfinite(value):
+                raise ValueError(f"{match['name']} is not finite")
+            found[match["name"]] = value
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        raise ValueError(f"not in the log: {', '.join(missing)}")
+    return found
 
 
 def rows(text):
