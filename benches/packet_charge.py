@@ -13,9 +13,9 @@ sys.path.insert(0, str(ROOT))
 from warbl import measure  # noqa: E402
 
 # Current levels of the deck: start and end of each, in s
-SEGMENTS = [(2.2e-6, 10.2e-6), (10.3e-6, 24.2e-6), (24.3e-6, 52.2e-6), (52.3e-6, 104.2e-6)]
-SETTLE_PACKETS = 2
-GLITCH = 250e-9  # a second crossing this soon is a switching kick, not a packet
+SEGMENTS = [(2.2e-6, 35.2e-6), (35.3e-6, 70.3e-6), (70.4e-6, 140.4e-6), (140.5e-6, 270.5e-6)]
+SETTLE_PACKETS = 3
+FEWEST_PACKETS = 20
 
 
 def kit_cell(name):
@@ -58,33 +58,26 @@ def main():
     simulate(folder)
     try:
         columns = measure.read_wrdata(folder / "packet_charge.txt")
-        times, cds, threshold, down, events, current = (columns[0], columns[1], columns[3], columns[5],
-                                                         columns[7], columns[9])
-        above = [c - v for c, v in zip(cds, threshold)]
+        times, down, events, current = columns[0], columns[5], columns[7], columns[9]
 
-        # Charge over whole packets: between two upward crossings of VTH_HI by the CDS node the
-        # integrator is in the same state, so the current's integral there over the packet events
-        # between them is the charge of one packet. The crossings are not quantised by the clock,
-        # and near 0.6 us the loop can skip one, so the packets are counted from EV_UP.
+        # Charge over whole packets, from one packet event to another: the makes fall on the clock,
+        # so the state left at each end differs by at most a clock of input current, a small part
+        # of 20 packets. Timing from the comparator's crossings instead read 6 % high at the
+        # shortest interval, where a crossing's phase against the make varies most.
         charges = []
-        made_all = measure.crossings(times, events, vdd / 2, rising_only=True)
+        made = measure.crossings(times, events, vdd / 2, rising_only=True)
         for k, (start, end) in enumerate(SEGMENTS):
-            edges = [t for t in measure.crossings(times, above, 0.0, rising_only=True) if start < t < end]
-            edges = [t for n, t in enumerate(edges) if n == 0 or t - edges[n - 1] > GLITCH]
-            edges = edges[SETTLE_PACKETS:]
-            if len(edges) < 2:
-                raise ValueError(f"only {len(edges)} settled crossings at level {k}")
+            edges = [t for t in made if start < t < end][SETTLE_PACKETS:]
+            if len(edges) - 1 < FEWEST_PACKETS:
+                raise ValueError(f"only {max(len(edges) - 1, 0)} settled packets at level {k}")
             wrong = [t for t in measure.crossings(times, down, vdd / 2, rising_only=True) if start < t < end]
             if wrong:
                 raise ValueError(f"{len(wrong)} DN decisions at level {k}")
-            made = sum(1 for t in made_all if edges[0] < t <= edges[-1])
-            if made < 6:
-                raise ValueError(f"only {made} packets between settled crossings at level {k}")
-            charge = abs(measure.integral(times, current, edges[0], edges[-1])) / made
+            charge = measure.packet_charge(times, current, edges)
             charges.append(charge)
-            print(f"interval_{k}_ns = {(edges[-1] - edges[0]) / made * 1e9:.6g}")
+            print(f"interval_{k}_ns = {(edges[-1] - edges[0]) / (len(edges) - 1) * 1e9:.6g}")
             print(f"charge_{k}_fc = {charge * 1e15:.6g}")
-            print(f"packets_{k} = {made}")
+            print(f"packets_{k} = {len(edges) - 1}")
         print(f"charge_fc = {sum(charges) / len(charges) * 1e15:.6g}")
         print(f"charge_spread_pct = {measure.spread_pct(charges):.6g}")
     except (OSError, ValueError) as error:

@@ -140,6 +140,14 @@ Pair in triode at ff_hot
    0.51 T/300.15 V. Pair Vsd is 325, 380 and 270 mV and the worst device margin 144, 141 and
    109 mV (``preamp_op``, ``preamp_devices``). Noise fell to 2.44, 2.42 and 2.43 uVrms.
 
+Output mirror cascode short of margin at the fast, hot, high-R crossing
+   At ff with high R and C, 1.98 V and 85 C, the output mirror's cascode kept 68 mV of Vds - Vdsat
+   (``make crossings``, ``preamp_devices`` on the schematic). The drop across the cascode bias
+   resistor rises with high sheet resistance while the lvt |Vt| falls hot, and the mirror's and
+   the cascode's margins trade through it. The output mirror is now W = 40 (four 10 um fingers),
+   L = 4, and the resistor L = 9 instead of 11: worst margin 132.8, 128.6 and 119.7 mV at tt,
+   ss_cold and ff_hot, and 108.2 mV at ff_rc_high, the lowest crossing (``doc/crossings.rst``).
+
 Gm Ut/Ibias drift, three attempts (``preamp_gm_drift``, 2 % limit, still open)
    1. Plain PTAT tail of six fingers a side: -9.2 / +7.9 % at tt from 27 C to -40 and 85 C, so
       the tail must be shaped.
@@ -192,6 +200,17 @@ DAC device count, three attempts (target: far fewer than the first cut's 150)
       reference and PMOS dumps: 116 current-source devices, DNL 0.264 LSB worst of 10 samples.
    An R-2R ladder of identical devices with cascoded outputs would cut the count; it was not
    built.
+
+Packet charge read 6 % high at short intervals
+   The bench timed whole packets between the comparator's upward crossings of VTH_HI, about 7
+   packets a level, and read 488 fC at a 0.79 us interval against 460 fC at 2.4 to 4.6 us (6.1 %
+   at tt and ss_cold). 10 nF on VREF and VPRE gave 8.2 %, so the references were not the cause.
+   Timing the same runs from one packet event to another gave 464, 458, 460 and 462 fC: at the
+   shortest interval a crossing's phase against the clocked make varies most, and over 7 packets
+   that error stays. The current levels are now 33 to 130 us long, three packets are left to
+   settle, at least 20 are counted, and the charge is the current's integral between the first and
+   last EV_UP events: 0.37, 0.42 and 0.46 % spread at tt, ss_cold and ff_hot (``packet_charge``,
+   460, 403 and 493 fC).
 
 Comparator too slow for its 40 ns row
    L = 2 diode loads and a 1.1 cross-coupled ratio gave 101 ns at 10 mV. The loads and pull-ups are

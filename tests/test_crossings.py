@@ -44,3 +44,17 @@ def test_rows_keep_verdict_and_value():
 def test_unreadable_row_line_fails():
     with pytest.raises(ValueError):
         crossings.rows("row comparator_speed, perhaps: 12\n")
+
+
+def test_row_corners_only_for_rows_that_name_them():
+    config = {"spec": [{"name": "preamp_pair_gm_id", "corners": ["tt"]}, {"name": "preamp_saturation"}]}
+    assert crossings.row_corners(config) == {"preamp_pair_gm_id": ["tt"]}
+    with pytest.raises(ValueError):
+        crossings.row_corners({"spec": [{"name": "x", "corners": []}]})
+
+
+def test_shown_marks_a_miss_outside_the_row_corners():
+    assert crossings.shown("met", 20.75, None) == "20.75"
+    assert crossings.shown("missed", 15.95, None) == "15.95 (missed)"
+    assert crossings.shown("missed", 15.95, ["tt"]) == "15.95 (row at tt only)"
+    assert crossings.shown("not measured", None, None) == "not measured"

@@ -41,3 +41,26 @@ def rows(text):
         else:
             found[match["row"]] = (match["verdict"], float(match["value"]))
     return found
+
+
+def row_corners(config):
+    """Row name to the corners it names, for the rows of a parsed configuration that name any."""
+    found = {}
+    for row in config.get("spec", []):
+        if "corners" in row:
+            if not isinstance(row["corners"], list) or not row["corners"]:
+                raise ValueError(f"row {row.get('name')} has no list of corners")
+            found[row["name"]] = list(row["corners"])
+    return found
+
+
+def shown(verdict, value, corners):
+    """A row's cell: its value, marked when missed, or marked as outside the corners it names."""
+    if value is None:
+        return verdict
+    text = f"{value:.4g}"
+    if verdict == "met":
+        return text
+    if corners is not None:
+        return f"{text} (row at {', '.join(corners)} only)"
+    return f"{text} (missed)"
