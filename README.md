@@ -48,32 +48,32 @@ reasons, in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| converts_typical, converts: C(+0.1 %) - C(-0.1 %), counts per 1 ms | 900 to 1,500 | 1,115 | 958 | 1,289 | channel |
-| linearity_ratio | 3.94 to 4.06 | 4.001 | 4.030 | 4.002 | channel |
-| sensitivity, counts per % dR/R | 4,500 to 7,500 | 5,577 | 4,791 | 6,432 | channel |
-| input_noise, 10 Hz to 1 kHz, uVrms (.noise estimate) | at most 5 | 2.44 | 2.42 | 2.43 | extracted |
+| converts_typical, converts: C(+0.1 %) - C(-0.1 %), counts per 1 ms | 900 to 1,500 | 1,116 | 957 | 1,288 | channel |
+| linearity_ratio | 3.94 to 4.06 | 4.025 | 4.019 | 4.019 | channel |
+| sensitivity, counts per % dR/R | 4,500 to 7,500 | 5,569 | 4,779 | 6,448 | channel |
+| input_noise, 10 Hz to 1 kHz, uVrms (.noise estimate) | at most 5 | 2.44 | 2.43 | 2.44 | extracted |
 | balance_span, % dR/R, worst of 10 samples | at least 2.2 | 2.58 | 2.51 | 2.51 | channel |
-| balance_residual, counts per 1 ms, worst of 10 samples | at most 60 | 25.8 | 33.3 | 43.0 | channel |
-| ota_cmrr, dB, worst of 30 samples | at least 60 | 98.7 | 85.4 | 83.2 | extracted |
-| drift, % (drift_stretch: 1.5, printed) | at most 4 | 0.83 | 1.91 | 1.88 | channel |
+| balance_residual, counts per 1 ms, worst of 10 samples | at most 60 | 30.6 | 44.0 | 30.2 | channel |
+| ota_cmrr, dB, worst of 30 samples | at least 60 | 98.7 | 85.4 | 83.3 | extracted |
+| drift, % (drift_stretch: 1.5, printed) | at most 4 | 0.93 | 2.11 | 1.93 | channel |
 | supply_current, uA | at most 320 | 291 | | | channel |
 | integrator_stability, phase margin, deg | at least 45 | 68.9 | 76.1 | 62.3 | amplifier schematic |
-| startup, us | at most 50 | 12.5 | 25 | 12.5 | channel |
+| startup, us | at most 50 | 25 | 25 | 12.5 | channel |
 | overload: sign errors, slowest rate in counts per 1 ms | 0, at least 1,000 | 0, 2,000 | 0, 2,000 | 0, 2,000 | channel |
 | step_count: change of a 100 us count at half the largest step, packets | at most 1 | 0 | | | channel |
 | DAC DNL over the balance codes, LSB, worst of 10 samples | at most 0.3 | 0.264 | | | schematic |
-| preamp offset, uA | at most 0.1 | 0.010 | 0.015 | 0.041 | extracted |
+| preamp offset, uA | at most 0.1 | 0.005 | 0.020 | 0.035 | extracted |
 | pair Vsd, mV | at least 150 | 325 | 380 | 270 | extracted |
 | pair gm/Id, /V | at least 17 at tt | 17.7 | | | schematic only, pending (tool) |
-| worst Vds - Vdsat in the preamplifier, mV | at least 100 | 147 | 143 | 106 | schematic only, pending (tool) |
-| Gm Ut/Ibias drift, % | at most 2 | 2.09 | 2.53 | 2.24 | extracted, pending |
+| worst Vds - Vdsat in the preamplifier, mV | at least 100 | 133 | 129 | 120 | schematic only, pending (tool) |
+| Gm Ut/Ibias drift, % | at most 2 | 2.09 | 2.52 | 2.24 | extracted, pending |
 | SUM error integrating the 0.1 % current, mV | at most 0.5 | 0.48 | 0.37 | 0.72 | extracted, pending |
 | Vth PTAT error, % | at most 1 | 0.94 | 0.94 | 0.97 | schematic |
 | VTH_HI move at a precharge, mV; VPRE recovery, ns | at most 2; at most 400 | 0.53; 213 | 0.27; 285 | 0.88; 178 | schematic |
 | bias lines and DAC settled after the supply ramp, us | at most 45 | 22.8 | 25.5 | 21.8 | schematic |
 | comparator delay at 10 mV, ns; wrong outputs rail to rail | at most 40; 0 | 26.0; 0 | 27.6; 0 | 22.3; 0 | schematic |
 | sequencer: failures, latency, closest makes | 0, at most 4, at least 5 clocks | 0, 3.995, 5 | | | Icarus |
-| packet charge spread over 0.8 to 4.6 us intervals, % | at most 1 | 6.1 | 6.1 | 1.8 | channel blocks, pending |
+| packet charge spread over 0.7 to 5 us intervals, % | at most 1 | 0.37 | 0.42 | 0.46 | integrator extracted, comparator and threshold schematic |
 
 The drawn core alone (`signoff run signoff/core.toml`) passes DRC, LVS and its row: the
 integration slope of the extracted preamplifier and integrator, as counts per % in 1 ms with
@@ -86,10 +86,13 @@ passives against transistors) are run by `make crossings` outside CI, and their 
 
 ### Simulation time
 
-A 100 us channel transient with the sequencer co-simulated took 31.7 s at tt, 29.8 s at ss_cold
-and 40.8 s at ff_hot on one thread of an otherwise idle machine (conversion bench, +0.1 % run,
-`signoff sim signoff/warbl.toml conversion --corner C`). Inside the whole CI run, with eight
-simulations at once, the same runs took 64.3, 45.7 and 64.9 s.
+A 100 us channel transient with the sequencer co-simulated took 31.3 s at tt, 26.0 s at ss_cold
+and 34.0 s at ff_hot on one thread, inside the whole CI run with eight simulations at once
+(conversion bench, +0.1 % run, `tran_s_p100` in its log). Alone on an idle machine the same runs
+took 31.7, 29.8 and 40.8 s before the last change to the output mirror.
+
+The whole of `.ci/run` on a clean clone took 437 s on 8 cores, and everything it ran used 43
+CPU-minutes (41.5 user and 1.6 system), so it would fit in CI's 120 minutes on 2 cores.
 
 ## Setting up and running
 
