@@ -1,6 +1,7 @@
 warbl preamplifier transconductance over temperature
 vdd vdd 0 {vdd}
-bib ib 0 I = 10u*(temper+273.15)/300.15
+bib ib_src 0 I = 10u*(temper+273.15)/300.15
+vib ib ib_src 0
 bcm cm 0 V = 0.51*(temper+273.15)/300.15
 vdp sp cm dc 0
 vdn sn cm dc 0
@@ -16,6 +17,7 @@ let temps[0] = -40
 let temps[1] = 27
 let temps[2] = 85
 let gm = vector(3)
+let tail = vector(3)
 let i = 0
 while i lt 3
   let t = temps[i]
@@ -24,6 +26,7 @@ while i lt 3
   alter vdn dc = -0.25m
   op
   let iplus = i(vmeter)
+  let tail[i] = i(vib)
   set iplus = $&iplus
   alter vdp dc = -0.25m
   alter vdn dc = 0.25m
@@ -42,6 +45,12 @@ let gm_ms_85 = $g2 * 1000
 echo "gm_ms_m40 = $&gm_ms_m40"
 echo "gm_ms_27 = $&gm_ms_27"
 echo "gm_ms_85 = $&gm_ms_85"
+let ib_ua_m40 = tail[0] * 1e6
+let ib_ua_27 = tail[1] * 1e6
+let ib_ua_85 = tail[2] * 1e6
+echo "ib_ua_m40 = $&ib_ua_m40"
+echo "ib_ua_27 = $&ib_ua_27"
+echo "ib_ua_85 = $&ib_ua_85"
 
 * Ibias is PTAT and Ut/Ibias is flat, so Gm*Ut/Ibias moves as Gm itself
 let drift_m40 = 100 * ($g0 / $g1 - 1)
