@@ -4,12 +4,25 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/sequencer.sv
 
-.PHONY: rtl convert test unit signoff layout picture crossings clean
+.PHONY: rtl convert test unit signoff layout picture crossings linearity plots flow clean
 
 # Sequencer for the channel benches' co-simulation, and its testbench
-rtl: build/sequencer_cosim build/sequencer_tb
+rtl: build/sequencer_cosim build/sequencer_tb build/logic_cosim build/counter_tb build/reset_tb
 
 build/sequencer_cosim: $(RTL) rtl/sequencer_cosim.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $^
+
+build/logic_cosim: $(RTL) rtl/counter.sv rtl/warbl_logic.sv rtl/logic_cosim.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $^
+
+# Counter testbench around the channel model, and the logic's reset test
+build/counter_tb: $(RTL) rtl/counter.sv rtl/warbl_logic.sv model/channel_model.sv rtl/counter_tb.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $^
+
+build/reset_tb: $(RTL) rtl/counter.sv rtl/warbl_logic.sv rtl/reset_tb.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $^
 
@@ -39,6 +52,18 @@ picture: layout
 # Each block's shortest bench at the crossings, outside CI; writes doc/crossings.rst
 crossings: rtl layout
 	$(PYTHON) benches/crossings.py
+
+# Logic through the stock OpenROAD flow into build/flow, timed at the slow and fast corners
+flow:
+	$(PYTHON) benches/flow.py
+
+# The model's full transfer curve and long-Tint counts at each corner; writes doc/linearity.rst
+linearity: rtl layout
+	$(PYTHON) benches/linearity.py
+
+# The datasheet's plots, from the last whole sign-off run and the linearity run
+plots:
+	$(PYTHON) doc/plots.py
 
 # The project's test command: measurement tests, then every sign-off configuration
 test: rtl layout unit signoff

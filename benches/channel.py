@@ -21,6 +21,8 @@ RAMP = 10e-6
 WINDOW = 12.5e-6
 STEP = 50e-9  # largest time step; the step bench runs it against half of it
 SEQUENCER = ROOT / "build/sequencer_cosim"
+LOGIC = ROOT / "build/logic_cosim"
+COUNTER_END = 0.4e-6  # the counter's window closes this long after the sources' CLAMP would
 PHASES = ["pre_a", "ups_a", "dns_a", "pre_b", "ups_b", "dns_b"]
 SAVED = ["v(ev_up)", "v(ev_dn)", "v(up)", "v(dn)", "v(xdut.out)", "v(xdut.xint.sum)", "v(inp)", "v(inn)", "i(vdd)"]
 # XSPICE devices cut trtol to 1 unless xtrtol is set. At the default 7 and a 50 ns step a 100 us
@@ -60,28 +62,60 @@ class Deck:
     mismatch sample draws the same devices in all of them.
     """
 
-    def __init__(self, env, mode, supply_ramp=False, windows=None):
+    def __init__(self, env, mode, supply_ramp=False, windows=None, counter=False):
         self.env = env
+        self.counter = counter
         self.vdd = float(env["SIGNOFF_VDD"])
         self.mode = mode
         self.folder = pathlib.Path(env["SIGNOFF_DIR"])
         self.lines = []
         self.logs = []
-        self.text = self.circuit(supply_ramp, windows)
+        self.text = self.circuit(supply_ramp, windows, False)
+        # The co-simulated logic acts in the first analysis of a process only, so the trim
+        # search's operating points keep the sources' RST and CLAMP, and only the transients
+        # take them from the counter.
+        self.counter_text = self.circuit(supply_ramp, windows, True) if counter else None
         (self.folder / ".spiceinit").write_text(SPICEINIT)
         (self.folder / "buffer.spice").write_text(kit_cell("sky130_fd_sc_hd__buf_2") + "\n")
         (self.folder / "nodeset.spice").write_text("* no nodesets yet\n")
 
-    def circuit(self, supply_ramp, windows):
+    def circuit(self, supply_ramp, windows, counter):
         vdd = self.vdd
-        if not SEQUENCER.exists():
-            raise SystemExit(f"channel bench: {SEQUENCER} missing, run make rtl first")
+        logic = LOGIC if counter else SEQUENCER
+        if not logic.exists():
+            raise SystemExit(f"channel bench: {logic} missing, run make rtl first")
         phases = " ".join(PHASES)
         digital = " ".join(f"d_{name}" for name in PHASES)
         sources = " ".join(f"{name}_src" for name in PHASES)
         buffers = "\n".join(f"xb{name} {name}_src 0 0 vdig vdig {name} sky130_fd_sc_hd__buf_2" for name in PHASES)
         supply = f"vdd vdd 0 dc {vdd}" + (f" pwl(0 0 {RAMP} {vdd})" if supply_ramp else "")
         rst, clamp = sequence(vdd, windows or [0.0])
+        if counter:
+            control = "* from the counter"
+            logic_lines = f"""* sequencer and counter, co-simulated with their own 10 MHz clock
+* An unknown phase reaches the buffers as low, so the switches stay open before the first clock.
+.model logic d_cosim simulation="ivlng" sim_args=["{LOGIC}"]
+.model to_digital adc_bridge(in_low={vdd / 2} in_high={vdd / 2})
+.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=1n t_fall=1n)
+cup up 0 5f $ wire-load estimate with the synchroniser's input
+cdn dn 0 5f $ wire-load estimate with the synchroniser's input
+alogic_in [up dn] [d_up d_dn] to_digital
+alogic [d_up d_dn] [{digital} d_ev_up d_ev_dn d_rst d_clamp] logic
+alogic_out [{digital} d_ev_up d_ev_dn d_rst d_clamp] [{sources} ev_up ev_dn rst_src clamp_src] to_analog"""
+        else:
+            control = f"""vrst rst_src 0 dc {vdd} pwl({rst})
+vclamp clamp_src 0 dc {vdd} pwl({clamp})"""
+            logic_lines = f"""* sequencer, co-simulated with its own 10 MHz clock
+* An unknown phase reaches the buffers as low, so the switches stay open before the first clock.
+.model sequencer d_cosim simulation="ivlng" sim_args=["{SEQUENCER}"]
+.model to_digital adc_bridge(in_low={vdd / 2} in_high={vdd / 2})
+.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=1n t_fall=1n)
+cup up 0 5f $ wire-load estimate with the synchroniser's input
+cdn dn 0 5f $ wire-load estimate with the synchroniser's input
+crst_seq rst 0 5f $ wire-load estimate with the sequencer's reset input
+aseq_in [up dn rst] [d_up d_dn d_rst] to_digital
+aseq [d_up d_dn d_rst] [{digital} d_ev_up d_ev_dn] sequencer
+aseq_out [{digital} d_ev_up d_ev_dn] [{sources} ev_up ev_dn] to_analog"""
         return f"""* warbl channel bench, {self.mode}
 .include {self.env['SIGNOFF_HEADER']}
 .include {self.env['SIGNOFF_NETLIST']}
@@ -105,24 +139,13 @@ rdummy inn 0 {R_DUMMY}
 """ + "\n".join(f"vt{k} trim{k} 0 dc 0" for k in range(9)) + f"""
 
 * reset and clamp through kit buffers, as from the counter
-vrst rst_src 0 dc {vdd} pwl({rst})
-vclamp clamp_src 0 dc {vdd} pwl({clamp})
+{control}
 xbrst rst_src 0 0 vdig vdig rst sky130_fd_sc_hd__buf_2
 xbclamp clamp_src 0 0 vdig vdig clamp sky130_fd_sc_hd__buf_2
 
 xdut vdd 0 iptat inp inn trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 rst clamp {phases} up dn channel
 
-* sequencer, co-simulated with its own 10 MHz clock
-* An unknown phase reaches the buffers as low, so the switches stay open before the first clock.
-.model sequencer d_cosim simulation="ivlng" sim_args=["{SEQUENCER}"]
-.model to_digital adc_bridge(in_low={vdd / 2} in_high={vdd / 2})
-.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=1n t_fall=1n)
-cup up 0 5f $ wire-load estimate with the synchroniser's input
-cdn dn 0 5f $ wire-load estimate with the synchroniser's input
-crst_seq rst 0 5f $ wire-load estimate with the sequencer's reset input
-aseq_in [up dn rst] [d_up d_dn d_rst] to_digital
-aseq [d_up d_dn d_rst] [{digital} d_ev_up d_ev_dn] sequencer
-aseq_out [{digital} d_ev_up d_ev_dn] [{sources} ev_up ev_dn] to_analog
+{logic_lines}
 
 * phases through kit buffers, as from the sequencer's output cells
 {buffers}
@@ -133,12 +156,12 @@ aseq_out [{digital} d_ev_up d_ev_dn] [{sources} ev_up ev_dn] to_analog
     def add(self, text):
         self.lines.append(text)
 
-    def run(self, name, save=True):
+    def run(self, name, save=True, text=None):
         """One ngspice process on the circuit with the control lines gathered so far."""
         control = ("save " + " ".join(SAVED) + "\n" if save else "") + "\n".join(self.lines)
         self.lines = []
         deck = f"{name}.sp"
-        (self.folder / deck).write_text(self.text + "\n.control\n" + control + "\n.endc\n.end\n")
+        (self.folder / deck).write_text((text or self.text) + "\n.control\n" + control + "\n.endc\n.end\n")
         result = subprocess.run(["ngspice", "-b", deck], cwd=self.folder, capture_output=True, text=True)
         log = result.stdout + result.stderr
         (self.folder / f"{name}.log").write_text(log)
@@ -261,15 +284,16 @@ aseq_out [{digital} d_ev_up d_ev_dn] [{sources} ev_up ev_dn] to_analog
             self.add(f"option temp = {temp}")
         self.set_code(code)
         self.input(dr_pct)
-        self.add(f"alter vrst dc = {self.vdd}")
-        self.add(f"alter vclamp dc = {self.vdd}")
-        self.add(f"tran {step} {T_CLAMP + length} 0 {step}")
+        if not self.counter:
+            self.add(f"alter vrst dc = {self.vdd}")
+            self.add(f"alter vclamp dc = {self.vdd}")
+        self.add(f"tran {step} {T_CLAMP + length + (COUNTER_END if self.counter else 0)} 0 {step}")
         self.add(f'echo "run {label}"')
         self.add("rusage all")
         self.add(f"wrdata {label}.txt {' '.join(probes)}")
         if after:
             after(self)
-        log = self.run(label)
+        log = self.run(label, text=self.counter_text)
         cost(log)
         return log
 
@@ -363,21 +387,37 @@ def figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def run_cases(env, mode, cases, length, extra=None):
-    """Trim, then one transient a case at the best code; returns the trim log and the counts by label."""
-    deck = Deck(env, mode)
+def counter_count(log):
+    """The counter's own count of its one window, printed by the co-simulated logic."""
+    values = echoed(log, "counter_count")
+    if len(values) != 1:
+        raise SystemExit(f"channel bench: {len(values)} counter windows closed in one run")
+    if echoed(log, "counter_overflow") != [0.0]:
+        raise SystemExit("channel bench: the counter overflowed")
+    return values[0]
+
+
+def run_cases(env, mode, cases, length, extra=None, counter=False):
+    """Trim, then one transient a case at the best code; returns the trim log, the counts by label
+    and, with the counter, its own counts by label."""
+    deck = Deck(env, mode, counter=counter)
     code, log = deck.trim(extra=extra)
     figure("trim_code", code)
+    counted = {}
     for label, dr in cases.items():
-        deck.transient(label, code, dr, length)
-    return log, {label: count(env, label) for label in cases}
+        run_log = deck.transient(label, code, dr, length)
+        if counter:
+            counted[label] = counter_count(run_log)
+    return log, {label: count(env, label) for label in cases}, counted
 
 
 def conversion(env):
     cases = {"p100": 0.1, "m100": -0.1, "p025": 0.025, "m025": -0.025}
-    _, counts = run_cases(env, "conversion", cases, 100e-6)
+    _, counts, counted = run_cases(env, "conversion", cases, 100e-6, counter=True)
     for label, value in counts.items():
         figure(f"c_{label}", value)
+        figure(f"counter_{label}", counted[label])
+    figure("counter_span_counts", measure.span(counted["p100"], counted["m100"]) * 1e-3 / 100e-6)
     large = measure.span(counts["p100"], counts["m100"])
     small = measure.span(counts["p025"], counts["m025"])
     figure("span_counts", large)
@@ -385,7 +425,7 @@ def conversion(env):
 
 
 def sensitivity(env):
-    _, counts = run_cases(env, "sensitivity", {"p050": 0.05, "m050": -0.05}, 100e-6)
+    _, counts, _ = run_cases(env, "sensitivity", {"p050": 0.05, "m050": -0.05}, 100e-6)
     figure("c_p050", counts["p050"])
     figure("c_m050", counts["m050"])
     figure("counts_per_pct", measure.sensitivity(counts["p050"], counts["m050"], 0.05))
@@ -406,7 +446,7 @@ def balance(env):
         deck.error_probe("bal_slope")
         deck.add('echo "bal_slope = $bal_slope"')
 
-    log, counts = run_cases(env, "balance", {"p025": 0.025, "m025": -0.025}, 50e-6, extra=span_points)
+    log, counts, _ = run_cases(env, "balance", {"p025": 0.025, "m025": -0.025}, 50e-6, extra=span_points)
     points = {label: echoed(log, f"bal_{label}")[-1] for label in ("zero", "plus", "minus", "slope")}
     arms_pct = (R_SENSOR / R_DUMMY - 1) * 100
     figure("span_pct", measure.balance_span(points, arms_pct, 0.1))

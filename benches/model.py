@@ -15,11 +15,13 @@ import channel  # noqa: E402
 import packet_charge  # noqa: E402
 from warbl import measure, model  # noqa: E402
 
-SOURCES = [ROOT / "model/model_tb.sv", ROOT / "model/channel_model.sv", ROOT / "rtl/sequencer.sv"]
+SOURCES = [ROOT / "model/model_tb.sv", ROOT / "model/channel_model.sv", ROOT / "rtl/warbl_logic.sv",
+           ROOT / "rtl/sequencer.sv", ROOT / "rtl/counter.sv"]
 SENSITIVITY_PCT = 0.05
 LENGTH_US = 100.0
 LINEARITY_PCT = [-0.1, -0.075, -0.05, -0.025, 0.0, 0.025, 0.05, 0.075, 0.1]
 LINEARITY_US = 1000.0
+CLOCK_US = 0.1
 
 
 def figure(name, value):
@@ -121,16 +123,16 @@ def compile_model(folder):
 
 
 def run_model(program, figures, dr_pct, length_us):
-    """Counts per 1 ms of the model at one input, from its packet events as on the transistors."""
+    """The model over one counter window at one input: counts per 1 ms from its packet events, as
+    on the transistors, and the counter's own count of the window."""
     arguments = [f"+{name}={value:.10g}" for name, value in figures.items()]
-    arguments += [f"+dr_pct={dr_pct:.10g}", f"+length_us={length_us:g}"]
+    arguments += [f"+dr_pct={dr_pct:.10g}", f"+tint={round(length_us / CLOCK_US)}"]
     result = subprocess.run(["vvp", "-n", str(program), *arguments], capture_output=True, text=True)
     log = result.stdout + result.stderr
     if result.returncode != 0 or "model bench complete" not in log:
         raise SystemExit(f"model bench: the model did not finish at {dr_pct} %:\n{log[-1500:]}")
     try:
-        found = [(t, s) for t, s in model.events(log) if t > channel.T_CLAMP]
-        return measure.counts_per_ms(found)
+        return measure.counts_per_ms(model.events(log)), model.echoed(log, "counter_count")
     except ValueError as error:
         raise SystemExit(f"model bench: model at {dr_pct} %: {error}") from error
 
@@ -144,23 +146,29 @@ def main():
         figure(f"fig_{name}", value)
 
     # transistors
-    _, counts = channel.run_cases(env, "sensitivity", {"p050": SENSITIVITY_PCT, "m050": -SENSITIVITY_PCT},
+    _, counts, _ = channel.run_cases(env, "sensitivity", {"p050": SENSITIVITY_PCT, "m050": -SENSITIVITY_PCT},
                                   LENGTH_US * 1e-6)
     transistors = measure.sensitivity(counts["p050"], counts["m050"], SENSITIVITY_PCT)
     figure("sens_transistors", transistors)
 
     # model, same runs
     program = compile_model(folder)
-    plus = run_model(program, figures, SENSITIVITY_PCT, LENGTH_US)
-    minus = run_model(program, figures, -SENSITIVITY_PCT, LENGTH_US)
+    plus, plus_counted = run_model(program, figures, SENSITIVITY_PCT, LENGTH_US)
+    minus, minus_counted = run_model(program, figures, -SENSITIVITY_PCT, LENGTH_US)
+    figure("counter_sens_p050", plus_counted)
+    figure("counter_sens_m050", minus_counted)
     sens_model = measure.sensitivity(plus, minus, SENSITIVITY_PCT)
     figure("sens_model", sens_model)
     figure("sens_error_pct", model.error_pct(sens_model, transistors))
 
     # transfer curve over +-0.1 %, 1 ms a point
-    curve = [run_model(program, figures, dr, LINEARITY_US) for dr in LINEARITY_PCT]
-    for dr, value in zip(LINEARITY_PCT, curve):
-        figure(f"curve_{'p' if dr >= 0 else 'm'}{abs(dr) * 1000:03.0f}", value)
+    curve = []
+    for dr in LINEARITY_PCT:
+        rate, counted = run_model(program, figures, dr, LINEARITY_US)
+        label = f"{'p' if dr >= 0 else 'm'}{abs(dr) * 1000:03.0f}"
+        figure(f"curve_{label}", rate)
+        figure(f"counter_curve_{label}", counted)
+        curve.append(rate)
     figure("inl_pct_fs", model.inl_pct_fs(LINEARITY_PCT, curve))
 
 

@@ -28,6 +28,8 @@ op
 let sum_v = v(xint.sum)
 echo "sum_v = $&sum_v"
 noise v(out) vin dec 20 10 1k
+setplot noise1
+wrdata noise_spectrum.txt inoise_spectrum
 setplot noise2
 let vn = inoise_total * 1e6
 echo "vin_uvrms = $&vn"

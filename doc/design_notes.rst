@@ -218,6 +218,26 @@ Comparator too slow for its 40 ns row
    28 and 22 ns, with 2 to 3 mV of hysteresis. The clocked sequencer's synchronisers and hold-off
    take over the job of ignoring a second edge.
 
+Model, counter and flow
+-----------------------
+
+Model read 2 % low at tt
+   The first model took Gm from ``preamp_gm``, which drives the tail from an ideal 10 uA PTAT
+   source, while the bias block gives the preamplifier 10.07 uA. With the pair near weak
+   inversion Gm follows the tail, so the model now scales Gm by the bias block's IB_OTA over the
+   bench's tail current. Sensitivity agreement went from 1.99 % to 1.28 % at tt (``model``), and
+   reads 0.66 and 2.21 % at ss_cold and ff_hot.
+
+Counter-driven RST and CLAMP stopped the trim search
+   The conversion bench first chose RST and CLAMP with behavioural sources between the PWL
+   sources and the counter's outputs, and the first operating point ended in "too many
+   analog/event-driven solution alternations". A wrapper input that held RST high and CLAMP low
+   for the trim search then failed with "out of memory" at its later operating points, because
+   the co-simulated logic acts only in the first analysis of an ngspice process. The trim search
+   now runs on the circuit with the sources, and only the transients take the circuit in which
+   the counter drives RST and CLAMP. At tt the counter counts 54 and -56 in its 100 us windows
+   at +-0.1 %, against a spike-interval span of 1,115 counts per 1 ms.
+
 Layout
 ------
 

@@ -39,8 +39,8 @@ This table keeps each finding, what the plan changed, and where the project now 
        ran out of headroom.
      - high
      - One module a side, Vth = 3.86 Ut, matched pfet_01v8_lvt followers with body tied to source.
-     - ``threshold_vth`` bench and the ``threshold_ptat`` row; the module is 17 % from PTAT on this
-       kit, listed in signoff/pending
+     - ``threshold_vth`` bench and the ``threshold_ptat`` row. The pfet_01v8_lvt module was 17 %
+       from PTAT on this kit, so the revised plan moved it to nfet_01v8, now 0.94 to 0.97 %
    * - R5
      - INP on the OTA's nominal + input counts backwards.
      - medium
@@ -61,12 +61,12 @@ This table keeps each finding, what the plan changed, and where the project now 
      - Short Icom devices and L = 4 um mirrors give 12 uV and 3.7 to 5.6 uV of flicker.
      - high
      - Icom devices L = 8 um with poly degeneration, preamplifier NMOS mirrors L = 10 um.
-     - ``noise`` bench (``input_noise``); Icom start-up pending with the ``startup`` bench
+     - ``noise`` bench (``input_noise``); Icom start-up by the ``startup`` and ``bias_settle`` rows
    * - R9
      - A packet had to settle in 150 ns from a PTAT delay, losing 2 to 6 % hot.
      - medium
      - Ping-pong packet capacitors, each on SUM until the next event.
-     - ``packet_charge`` bench and row (charge per packet at 0.5 to 4 us intervals)
+     - ``packet_charge`` bench and row (charge per packet at 0.7 to 5 us intervals)
    * - R10
      - Vth of 0.238 V hot drove the CDS node out of the comparator range.
      - medium
@@ -77,7 +77,9 @@ This table keeps each finding, what the plan changed, and where the project now 
      - A saturated input at the longest Tint wraps the 16-bit count.
      - medium
      - The counter saturates at +-32,767 with an overflow flag.
-     - Pending: counter logic and its bench
+     - ``logic`` bench (``logic_bench``, ``logic_checks``): the counter alone with an event on every
+       clock over Tint = 65,535 saturates with the flag, and the planted logic fault (a wrapping
+       count) fails it
    * - R12
      - After power-up or a reset during a transfer, the first packet of a window is empty.
      - low
@@ -87,7 +89,7 @@ This table keeps each finding, what the plan changed, and where the project now 
      - The preamplifier offset does not scale with Icom, and the span margin fell to 0.11 % cold.
      - medium
      - Larger lvt pair; root-sum-square budget against a 2.8 % full scale.
-     - ``balance_span`` with 10 samples at every corner (pending, see signoff/pending)
+     - ``balance_span`` with 10 samples at every corner (2.51 % worst against 2.2)
    * - R14
      - The balance runs took 58 % of CI's channel time.
      - low

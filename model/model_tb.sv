@@ -1,22 +1,37 @@
-// Channel model with the packet sequencer in the loop, for the model and linearity benches
+// Channel model with the chip's logic (sequencer and counter) in the loop
 `timescale 1ns / 1ps
 
 module model_tb;
 
   localparam real PERIOD = 100.0;
-  localparam real T_RESET = 2000.0;
-  localparam real T_CLAMP = 2200.0;
 
-  logic clk = 1'b0, rst = 1'b1, clamp = 1'b1;
+  logic clk = 1'b0, rst_n = 1'b0, start = 1'b0;
+  logic [15:0] tint;
   logic [8:0] trim = '0;
   real dr_pct = 0.0;
-  logic up, dn;
-  logic pre_a, ups_a, dns_a, pre_b, ups_b, dns_b, ev_up, ev_dn;
+  logic up, dn, rst_int, clamp, overflow, busy, done;
+  logic pre_a, ups_a, dns_a, pre_b, ups_b, dns_b;
+  logic signed [15:0] count;
 
   always #(PERIOD / 2) clk = ~clk;
 
-  sequencer sequencer (.*);
-  channel_model channel (.*);
+  warbl_logic logic_core (.*);
+
+  channel_model channel (
+      .clk,
+      .rst(rst_int),
+      .clamp,
+      .trim,
+      .dr_pct,
+      .pre_a,
+      .ups_a,
+      .dns_a,
+      .pre_b,
+      .ups_b,
+      .dns_b,
+      .up,
+      .dn
+  );
 
   // best balancing code on the static input current
   function automatic logic [8:0] balance();
@@ -37,25 +52,30 @@ module model_tb;
   endfunction
 
   always @(posedge clk) begin
-    if (ev_up) $display("event %0.3f 1", $realtime);
-    if (ev_dn) $display("event %0.3f -1", $realtime);
+    if (logic_core.ev_up) $display("event %0.3f 1", $realtime);
+    if (logic_core.ev_dn) $display("event %0.3f -1", $realtime);
   end
 
   initial begin
-    real length_us;
+    int clocks;
     if (!$value$plusargs("dr_pct=%f", dr_pct)) $fatal(1, "model bench: +dr_pct is not given");
-    if (!$value$plusargs("length_us=%f", length_us)) $fatal(1, "model bench: +length_us is not given");
+    if (!$value$plusargs("tint=%d", clocks)) $fatal(1, "model bench: +tint is not given");
+    if (clocks < 1 || clocks > 65535) $fatal(1, "model bench: +tint must be 1 to 65,535 clocks");
+    tint = 16'(clocks);
 
     // wait for the model's own figures
     #1;
     trim = balance();
     $display("trim_code = %0d", trim[8] ? -int'(trim[7:0]) : int'(trim[7:0]));
-    $display("gm = %g", channel.gm);
-    $display("charge = %g", channel.charge);
 
-    #(T_RESET - 1.0) rst = 1'b0;
-    #(T_CLAMP - T_RESET) clamp = 1'b0;
-    #(length_us * 1000.0);
+    // one window from the counter
+    @(negedge clk) rst_n = 1'b1;
+    @(negedge clk) start = 1'b1;
+    @(negedge clk) start = 1'b0;
+    @(posedge done);
+    $display("window_end_ns = %0.3f", $realtime);
+    $display("counter_count = %0d", count);
+    $display("counter_overflow = %0d", overflow);
     $display("model bench complete");
     $finish;
   end

@@ -1,0 +1,369 @@
+warbl bridge-sensor readout channel
+===================================
+
+warbl reads one piezo-resistive arm against a dummy arm and gives a signed count for a
+microcontroller: about 5,600 counts per % of dR/R in a 1 ms window at typical, on SKY130 at 1.62
+to 1.98 V and -40 to 85 C. Both arms carry the same PTAT current Icom, an OTA turns their
+difference into a current, and an integrator with a window comparator returns a fixed charge
+packet Cq Vth to its summing node at every crossing while the input keeps integrating. The count
+over Tint is therefore Gm Icom R (dR/R) Tint / (Cq Vth), whatever time a packet takes. The channel
+follows "A 0.35 um 1.25 V Piezo-Resistance Digital ROIC for Liquid Dispensing MEMS" (Dura et al.,
+2008), moved to SKY130's 1.8 V devices.
+
+Block diagram
+-------------
+
+::
+
+   IPTAT ──► bias ──Icom (+dI if TRIM[8]=0)──► INP ──┬── sensor arm
+   TRIM[8:0] ─►│ ──Icom (+dI if TRIM[8]=1)──► INN ──┼── dummy arm
+               │                                     ▼
+               ├─ IB_OTA ──► preamp ── IOUT ──► integrator: steering (SUM or VREF dump), two-stage
+               ├─ IB_INT ──► integrator         amplifier with Cint, reset switch, CDS capacitor and
+               ├─ IB_CMP ──► comparator         clamp, packet capacitors CqA and CqB used in turn
+               └─ IB_TH  ──► threshold ── VREF, VTH_HI, VTH_LO, VPRE
+   comparator ── UP, DN ──► sequencer ── PRE_A UPS_A DNS_A PRE_B UPS_B DNS_B ──► integrator
+                               └─ packet events ──► counter ── RST, CLAMP ──► integrator
+                                                      └─ COUNT[15:0], OVERFLOW, DONE
+
+Pins
+----
+
+Analog channel (``circuits/channel.spice``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Use
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+   * - IPTAT
+     - input
+     - master current, 10 uA at 27 C and PTAT, sunk by the channel
+   * - INP, INN
+     - inout
+     - Icom out to the sensor and dummy arms, and the preamplifier inputs
+   * - TRIM[8:0]
+     - input
+     - balancing code: TRIM[8] sign, TRIM[7:0] magnitude, static CMOS levels
+   * - RST, CLAMP
+     - input
+     - integrator reset and CDS clamp, active high, from the counter
+   * - PRE_A, UPS_A, DNS_A, PRE_B, UPS_B, DNS_B
+     - input
+     - packet switch phases from the sequencer
+   * - UP, DN
+     - output
+     - window comparator decisions, to the sequencer
+
+Logic (``rtl/warbl_logic.sv``, sequencer and counter, 10 MHz):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Use
+   * - clk
+     - input
+     - 10 MHz clock
+   * - rst_n
+     - input
+     - asynchronous reset, active low; both packet capacitors go to precharge
+   * - start
+     - input
+     - starts one window on the clock that sees it high
+   * - tint[15:0]
+     - input
+     - window length in clocks, 1 to 65,535
+   * - up, dn
+     - input
+     - from the channel's UP and DN, synchronised inside
+   * - pre_a ... dns_b
+     - output
+     - packet phases to the channel
+   * - rst_int, clamp
+     - output
+     - RST and CLAMP of the channel
+   * - count[15:0]
+     - output
+     - signed count of the last window, saturating at +-32,767
+   * - overflow
+     - output
+     - the count saturated in the last window
+   * - busy, done
+     - output
+     - window running; window finished, count valid until the next start
+
+Operation
+---------
+
+A window starts with RST and CLAMP high for 2 us. The amplifier sits in unity gain at VREF, the
+CDS node is clamped to VREF, the preamplifier's current goes to a dump at VREF, and both packet
+capacitors precharge to VPRE - VREF. RST falls first and CLAMP 0.2 us later, so the reset
+switch's charge and the amplifier's offset are held on the CDS capacitor. When CLAMP falls the
+current moves onto SUM and the counter counts for tint clocks.
+
+A positive dR/R raises INP, the preamplifier sinks current from SUM and OUT rises. When the CDS
+node crosses VTH_HI the sequencer takes UP through two synchroniser flops, opens every packet
+switch for one clock, then puts the precharged capacitor onto SUM with the orientation that
+removes Cq Vth and sends the other one to precharge. Each make is one count. Makes are at least
+five clocks apart, so the highest rate is 2 MHz (13,107 counts in the longest window), and a make
+comes at most four clocks after the comparator's edge. A negative input works the same way
+through VTH_LO and DN.
+
+Before a series of windows, the balancing code is set once so that the DC current into SUM is
+smallest with the sensor at rest. The DAC adds up to 2.8 % of Icom to one arm, which covers the
+2 % arm mismatch of the test bench with the preamplifier's offset and Icom's mismatch.
+
+Electrical characteristics
+--------------------------
+
+Minimum and maximum are over the three corners (tt at 1.8 V and 27 C, ss_cold at 1.62 V and
+-40 C, ff_hot at 1.98 V and 85 C) and, where a row says so, over mismatch samples. Transistor
+figures are from one whole run of ``signoff run signoff/warbl.toml`` (``make test``, the run that
+the README's results table names), with the preamplifier and the integrator extracted from the
+drawn layout and the other blocks as schematics. Model figures are from ``make linearity``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 9 9 12 27
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Sensitivity, +-0.05 % over 100 us
+     - 4,779
+     - 5,569
+     - 6,448
+     - counts per % in 1 ms
+     - extracted core, ``sensitivity``
+   * - Span C(+0.1 %) - C(-0.1 %)
+     - 957
+     - 1,116
+     - 1,288
+     - counts per 1 ms
+     - extracted core, ``conversion``
+   * - Linearity ratio, span at +-0.1 % over span at +-0.025 %
+     - 4.019
+     - 4.025
+     - 4.025
+     -
+     - extracted core, ``conversion``
+   * - Integral nonlinearity over +-0.1 %, end-point line
+     - 0.049
+     - 0.078
+     - 0.116
+     - % of full scale
+     - model, ``make linearity``
+   * - Model against transistors, sensitivity
+     - 0.61
+     - 1.23
+     - 2.11
+     - %
+     - model and extracted core, ``model``
+   * - Sensitivity change from 27 C to -40 and 85 C
+     - 0.93
+     - 0.93
+     - 2.11
+     - %
+     - extracted core, ``drift``
+   * - Input noise, 10 Hz to 1 kHz
+     - 2.43
+     - 2.44
+     - 2.44
+     - uVrms
+     - extracted core, ``noise`` (.noise)
+   * - Balancing range, worst of 10 samples
+     - 2.51
+     - 2.58
+     -
+     - % dR/R
+     - extracted core, ``balance``
+   * - Residual at the best code, worst of 10 samples
+     -
+     - 30.6
+     - 44.0
+     - counts per 1 ms
+     - extracted core, ``balance``
+   * - OTA CMRR, worst of 30 samples
+     - 83.3
+     - 98.7
+     -
+     - dB
+     - extracted preamplifier, ``ota_cmrr``
+   * - Supply current
+     -
+     - 291
+     -
+     - uA
+     - extracted core, ``supply`` (tt only)
+   * - Start-up from the supply ramp to settled counts
+     - 12.5
+     - 25
+     - 25
+     - us
+     - extracted core, ``startup``
+   * - Highest packet rate
+     -
+     - 2
+     -
+     - MHz
+     - sequencer RTL; ``overload`` reads 2,000 counts per 1 ms at every corner
+   * - Preamplifier Gm
+     - 0.490
+     - 0.495
+     - 0.506
+     - mS
+     - extracted preamplifier, ``preamp_gm`` at the bias block's tail
+   * - Threshold Vth at the corner's temperature
+     - 79.7
+     - 101.5
+     - 121.7
+     - mV
+     - schematic, ``threshold_vth``
+   * - Packet charge Cq Vth at zero current
+     - 403
+     - 459
+     - 492
+     - fC
+     - extracted integrator, ``packet_charge``
+   * - Icom per arm
+     - 76.6
+     - 99.9
+     - 120.2
+     - uA
+     - schematic, ``bias_dac``
+   * - DAC step, 8 bits and sign
+     - 0.0108
+     - 0.0111
+     - 0.0119
+     - % of Icom
+     - schematic, ``bias_dac``
+   * - DAC DNL over the balancing codes, worst of 10 samples
+     -
+     -
+     - 0.264
+     - LSB
+     - schematic, ``bias_dac``
+   * - Comparator delay at 10 mV
+     - 22.3
+     - 26.0
+     - 27.6
+     - ns
+     - schematic, ``comparator_delay``
+   * - Integrator phase margin, integrating
+     - 62.3
+     - 68.9
+     - 76.1
+     - degrees
+     - schematic amplifier, ``integrator_loop``
+
+The counter's own count of a 100 us window sits beside the spike-interval count in the
+``conversion`` bench, and ``doc/linearity.rst`` has the model's counts over the longest window.
+
+The channel rows that are not met yet, with their best figures and the reason, are in
+``signoff/pending``: the preamplifier's Gm Ut/Ibias drift (2.09 to 2.52 % against 2 %) and the
+SUM error at ff_hot (0.72 mV against 0.5 mV).
+
+Typical curves
+--------------
+
+.. figure:: plots/transfer.png
+
+   Count against dR/R at the three corners: the model's curve (41 points over 1 ms windows,
+   ``make linearity``) and the transistor points of the ``conversion`` and ``sensitivity``
+   benches (100 us runs, extracted core).
+
+.. figure:: plots/sensitivity_temperature.png
+
+   Sensitivity against temperature at each corner's process and supply (``drift`` bench,
+   extracted core).
+
+.. figure:: plots/noise.png
+
+   Input-referred noise density of the preamplifier and integrator from 5 kohm arms (``noise``
+   bench, extracted core).
+
+.. figure:: core_layout.png
+
+   The drawn core: preamplifier (left) and integrator, from ``layout/core.tcl``.
+
+Crossings
+---------
+
+Each block's shortest bench also runs at the crossings of the ranges, outside CI
+(``make crossings``): slow and cold, fast and hot at 1.62 V, slow and hot at 1.62 V, and
+passives against transistors. The table is in ``doc/crossings.rst``. Every block works at every
+crossing. The SUM error misses its row at the two fast and hot crossings (0.64 and 0.71 mV).
+
+Changes from the 0.35 um reference design
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 18 22 40
+
+   * - Item
+     - Reference
+     - warbl
+     - Reason
+   * - Supply
+     - 1.25 V
+     - 1.62 to 1.98 V
+     - SKY130's 1.8 V core devices.
+   * - Icom per arm
+     - 189 uA
+     - 100 uA at 27 C, PTAT
+     - Arms at 0.51 V at 27 C (0.61 V at 85 C) leave the lvt pair and its tail their headroom at
+       1.62 V, and keep the channel under 320 uA.
+   * - OTA bias and Gm
+     - 56 and 44 uA, Gm 0.8 mS
+     - 60 uA tail in four 15 uA units, six W/L = 100 pair fingers a side, Gm 0.495 mS
+     - The kit's lvt PMOS reaches Ibias/(n Ut) only near 1 nA a finger, so the pair runs at gm/Id
+       17.7 /V and more fingers gain little. The tail is shaped against PTAT to hold Gm Ut/Ibias.
+   * - Cint
+     - 4 pF
+     - 4.1 pF, four 1.03 pF MIM units
+     - Sized from the measured Gm for 6,000 counts per % at Vth = 0.1 V.
+   * - Packet capacitor
+     - Cint, one reset path
+     - CqA = CqB = Cint, used in turn
+     - Each capacitor stays on SUM for a whole spike interval, so a packet settles whatever the
+       rate, and the other precharges meanwhile.
+   * - Vth
+     - 312 mV
+     - 100 mV at 27 C, PTAT
+     - OUT must stay within VREF +- (Vth + 0.1 V) at 1.62 V with a two-stage amplifier, and the
+       smaller Icom and Gm need a smaller Cq Vth for the same sensitivity.
+   * - Threshold module
+     - floating PTAT module
+     - nfet_01v8 in its own p-well, body tied to source, W = 3, L = 8 units near 1 uA
+     - The kit's lvt PMOS module sat 17 % from PTAT; the nfet module is within 0.97 %.
+   * - Precharge reference
+     - the threshold line
+     - its own 15 uA follower (VPRE)
+     - A precharge moved the comparator's threshold by 36 mV when both shared a line.
+   * - Balancing
+     - capacitive gate tuning, C1 = 9 pF, C2 = 0.5 pF, 9 bits
+     - current DAC of sign and 8 bits onto INP or INN, full scale 2.8 % of Icom
+     - A static code needs no refresh of a floating gate, and the full scale covers the bench's
+       2 % arm mismatch with the preamplifier's offset and Icom's mismatch.
+   * - Packet timing
+     - self-timed reset
+     - 10 MHz sequencer, break of one clock, makes five clocks apart
+     - A self-timed timer had no margin that a check could hold; a clocked make is exact.
+   * - Count
+     - 12 bits
+     - 16 bits signed, saturating at +-32,767 with a flag
+     - Tint up to 65,535 clocks.
+   * - Supply current
+     - 1.5 mW for four channels at 1.25 V
+     - 291 uA a channel at 1.8 V
+     - Within the specification's 320 uA.

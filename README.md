@@ -31,6 +31,14 @@ and sends the other to precharge. Makes are at least five clocks apart (2 MHz at
 comes at most four clocks after a comparator edge. In the channel benches ngspice co-simulates the
 sequencer with Icarus through `d_cosim`, and its outputs reach the channel through kit buffers.
 
+The window counter (`rtl/counter.sv`) runs the CDS sequence and counts packet events up and down
+over a programmable Tint, saturating at +-32,767 with an overflow flag. The conversion bench
+co-simulates it with the sequencer, so the counter drives RST and CLAMP there and prints its own
+count beside the spike-interval count. A real-number model of the analog part
+(`model/channel_model.sv`) runs with the same RTL in the loop and takes Gm, the packet charge and
+its other figures from the block benches at each corner. The datasheet is
+[doc/datasheet.rst](doc/datasheet.rst).
+
 The preamplifier and the integrator are drawn (`layout/core.tcl`, Magic and the kit's device
 generators): the input pair is a common-centroid quad of three-finger halves between dummies, and
 Cint, CqA and CqB are four unit MIM capacitors each, interleaved about one centre inside a ring of
@@ -74,6 +82,10 @@ reasons, in `signoff/pending`.
 | comparator delay at 10 mV, ns; wrong outputs rail to rail | at most 40; 0 | 26.0; 0 | 27.6; 0 | 22.3; 0 | schematic |
 | sequencer: failures, latency, closest makes | 0, at most 4, at least 5 clocks | 0, 3.995, 5 | | | Icarus |
 | packet charge spread over 0.7 to 5 us intervals, % | at most 1 | 0.37 | 0.42 | 0.46 | integrator extracted, comparator and threshold schematic |
+| model_agreement: model against transistors on sensitivity, % | at most 3 | 1.23 | 0.61 | 2.11 | model and channel |
+| inl_stretch: integral nonlinearity over +-0.1 %, % of full scale (printed) | at most 0.3 | 0.080 | 0.049 | 0.116 | model |
+| logic: failures, checks, unknown outputs after reset | 0, at least 1,000, 0 | 0, 3,474, 0 | | | Icarus |
+| flow: route violations, setup and hold slack in ns, derate % | 0, at least 0, at least 0, at least 5 | 0, 17.37, 0.120, 5 | | | OpenROAD |
 
 The drawn core alone (`signoff run signoff/core.toml`) passes DRC, LVS and its row: the
 integration slope of the extracted preamplifier and integrator, as counts per % in 1 ms with
@@ -112,20 +124,25 @@ then `signoff run` on every configuration in `signoff/`, then the pending list):
     make test
 
 Outside CI, `make crossings` runs every block's shortest bench at the crossings and rewrites
-`doc/crossings.rst`, and `make picture` redraws `doc/core_layout.png` from the GDS.
+`doc/crossings.rst`, `make linearity` runs the model's full transfer curve and long windows at
+each corner and rewrites `doc/linearity.rst`, `make plots` redraws the datasheet's plots from the
+last `make test` and `make linearity` (it needs matplotlib), `make flow` runs the logic through
+OpenROAD alone, and `make picture` redraws `doc/core_layout.png` from the GDS.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | circuits/ | one block a file: bias, preamp, integrator, integrator_amp, comparator, threshold, and channel, which joins them |
-| rtl/ | the packet sequencer, its self-checking testbench and its co-simulation wrapper |
+| rtl/ | the packet sequencer and the window counter (`warbl_logic.sv` joins them), their self-checking testbenches, the reset test and the co-simulation wrappers |
+| model/ | the real-number model of the channel's analog part (`channel_model.sv`) and its testbench with the logic in the loop |
+| flow/ | the OpenROAD flow's configuration and constraints for the logic, and its timing script |
 | layout/ | `core.tcl`, the Magic script that draws the preamplifier and the integrator, and `render.py`, which makes the picture |
-| benches/ | ngspice testbenches of the blocks and the core, `channel.py` (the whole channel), `sequencer.py`, `packet_charge.py` and `crossings.py` |
-| warbl/ | packet events, counts per 1 ms, span, ratio, residual, balance span, drift and packet charge arithmetic, and the crossings table's reader |
+| benches/ | ngspice testbenches of the blocks and the core, `channel.py` (the whole channel), `model.py`, `logic.py`, `flow.py`, `sequencer.py`, `packet_charge.py`, `linearity.py` and `crossings.py` |
+| warbl/ | packet events, counts per 1 ms, span, ratio, residual, balance span, drift and packet charge arithmetic, the model's figures, and the crossings table's reader |
 | tests/ | pytest tests of that code, and `faults/`, the planted faults |
 | signoff/ | `warbl.toml` (the channel), `core.toml` (the drawn core alone), the locked `warbl.limits.toml`, and `pending` |
-| doc/ | the design review table, the design notes, the crossings table and the core's picture |
+| doc/ | the datasheet with its plots (`plots.py` makes them), the design review table, the design notes, the crossings and linearity tables and the core's picture |
 
 ## Testing
 
