@@ -145,15 +145,15 @@ drawn layout and the other blocks as schematics. Model figures are from ``make l
      - counts per % in 1 ms
      - extracted core, ``sensitivity``
    * - Span C(+0.1 %) - C(-0.1 %)
-     - 957
-     - 1,116
+     - 958
+     - 1,115
      - 1,288
      - counts per 1 ms
      - extracted core, ``conversion``
    * - Linearity ratio, span at +-0.1 % over span at +-0.025 %
-     - 4.019
-     - 4.025
-     - 4.025
+     - 4.017
+     - 4.023
+     - 4.023
      -
      - extracted core, ``conversion``
    * - Integral nonlinearity over +-0.1 %, end-point line

@@ -50,6 +50,7 @@ def transfer():
         ys = [figure_of(*points[x][:1], corner, points[x][1]) for x in xs]
         axis.plot(xs, ys, "o", color=COLOURS[corner], ms=4, mfc="none")
     axis.plot([], [], "ko", mfc="none", ms=4, label="transistors, extracted core")
+    axis.set_xticks([-0.1, -0.05, 0.0, 0.05, 0.1])
     axis.set_xlabel("dR/R of the sensor arm, %")
     axis.set_ylabel("counts per 1 ms")
     axis.grid(alpha=0.3)

@@ -56,8 +56,8 @@ reasons, in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| converts_typical, converts: C(+0.1 %) - C(-0.1 %), counts per 1 ms | 900 to 1,500 | 1,116 | 957 | 1,288 | channel |
-| linearity_ratio | 3.94 to 4.06 | 4.025 | 4.019 | 4.019 | channel |
+| converts_typical, converts: C(+0.1 %) - C(-0.1 %), counts per 1 ms | 900 to 1,500 | 1,115 | 958 | 1,288 | channel, counter co-simulated |
+| linearity_ratio | 3.94 to 4.06 | 4.023 | 4.019 | 4.017 | channel |
 | sensitivity, counts per % dR/R | 4,500 to 7,500 | 5,569 | 4,779 | 6,448 | channel |
 | input_noise, 10 Hz to 1 kHz, uVrms (.noise estimate) | at most 5 | 2.44 | 2.43 | 2.44 | extracted |
 | balance_span, % dR/R, worst of 10 samples | at least 2.2 | 2.58 | 2.51 | 2.51 | channel |
@@ -83,7 +83,7 @@ reasons, in `signoff/pending`.
 | sequencer: failures, latency, closest makes | 0, at most 4, at least 5 clocks | 0, 3.995, 5 | | | Icarus |
 | packet charge spread over 0.7 to 5 us intervals, % | at most 1 | 0.37 | 0.42 | 0.46 | integrator extracted, comparator and threshold schematic |
 | model_agreement: model against transistors on sensitivity, % | at most 3 | 1.23 | 0.61 | 2.11 | model and channel |
-| inl_stretch: integral nonlinearity over +-0.1 %, % of full scale (printed) | at most 0.3 | 0.080 | 0.049 | 0.116 | model |
+| inl_stretch: integral nonlinearity over +-0.1 %, % of full scale (printed) | at most 0.3 | 0.078 | 0.049 | 0.116 | model |
 | logic: failures, checks, unknown outputs after reset | 0, at least 1,000, 0 | 0, 3,474, 0 | | | Icarus |
 | flow: route violations, setup and hold slack in ns, derate % | 0, at least 0, at least 0, at least 5 | 0, 17.37, 0.120, 5 | | | OpenROAD |
 
@@ -98,13 +98,14 @@ passives against transistors) are run by `make crossings` outside CI, and their 
 
 ### Simulation time
 
-A 100 us channel transient with the sequencer co-simulated took 31.3 s at tt, 26.0 s at ss_cold
-and 34.0 s at ff_hot on one thread, inside the whole CI run with eight simulations at once
-(conversion bench, +0.1 % run, `tran_s_p100` in its log). Alone on an idle machine the same runs
-took 31.7, 29.8 and 40.8 s before the last change to the output mirror.
+A 100 us channel transient with the logic co-simulated took 36.1 s at tt, 28.7 s at ss_cold and
+33.5 s at ff_hot on one thread, inside the whole CI run with eight simulations at once
+(conversion bench, +0.1 % run, `tran_s_p100` in its log). Alone on an idle machine the
+sequencer-only runs took 31.7, 29.8 and 40.8 s before the last change to the output mirror.
 
-The whole of `.ci/run` on a clean clone took 437 s on 8 cores, and everything it ran used 43
-CPU-minutes (41.5 user and 1.6 system), so it would fit in CI's 120 minutes on 2 cores.
+The whole of `.ci/run` on a clean clone took 716 s on 8 cores, and everything it ran used 64
+CPU-minutes (62.0 user and 2.0 system), so it would fit in CI's 120 minutes on 2 cores. The
+OpenROAD flow of the logic takes about 90 s on 2 cores of that.
 
 ## Setting up and running
 
