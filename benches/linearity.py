@@ -18,7 +18,8 @@ import model as model_bench  # noqa: E402
 from warbl import model  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
-FIGURES = ["gm", "offset", "icom", "dac_lsb", "vth", "delay", "hysteresis", "charge", "sum_gain", "r_sensor", "r_dummy"]
+FIGURES = ["gm", "offset", "icom", "dac_lsb", "vth", "delay", "hysteresis", "charge", "charge_dn", "sum_gain",
+           "sum_gain_dn", "r_sensor", "r_dummy"]
 SWEEP_PCT = [round(-0.1 + 0.005 * k, 4) for k in range(41)]
 SWEEP_US = 1000.0
 LONG_TINT_US = 6553.5

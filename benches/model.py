@@ -95,22 +95,30 @@ def block_figures():
     (folder / "command.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise SystemExit(f"model bench: packet_charge exited {result.returncode}:\n{result.stderr[-1500:]}")
-    currents, charges = [], []
-    for k in range(len(packet_charge.SEGMENTS)):
-        charge = read(result.stdout, f"charge_{k}_fc", "packet_charge") * 1e-15
-        interval = read(result.stdout, f"interval_{k}_ns", "packet_charge") * 1e-9
-        currents.append(charge / interval)
-        charges.append(charge)
-    charge0, slope = model.charge_line(currents, charges)
+    lines = {}
+    for sign in (1, -1):
+        currents, charges = [], []
+        for k, (_, _, level_sign) in enumerate(packet_charge.SEGMENTS):
+            if level_sign != sign:
+                continue
+            charge = read(result.stdout, f"charge_{k}_fc", "packet_charge") * 1e-15
+            interval = read(result.stdout, f"interval_{k}_ns", "packet_charge") * 1e-9
+            currents.append(charge / interval)
+            charges.append(charge)
+        lines[sign] = model.charge_line(currents, charges)
 
     # The packet carries Cq (SUM - VREF), so the charge's slope against |I| is Cq times SUM's error.
+    charge0, slope = lines[1]
+    charge0_dn, slope_dn = lines[-1]
     sum_gain = slope * vth / charge0
+    sum_gain_dn = slope_dn * vth / charge0_dn
 
     figure("gm_bench", gm_bench)
     figure("tail_bench", tail_bench)
     figure("tail_channel", tail)
     return {"gm": gm, "offset": offset, "icom": icom, "dac_lsb": dac_lsb, "vth": vth, "delay": delay,
-            "hysteresis": hysteresis, "charge": charge0, "sum_gain": sum_gain,
+            "hysteresis": hysteresis, "charge": charge0, "charge_dn": charge0_dn, "sum_gain": sum_gain,
+            "sum_gain_dn": sum_gain_dn,
             "r_sensor": channel.R_SENSOR, "r_dummy": channel.R_DUMMY}
 
 

@@ -12,9 +12,11 @@ sys.path.insert(0, str(ROOT))
 
 from warbl import measure  # noqa: E402
 
-# Current levels of the deck: start and end of each, in s
-SEGMENTS = [(2.2e-6, 35.2e-6), (35.3e-6, 70.3e-6), (70.4e-6, 140.4e-6), (140.5e-6, 270.5e-6)]
+# Current levels of the deck: start and end of each in s, and the sign of its packets
+SEGMENTS = [(2.2e-6, 35.2e-6, 1), (35.3e-6, 70.3e-6, 1), (70.4e-6, 140.4e-6, 1), (140.5e-6, 270.5e-6, 1),
+            (270.6e-6, 303.6e-6, -1), (303.7e-6, 338.7e-6, -1), (338.8e-6, 408.8e-6, -1), (408.9e-6, 578.9e-6, -1)]
 SETTLE_PACKETS = 3
+SETTLE_TIME = 2e-6  # the first down level may still see an up decision left from the last up level
 FEWEST_PACKETS = 20
 
 
@@ -58,28 +60,40 @@ def main():
     simulate(folder)
     try:
         columns = measure.read_wrdata(folder / "packet_charge.txt")
-        times, down, events, current = columns[0], columns[5], columns[7], columns[9]
+        times, up, down, ev_up, ev_down, current = (columns[0], columns[1], columns[3], columns[5], columns[7],
+                                                     columns[9])
 
         # Charge over whole packets, from one packet event to another: the makes fall on the clock,
         # so the state left at each end differs by at most a clock of input current, a small part
         # of 20 packets. Timing from the comparator's crossings instead read 6 % high at the
         # shortest interval, where a crossing's phase against the make varies most.
-        charges = []
-        made = measure.crossings(times, events, vdd / 2, rising_only=True)
-        for k, (start, end) in enumerate(SEGMENTS):
-            edges = [t for t in made if start < t < end][SETTLE_PACKETS:]
+        made = {1: measure.crossings(times, ev_up, vdd / 2, rising_only=True),
+                -1: measure.crossings(times, ev_down, vdd / 2, rising_only=True)}
+        decided = {1: measure.crossings(times, up, vdd / 2, rising_only=True),
+                   -1: measure.crossings(times, down, vdd / 2, rising_only=True)}
+        charges = {1: [], -1: []}
+        for k, (start, end, sign) in enumerate(SEGMENTS):
+            edges = [t for t in made[sign] if start < t < end][SETTLE_PACKETS:]
             if len(edges) - 1 < FEWEST_PACKETS:
                 raise ValueError(f"only {max(len(edges) - 1, 0)} settled packets at level {k}")
-            wrong = [t for t in measure.crossings(times, down, vdd / 2, rising_only=True) if start < t < end]
+            wrong = [t for t in decided[-sign] if start + SETTLE_TIME < t < end]
             if wrong:
-                raise ValueError(f"{len(wrong)} DN decisions at level {k}")
+                raise ValueError(f"{len(wrong)} decisions of the wrong sign at level {k}")
             charge = measure.packet_charge(times, current, edges)
-            charges.append(charge)
+            charges[sign].append(charge)
             print(f"interval_{k}_ns = {(edges[-1] - edges[0]) / (len(edges) - 1) * 1e9:.6g}")
             print(f"charge_{k}_fc = {charge * 1e15:.6g}")
             print(f"packets_{k} = {len(edges) - 1}")
-        print(f"charge_fc = {sum(charges) / len(charges) * 1e15:.6g}")
-        print(f"charge_spread_pct = {measure.spread_pct(charges):.6g}")
+        every = charges[1] + charges[-1]
+        up_mean = sum(charges[1]) / len(charges[1])
+        down_mean = sum(charges[-1]) / len(charges[-1])
+        print(f"charge_up_fc = {up_mean * 1e15:.6g}")
+        print(f"charge_dn_fc = {down_mean * 1e15:.6g}")
+        print(f"updown_pct = {measure.spread_pct([up_mean, down_mean]):.6g}")
+        print(f"charge_fc = {sum(every) / len(every) * 1e15:.6g}")
+        print(f"charge_spread_up_pct = {measure.spread_pct(charges[1]):.6g}")
+        print(f"charge_spread_dn_pct = {measure.spread_pct(charges[-1]):.6g}")
+        print(f"charge_spread_pct = {measure.spread_pct(every):.6g}")
     except (OSError, ValueError) as error:
         raise SystemExit(f"packet_charge: {error}") from error
 

@@ -14,10 +14,11 @@ xbrst rst_src 0 0 vdd vdd rst sky130_fd_sc_hd__buf_2
 xbclamp clamp_src 0 0 vdd vdd clamp sky130_fd_sc_hd__buf_2
 
 * Known currents drawn out of SUM in place of the preamplifier, with a 100 Mohm source
-* impedance. They follow PTAT like the packet charge, so the four levels keep their spike
-* intervals near 0.75, 1.2, 2.4 and 4.6 us at every corner. The shortest stays clear of the
-* sequencer's 500 ns spacing, where the loop saturates. Each level lasts 28 packets or more.
-bin src 0 I = (temper+273.15)/300.15 * pwl(time, 0, 0.61u, 35.2u, 0.61u, 35.3u, 0.365u, 70.3u, 0.365u, 70.4u, 0.183u, 140.4u, 0.183u, 140.5u, 0.0913u, 270.5u, 0.0913u)
+* impedance, first in the direction of a positive input (up packets) and then reversed (down
+* packets). They follow PTAT like the packet charge, so the four levels of each sign keep their
+* spike intervals near 0.75, 1.2, 2.4 and 4.6 us at every corner. The shortest stays clear of
+* the sequencer's 500 ns spacing, where the loop saturates. Each level lasts 28 packets or more.
+bin src 0 I = (temper+273.15)/300.15 * pwl(time, 0, 0.61u, 35.2u, 0.61u, 35.3u, 0.365u, 70.3u, 0.365u, 70.4u, 0.183u, 140.4u, 0.183u, 140.5u, 0.0913u, 270.5u, 0.0913u, 270.6u, -0.61u, 303.6u, -0.61u, 303.7u, -0.365u, 338.7u, -0.365u, 338.8u, -0.183u, 408.8u, -0.183u, 408.9u, -0.0913u, 578.9u, -0.0913u)
 rsrc src 0 100meg
 vmeter iout src 0
 
@@ -46,9 +47,9 @@ xbdns_b dns_b_src 0 0 vdd vdd dns_b sky130_fd_sc_hd__buf_2
 .option klu
 .control
 set num_threads=1
-save v(cds) v(vth_hi) v(dn) v(ev_up) i(vmeter)
-tran 50n 270.5u 0 50n
+save v(up) v(dn) v(ev_up) v(ev_dn) i(vmeter)
+tran 50n 578.9u 0 50n
 echo "packet charge run complete"
-wrdata packet_charge.txt v(cds) v(vth_hi) v(dn) v(ev_up) i(vmeter)
+wrdata packet_charge.txt v(up) v(dn) v(ev_up) v(ev_dn) i(vmeter)
 .endc
 .end

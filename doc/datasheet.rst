@@ -119,6 +119,73 @@ Before a series of windows, the balancing code is set once so that the DC curren
 smallest with the sensor at rest. The DAC adds up to 2.8 % of Icom to one arm, which covers the
 2 % arm mismatch of the test bench with the preamplifier's offset and Icom's mismatch.
 
+Real-number model
+-----------------
+
+``model/channel_model.sv`` models the analog part with the chip's own logic RTL in the loop
+(``model/model_tb.sv``), so the sequencer's latency and hold-off in the model are exactly the
+RTL's (3.995 clocks from a comparator edge to a make, measured by the ``sequencer`` bench). The
+input current is Gm (V_INP - V_INN) less the preamplifier's offset, with V_INP and V_INN set by
+Icom, the arms and the DAC. OUT ramps by that current over Cint, each make moves it back by
+Q / Cint with Q = Q0 + Cq (SUM - VREF), and the window comparator adds its delay and hysteresis.
+The model bench takes every figure from this corner's block benches, run on the same netlists:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Gm, scaled to the bias block's tail current, mS
+     - ``preamp_gm``, ``bias_dac``
+     - 0.495
+     - 0.490
+     - 0.506
+   * - Up packet charge at zero current Q0, fC
+     - ``packet_charge`` (line through its four up levels)
+     - 459
+     - 403
+     - 492
+   * - Down packet charge at zero current Q0, fC
+     - ``packet_charge`` (line through its four down levels)
+     - 436
+     - 382
+     - 465
+   * - SUM error over the integrated current, up and down, mV per uA
+     - ``packet_charge`` (slopes of the same lines)
+     - 0.64, 0.47
+     - 0.41, -1.63
+     - 0.91, 1.17
+   * - Vth, mV
+     - ``threshold_vth``
+     - 101.5
+     - 79.7
+     - 121.7
+   * - Icom, uA
+     - ``bias_dac``
+     - 99.9
+     - 76.6
+     - 120.2
+   * - Comparator delay, ns; hysteresis, mV
+     - ``comparator_delay``
+     - 27.3; 3.1
+     - 29.1; 2.7
+     - 23.3; 1.7
+   * - Preamplifier offset, nA
+     - ``preamp_op``
+     - 5
+     - 20
+     - 35
+
+The model agrees with the transistors on sensitivity within 1.9 % at every corner. Because a
+down packet carries about 5 % less charge than an up packet on the drawn core, the transfer
+bends at zero input, and the model's integral nonlinearity of 1.3 % of full scale comes almost
+all from that bend. The transistors' linearity ratio (4.023 at tt) averages both signs, as the
+model's does (4.00); its small excess rests on runs at +-0.025 % of about 14 packets, where a
+two-count change of the residual between runs moves it by 0.03.
+
 Electrical characteristics
 --------------------------
 
@@ -157,15 +224,15 @@ drawn layout and the other blocks as schematics. Model figures are from ``make l
      -
      - extracted core, ``conversion``
    * - Integral nonlinearity over +-0.1 %, end-point line
-     - 0.049
-     - 0.078
-     - 0.116
+     - 1.26
+     - 1.26
+     - 1.36
      - % of full scale
      - model, ``make linearity``
    * - Model against transistors, sensitivity
-     - 0.61
-     - 1.23
-     - 2.11
+     - 0.36
+     - 1.11
+     - 1.86
      - %
      - model and extracted core, ``model``
    * - Sensitivity change from 27 C to -40 and 85 C
@@ -228,10 +295,16 @@ drawn layout and the other blocks as schematics. Model figures are from ``make l
      - 121.7
      - mV
      - schematic, ``threshold_vth``
-   * - Packet charge Cq Vth at zero current
+   * - Up packet charge Cq Vth at zero current
      - 403
      - 459
      - 492
+     - fC
+     - extracted integrator, ``packet_charge``
+   * - Down packet charge at zero current
+     - 382
+     - 436
+     - 465
      - fC
      - extracted integrator, ``packet_charge``
    * - Icom per arm
@@ -269,8 +342,10 @@ The counter's own count of a 100 us window sits beside the spike-interval count 
 ``conversion`` bench, and ``doc/linearity.rst`` has the model's counts over the longest window.
 
 The channel rows that are not met yet, with their best figures and the reason, are in
-``signoff/pending``: the preamplifier's Gm Ut/Ibias drift (2.09 to 2.52 % against 2 %) and the
-SUM error at ff_hot (0.72 mV against 0.5 mV).
+``signoff/pending``: the preamplifier's Gm Ut/Ibias drift (2.09 to 2.52 % against 2 %), the
+SUM error at ff_hot (0.72 mV against 0.5 mV), and the packet charge, whose spread over both
+signs is 5.6 to 6.6 % against 1 % because down packets carry about 5 % less charge than up
+packets on the drawn core (within one sign it is 0.37 to 1.03 %).
 
 Typical curves
 --------------

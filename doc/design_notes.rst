@@ -168,7 +168,17 @@ SUM error while integrating, three attempts (``integrator_sum_error``, 0.5 mV, o
    3. 1 pF Miller capacitor with a 9 kohm zero resistor and the second stage at 15 um: 0.41,
       0.46 and 0.66 mV on the schematic, 0.48 mV at tt extracted. A +0.33 mV systematic offset
       remains at ff_hot.
-   A larger gm1 or a cascoded first stage would cut the offset's spread; it was not tried.
+   4. A sizing sweep on the schematic (``integrator_sum`` and ``integrator_loop`` at tt, ss_cold
+      and ff_hot): tail 20, 30 and 40 uA with the pair widened in step, load L = 1 and 2, second
+      stage W = 12 to 18, NMOS mirror L = 2 to 4, Cc 0.7 to 1 pF. The best was 0.46 mV at a 40 uA
+      tail (phase margin 55 deg at ff_hot) and 0.48 mV at 30 uA, against 0.66 mV for the drawn
+      sizing on the schematic; extraction adds about 0.065 mV at ff_hot. The dynamic part falls
+      with gm1 as expected (0.33 to 0.24 mV), but the systematic offset moves by about 0.4 mV
+      from ss_cold to ff_hot at every sizing, because the second stage's mirrored current and the
+      first stage's load drift apart with process and temperature. No sizing of this topology
+      leaves margin for the layout and the crossings, so the drawn amplifier was kept.
+   A first stage with far more gain (cascoded loads) or a single high-gm stage would make the
+   systematic offset small; that needs a new amplifier and layout, and was not built.
 
 Threshold module 17 % from PTAT
    The kit's pfet_01v8_lvt weak-inversion slope does not follow the body effect. The modules are
@@ -227,6 +237,35 @@ Model read 2 % low at tt
    inversion Gm follows the tail, so the model now scales Gm by the bias block's IB_OTA over the
    bench's tail current. Sensitivity agreement went from 1.99 % to 1.28 % at tt (``model``), and
    reads 0.66 and 2.21 % at ss_cold and ff_hot.
+
+SUM error taken with the wrong sign in the model
+   The model first shrank an up packet and grew a down packet as the current rose, which is what
+   a signed SUM offset would do. The packet_charge bench shows the charge growing with the
+   current's magnitude, so a packet now carries Q0 plus Cq times a SUM error proportional to
+   abs(I). Agreement moved to 1.34, 0.66 and 2.27 % at tt, ss_cold and ff_hot, and the model's
+   integral nonlinearity fell from 0.08 to 0.024 % of full scale at tt, since the old sign bent
+   the two halves of the curve apart.
+
+Down packets carry 5 % less charge than up packets (open)
+   Solving the conversion bench's four counts for an up gain, a down gain and a residual gave
+   5,434 and 5,738 counts per % at tt, so the packet_charge bench now also draws its four
+   currents the other way. On the extracted integrator an up packet carries 460 fC and a down
+   packet 437 fC at tt (5.2 %; 5.7 % at ss_cold, 5.5 % at ff_hot), while on the schematic both
+   carry 416 fC. An up packet moves the top plate QA1 (or QB1) from VPRE onto SUM, so every
+   capacitance from that plate to a node that does not follow it is discharged into SUM as
+   well. A down packet moves the same plate from VPRE to VREF, and that charge goes to VREF. The
+   extracted top plate has 238 fF to such nodes (VSS, OUT, the other capacitor's plates and a
+   switch drive line), mostly where the metal5 straps of every net cross all units of a row,
+   which is 24 fC at Vth = 0.1 V, the difference measured. Coupling from the plate to SUM adds
+   nothing over a whole precharge and make. The 283 fF from plate to plate also explains why the
+   drawn capacitors give 10 % more charge than the schematic. The transfer therefore bends at
+   zero input by the ratio of the two charges, 1.3 % of full scale on the model's end-point
+   line, and the count's offset moves with the input's magnitude. Sensitivity, span and the
+   linearity ratio use both signs together and are not affected. Straps routed beside the units
+   instead of across them, or a plate shielded by SUM, would cut it; neither is built, and the
+   packet_charge row, now over both signs, is pending. The model takes each sign's charge from
+   the bench, and its agreement on sensitivity improved from 1.3 to 1.1 % at tt and from 2.3 to
+   0.36 % at ff_hot.
 
 Counter-driven RST and CLAMP stopped the trim search
    The conversion bench first chose RST and CLAMP with behavioural sources between the PWL

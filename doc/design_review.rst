@@ -66,7 +66,7 @@ This table keeps each finding, what the plan changed, and where the project now 
      - A packet had to settle in 150 ns from a PTAT delay, losing 2 to 6 % hot.
      - medium
      - Ping-pong packet capacitors, each on SUM until the next event.
-     - ``packet_charge`` bench and row (charge per packet at 0.7 to 5 us intervals)
+     - ``packet_charge`` bench and row (charge per packet at 0.7 to 6 us intervals, both signs)
    * - R10
      - Vth of 0.238 V hot drove the CDS node out of the comparator range.
      - medium

@@ -3,7 +3,9 @@
 // The arms carry Icom, and the DAC adds its current to INP (trim[8] low) or INN. The preamplifier
 // turns the arm difference into Gm (V_INP - V_INN) less its own offset, and the integrator's OUT
 // ramps by that current over Cint while CLAMP is low. Every capacitor that the sequencer puts onto
-// SUM takes one packet, Q0 less Cq times the SUM error, with its phase's sign. The window
+// SUM takes one packet, Q0 plus Cq times the SUM error, with its phase's sign; up and down
+// packets have figures of their own, because the drawn capacitors do not deliver the same
+// charge in both orientations. The window
 // comparator watches the CDS node (OUT less its value when CLAMP fell) against +-Vth with its
 // hysteresis and delay. Figures come from plusargs, so a bench can give each corner's own.
 `timescale 1ns / 1ps
@@ -31,9 +33,11 @@ module channel_model (
   real r_sensor = 5000.0;       // sensor arm at dR/R = 0, ohm
   real r_dummy = 5000.0;        // dummy arm, ohm
   real dac_lsb = 0.028 / 255;   // DAC step as a fraction of Icom
-  real charge = 460e-15;        // packet charge at zero input, C
+  real charge = 460e-15;        // up packet charge at zero input, C
+  real charge_dn = 460e-15;     // down packet charge at zero input, C
   real vth = 0.1;               // threshold, V
-  real sum_gain = 0.0;          // SUM error over the integrated current, V/A
+  real sum_gain = 0.0;          // SUM error over the integrated current, up packets, V/A
+  real sum_gain_dn = 0.0;       // the same for down packets, V/A
   real delay = 26.0;            // comparator delay, ns
   real hysteresis = 2.5e-3;     // comparator hysteresis, V
   real step = 1.0;              // time step, ns
@@ -46,8 +50,10 @@ module channel_model (
     void'($value$plusargs("r_dummy=%f", r_dummy));
     void'($value$plusargs("dac_lsb=%f", dac_lsb));
     void'($value$plusargs("charge=%f", charge));
+    void'($value$plusargs("charge_dn=%f", charge_dn));
     void'($value$plusargs("vth=%f", vth));
     void'($value$plusargs("sum_gain=%f", sum_gain));
+    void'($value$plusargs("sum_gain_dn=%f", sum_gain_dn));
     void'($value$plusargs("delay=%f", delay));
     void'($value$plusargs("hysteresis=%f", hysteresis));
     void'($value$plusargs("step=%f", step));
@@ -77,13 +83,14 @@ module channel_model (
   end
 
   // packets
-  // The packet's charge falls short by Cq (SUM - VREF), and SUM sits sum_gain * current off VREF.
-  function automatic real packet();
-    return (charge - cint * sum_gain * current) / cint;
+  // A packet also carries Cq (SUM - VREF), and SUM sits sum_gain * |current| off VREF on the
+  // side that adds to the packet, whichever way the current flows.
+  function automatic real packet(input real q0, input real gain);
+    return (q0 + cint * gain * (current < 0 ? -current : current)) / cint;
   endfunction
 
-  always @(posedge ups_a or posedge ups_b) if (!rst) out = out - packet();
-  always @(posedge dns_a or posedge dns_b) if (!rst) out = out + packet();
+  always @(posedge ups_a or posedge ups_b) if (!rst) out = out - packet(charge, sum_gain);
+  always @(posedge dns_a or posedge dns_b) if (!rst) out = out + packet(charge_dn, sum_gain_dn);
 
   // window comparator
   logic above = 1'b0, below = 1'b0;

@@ -81,9 +81,9 @@ reasons, in `signoff/pending`.
 | bias lines and DAC settled after the supply ramp, us | at most 45 | 22.8 | 25.5 | 21.8 | schematic |
 | comparator delay at 10 mV, ns; wrong outputs rail to rail | at most 40; 0 | 26.0; 0 | 27.6; 0 | 22.3; 0 | schematic |
 | sequencer: failures, latency, closest makes | 0, at most 4, at least 5 clocks | 0, 3.995, 5 | | | Icarus |
-| packet charge spread over 0.7 to 5 us intervals, % | at most 1 | 0.37 | 0.42 | 0.46 | integrator extracted, comparator and threshold schematic |
-| model_agreement: model against transistors on sensitivity, % | at most 3 | 1.23 | 0.61 | 2.11 | model and channel |
-| inl_stretch: integral nonlinearity over +-0.1 %, % of full scale (printed) | at most 0.3 | 0.078 | 0.049 | 0.116 | model |
+| packet charge spread over 0.7 to 6 us intervals, up and down packets, % | at most 1 | 5.6 | 6.6 | 6.1 | integrator extracted, comparator and threshold schematic, pending |
+| model_agreement: model against transistors on sensitivity, % | at most 3 | 1.11 | 1.86 | 0.36 | model and channel |
+| inl_stretch: integral nonlinearity over +-0.1 %, % of full scale (printed) | at most 0.3 | 1.26 | 1.36 | 1.35 | model |
 | logic: failures, checks, unknown outputs after reset | 0, at least 1,000, 0 | 0, 3,474, 0 | | | Icarus |
 | flow: route violations, setup and hold slack in ns, derate % | 0, at least 0, at least 0, at least 5 | 0, 17.37, 0.120, 5 | | | OpenROAD |
 
@@ -91,6 +91,12 @@ The drawn core alone (`signoff run signoff/core.toml`) passes DRC, LVS and its r
 integration slope of the extracted preamplifier and integrator, as counts per % in 1 ms with
 0.1 V packets, reads 5,512, 4,876 and 6,311 at tt, ss_cold and ff_hot (4,500 to 7,500). Its
 layout fault (a packet switch drawn onto a stray net) fails LVS as it must.
+
+On the drawn core a down packet carries about 5 % less charge than an up packet (437 against
+460 fC at tt), because the moving plate's parasitic capacitance is discharged into SUM by an up
+packet only. The transfer therefore bends at zero input, by 1.3 % of full scale on the model,
+while sensitivity, span and the linearity ratio, which take both signs together, are not
+affected. The cause and the layout fix are in the design notes; the fix is not built.
 
 The block benches at the crossings of the ranges (slow and hot or fast and hot at 1.62 V, and
 passives against transistors) are run by `make crossings` outside CI, and their figures are in
