@@ -224,13 +224,13 @@ drawn layout and the other blocks as schematics. Model figures are from ``make l
      -
      - extracted core, ``conversion``
    * - Integral nonlinearity over +-0.1 %, end-point line
-     - 1.26
-     - 1.26
-     - 1.36
+     - 1.27
+     - 1.27
+     - 1.39
      - % of full scale
      - model, ``make linearity``
    * - Model against transistors, sensitivity
-     - 0.36
+     - 0.46
      - 1.11
      - 1.86
      - %

@@ -250,7 +250,7 @@ Down packets carry 5 % less charge than up packets (open)
    Solving the conversion bench's four counts for an up gain, a down gain and a residual gave
    5,434 and 5,738 counts per % at tt, so the packet_charge bench now also draws its four
    currents the other way. On the extracted integrator an up packet carries 460 fC and a down
-   packet 437 fC at tt (5.2 %; 5.7 % at ss_cold, 5.5 % at ff_hot), while on the schematic both
+   packet 437 fC at tt (5.2 %; 5.7 % at ss_cold, 5.6 % at ff_hot), while on the schematic both
    carry 416 fC. An up packet moves the top plate QA1 (or QB1) from VPRE onto SUM, so every
    capacitance from that plate to a node that does not follow it is discharged into SUM as
    well. A down packet moves the same plate from VPRE to VREF, and that charge goes to VREF. The
@@ -264,8 +264,8 @@ Down packets carry 5 % less charge than up packets (open)
    linearity ratio use both signs together and are not affected. Straps routed beside the units
    instead of across them, or a plate shielded by SUM, would cut it; neither is built, and the
    packet_charge row, now over both signs, is pending. The model takes each sign's charge from
-   the bench, and its agreement on sensitivity improved from 1.3 to 1.1 % at tt and from 2.3 to
-   0.36 % at ff_hot.
+   the bench, and its agreement on sensitivity moved from 1.3 to 1.1 % at tt, from 0.7 to 1.9 %
+   at ss_cold and from 2.3 to 0.46 % at ff_hot.
 
 Counter-driven RST and CLAMP stopped the trim search
    The conversion bench first chose RST and CLAMP with behavioural sources between the PWL

@@ -81,9 +81,9 @@ reasons, in `signoff/pending`.
 | bias lines and DAC settled after the supply ramp, us | at most 45 | 22.8 | 25.5 | 21.8 | schematic |
 | comparator delay at 10 mV, ns; wrong outputs rail to rail | at most 40; 0 | 26.0; 0 | 27.6; 0 | 22.3; 0 | schematic |
 | sequencer: failures, latency, closest makes | 0, at most 4, at least 5 clocks | 0, 3.995, 5 | | | Icarus |
-| packet charge spread over 0.7 to 6 us intervals, up and down packets, % | at most 1 | 5.6 | 6.6 | 6.1 | integrator extracted, comparator and threshold schematic, pending |
-| model_agreement: model against transistors on sensitivity, % | at most 3 | 1.11 | 1.86 | 0.36 | model and channel |
-| inl_stretch: integral nonlinearity over +-0.1 %, % of full scale (printed) | at most 0.3 | 1.26 | 1.36 | 1.35 | model |
+| packet charge spread over 0.7 to 6 us intervals, up and down packets, % | at most 1 | 5.6 | 6.6 | 6.4 | integrator extracted, comparator and threshold schematic, pending |
+| model_agreement: model against transistors on sensitivity, % | at most 3 | 1.11 | 1.86 | 0.46 | model and channel |
+| inl_stretch: integral nonlinearity over +-0.1 %, % of full scale (printed) | at most 0.3 | 1.26 | 1.36 | 1.37 | model |
 | logic: failures, checks, unknown outputs after reset | 0, at least 1,000, 0 | 0, 3,474, 0 | | | Icarus |
 | flow: route violations, setup and hold slack in ns, derate % | 0, at least 0, at least 0, at least 5 | 0, 17.37, 0.120, 5 | | | OpenROAD |
 
@@ -104,13 +104,13 @@ passives against transistors) are run by `make crossings` outside CI, and their 
 
 ### Simulation time
 
-A 100 us channel transient with the logic co-simulated took 36.1 s at tt, 28.7 s at ss_cold and
-33.5 s at ff_hot on one thread, inside the whole CI run with eight simulations at once
+A 100 us channel transient with the logic co-simulated took 30.8 s at tt, 24.3 s at ss_cold and
+33.4 s at ff_hot on one thread, inside the whole CI run with eight simulations at once
 (conversion bench, +0.1 % run, `tran_s_p100` in its log). Alone on an idle machine the
 sequencer-only runs took 31.7, 29.8 and 40.8 s before the last change to the output mirror.
 
-The whole of `.ci/run` on a clean clone took 716 s on 8 cores, and everything it ran used 64
-CPU-minutes (62.0 user and 2.0 system), so it would fit in CI's 120 minutes on 2 cores. The
+The whole of `.ci/run` on a clean clone took 668 s on 8 cores, and everything it ran used 62
+CPU-minutes (60.0 user and 1.9 system), so it would fit in CI's 120 minutes on 2 cores. The
 OpenROAD flow of the logic takes about 90 s on 2 cores of that.
 
 ## Setting up and running
