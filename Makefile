@@ -31,7 +31,7 @@ build/sequencer_tb: $(RTL) rtl/sequencer_tb.sv
 	iverilog -g2012 -o $@ $^
 
 # Whole channel converting at typical: trim, then counts at +-0.1 % and +-0.025 %
-convert: rtl
+convert: rtl layout
 	signoff sim signoff/warbl.toml conversion --corner tt
 
 # Drawn core: GDS of the preamplifier and integrator from the layout script
