@@ -109,8 +109,8 @@ A 100 us channel transient with the logic co-simulated took 30.8 s at tt, 24.3 s
 (conversion bench, +0.1 % run, `tran_s_p100` in its log). Alone on an idle machine the
 sequencer-only runs took 31.7, 29.8 and 40.8 s before the last change to the output mirror.
 
-The whole of `.ci/run` on a clean clone took 668 s on 8 cores, and everything it ran used 62
-CPU-minutes (60.0 user and 1.9 system), so it would fit in CI's 120 minutes on 2 cores. The
+The whole of `.ci/run` on a clean clone took 658 s on 8 cores, and everything it ran used 61
+CPU-minutes (59.4 user and 1.9 system), so it would fit in CI's 120 minutes on 2 cores. The
 OpenROAD flow of the logic takes about 90 s on 2 cores of that.
 
 ## Setting up and running
