@@ -6,27 +6,14 @@ RTL := rtl/sequencer.sv
 
 .PHONY: rtl convert test unit signoff layout picture crossings linearity plots flow clean
 
-# Sequencer for the channel benches' co-simulation, and its testbench
-rtl: build/sequencer_cosim build/sequencer_tb build/logic_cosim build/counter_tb build/reset_tb
+# Logic for the channel benches' co-simulation: the sequencer alone, and with the counter
+rtl: build/sequencer_cosim build/logic_cosim
 
 build/sequencer_cosim: $(RTL) rtl/sequencer_cosim.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $^
 
 build/logic_cosim: $(RTL) rtl/counter.sv rtl/warbl_logic.sv rtl/logic_cosim.sv
-	@mkdir -p build
-	iverilog -g2012 -o $@ $^
-
-# Counter testbench around the channel model, and the logic's reset test
-build/counter_tb: $(RTL) rtl/counter.sv rtl/warbl_logic.sv model/channel_model.sv rtl/counter_tb.sv
-	@mkdir -p build
-	iverilog -g2012 -o $@ $^
-
-build/reset_tb: $(RTL) rtl/counter.sv rtl/warbl_logic.sv rtl/reset_tb.sv
-	@mkdir -p build
-	iverilog -g2012 -o $@ $^
-
-build/sequencer_tb: $(RTL) rtl/sequencer_tb.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $^
 

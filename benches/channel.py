@@ -23,6 +23,7 @@ STEP = 50e-9  # largest time step; the step bench runs it against half of it
 SEQUENCER = ROOT / "build/sequencer_cosim"
 LOGIC = ROOT / "build/logic_cosim"
 COUNTER_END = 0.4e-6  # the counter's window closes this long after the sources' CLAMP would
+COUNTER_WINDOW = 100e-6  # Tint of the co-simulation wrapper, 1,000 clocks
 PHASES = ["pre_a", "ups_a", "dns_a", "pre_b", "ups_b", "dns_b"]
 SAVED = ["v(ev_up)", "v(ev_dn)", "v(up)", "v(dn)", "v(xdut.out)", "v(xdut.xint.sum)", "v(inp)", "v(inn)", "i(vdd)"]
 # XSPICE devices cut trtol to 1 unless xtrtol is set. At the default 7 and a 50 ns step a 100 us
@@ -69,7 +70,6 @@ class Deck:
         self.mode = mode
         self.folder = pathlib.Path(env["SIGNOFF_DIR"])
         self.lines = []
-        self.logs = []
         self.text = self.circuit(supply_ramp, windows, False)
         # The co-simulated logic acts in the first analysis of a process only, so the trim
         # search's operating points keep the sources' RST and CLAMP, and only the transients
@@ -175,7 +175,6 @@ xdut vdd 0 iptat inp inn trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 r
                 continue
             if re.search(r"\berror\b", line, re.I) and "measure" not in line.lower():
                 raise SystemExit(f"channel bench: ngspice said '{line.strip()}' in {name}")
-        self.logs.append(log)
         return log
 
     def nodesets(self, temp=None):
@@ -413,11 +412,11 @@ def run_cases(env, mode, cases, length, extra=None, counter=False):
 
 def conversion(env):
     cases = {"p100": 0.1, "m100": -0.1, "p025": 0.025, "m025": -0.025}
-    _, counts, counted = run_cases(env, "conversion", cases, 100e-6, counter=True)
+    _, counts, counted = run_cases(env, "conversion", cases, COUNTER_WINDOW, counter=True)
     for label, value in counts.items():
         figure(f"c_{label}", value)
         figure(f"counter_{label}", counted[label])
-    figure("counter_span_counts", measure.span(counted["p100"], counted["m100"]) * 1e-3 / 100e-6)
+    figure("counter_span_counts", measure.span(counted["p100"], counted["m100"]) * measure.WINDOW_S / COUNTER_WINDOW)
     large = measure.span(counts["p100"], counts["m100"])
     small = measure.span(counts["p025"], counts["m025"])
     figure("span_counts", large)

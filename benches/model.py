@@ -83,15 +83,11 @@ def block_figures():
     hysteresis = (read(log, "hysteresis_up_mv", "comparator_delay")
                   + read(log, "hysteresis_dn_mv", "comparator_delay")) / 2e3
 
-    # Packet charge against the current, from the packet_charge bench's four levels
+    # Packet charge against the current, from the packet_charge bench's levels of each sign
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "blocks" / "packet_charge"
     folder.mkdir(parents=True, exist_ok=True)
-    saved = os.environ["SIGNOFF_DIR"]
-    os.environ["SIGNOFF_DIR"] = str(folder)
-    try:
-        result = subprocess.run([sys.executable, str(ROOT / "benches/packet_charge.py")], capture_output=True, text=True)
-    finally:
-        os.environ["SIGNOFF_DIR"] = saved
+    result = subprocess.run([sys.executable, str(ROOT / "benches/packet_charge.py")], capture_output=True, text=True,
+                            env={**os.environ, "SIGNOFF_DIR": str(folder)})
     (folder / "command.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise SystemExit(f"model bench: packet_charge exited {result.returncode}:\n{result.stderr[-1500:]}")

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Charge per packet at four spike intervals, from the packet_charge deck with the sequencer co-simulated."""
+"""Charge per packet at four spike intervals of each sign, from the packet_charge deck with the sequencer co-simulated."""
 
 import os
 import pathlib
@@ -9,7 +9,9 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+from channel import kit_cell  # noqa: E402
 from warbl import measure  # noqa: E402
 
 # Current levels of the deck: start and end of each in s, and the sign of its packets
@@ -18,15 +20,6 @@ SEGMENTS = [(2.2e-6, 35.2e-6, 1), (35.3e-6, 70.3e-6, 1), (70.4e-6, 140.4e-6, 1),
 SETTLE_PACKETS = 3
 SETTLE_TIME = 2e-6  # the first down level may still see an up decision left from the last up level
 FEWEST_PACKETS = 20
-
-
-def kit_cell(name):
-    """The kit's own netlist of one standard cell."""
-    library = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    match = re.search(rf"^\.subckt {name} .*?^\.ends.*?$", library.read_text(), re.M | re.S)
-    if not match:
-        raise SystemExit(f"packet_charge: {name} not in {library}")
-    return match.group(0)
 
 
 def simulate(folder):

@@ -120,12 +120,12 @@ KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3 with pytest, and `signoff`. 
 project's sign-off tool; the last line of its run says whether the design is signed off, and only
 `SIGNOFF PASS` is. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-The channel converting at typical (the sequencer is compiled first, then the trim search and the
-counts at +-0.1 % and +-0.025 %):
+The channel converting at typical (the logic and the core layout are built first, then the trim
+search and the counts at +-0.1 % and +-0.025 %):
 
     make convert
 
-The tests (the sequencer and the core layout are built from source, then the measurement tests,
+The tests (the logic and the core layout are built from source, then the measurement tests,
 then `signoff run` on every configuration in `signoff/`, then the pending list):
 
     make test
