@@ -2,11 +2,17 @@ warbl window comparator delay and range
 vdd vdd 0 {vdd}
 bhalf half 0 V = {vdd}/2
 bib ib 0 I = 5u*(temper+273.15)/300.15
-vhi hi_s 0 1.0
-vlo lo_s 0 0.8
+* thresholds at this corner's level: the threshold generator on a supply of its own, copied
+* without its noise or load
+bibth ibth 0 I = 5u*(temper+273.15)/300.15
+vdd_ref vdd_ref 0 {vdd}
+xref vdd_ref 0 ibth vref_gen vth_hi_gen vth_lo_gen vpre_gen threshold
+evhi hi_s 0 vth_hi_gen 0 1
+evlo lo_s 0 vth_lo_gen 0 1
 rhi hi_s vth_hi 10k
 rlo lo_s vth_lo 10k
-vcds cds 0 dc 0.9 pwl(0 0.95 100n 0.95 102n 1.01 600n 1.01 602n 0.95 1100n 0.95 1102n 0.79 1600n 0.79 1602n 0.85 2100n 0.85)
+* CDS steps are set from the thresholds in the control section
+vcds cds 0 dc 0.9 pwl(0 0.9 1u 0.9)
 x1 vdd 0 ib cds vth_hi vth_lo up dn comparator
 xlu up 0 0 vdd vdd upb sky130_fd_sc_hd__inv_1
 xld dn 0 0 vdd vdd dnb sky130_fd_sc_hd__inv_1
@@ -19,6 +25,28 @@ let half = v(half)
 let top = v(vdd)
 set half = $&half
 set top = $&top
+* Vectors stay with the plot that made them, so the levels are kept as variables.
+let hi = v(vth_hi_gen)
+let lo = v(vth_lo_gen)
+echo "vth_hi_v = $&hi"
+echo "vth_lo_v = $&lo"
+let level = hi - 0.05
+set hi_below = $&level
+let level = hi + 0.05
+set hi_above = $&level
+let level = lo - 0.05
+set lo_below = $&level
+let level = lo + 0.05
+set lo_above = $&level
+let level = hi + 0.01
+set hi_over = $&level
+let level = lo - 0.01
+set lo_over = $&level
+set hi = $&hi
+set lo = $&lo
+
+* 10 mV over each threshold from 50 mV on the other side
+alter vcds pwl = [ 0 $hi_below 100n $hi_below 102n $hi_over 600n $hi_over 602n $hi_below 1100n $hi_below 1102n $lo_over 1600n $lo_over 1602n $lo_above 2100n $lo_above ]
 
 * delays at 10 mV overdrive
 tran 0.2n 2100n
@@ -37,31 +65,31 @@ echo "release_dn_ns = $&release_dn"
 
 * rail to rail, away from the thresholds
 dc vcds 0 $top 0.025
-let above = v(cds) gt 1.05
-let below = v(cds) lt 0.75
+let above = v(cds) gt $hi_above
+let below = v(cds) lt $lo_below
 let wrong = above * ((v(up) lt $half) + (v(dn) gt $half)) + below * ((v(up) gt $half) + (v(dn) lt $half))
 let errors = mean(wrong) * length(wrong)
 echo "rail_errors = $&errors"
 
 * offsets from fine sweeps
 * trip points from slow ramps both ways, so the hysteresis shows
-alter vcds pwl = [ 0 0.95 10u 1.05 20u 0.95 ]
+alter vcds pwl = [ 0 $hi_below 10u $hi_above 20u $hi_below ]
 tran 10n 20u
 meas tran rise_up when v(up)=$half rise=1
 meas tran fall_up when v(up)=$half fall=1
-let trip_up = 0.95 + 0.1 * rise_up / 10u
-let release_at = 1.05 - 0.1 * (fall_up - 10u) / 10u
-let offset_up = (trip_up - 1.0) * 1000
+let trip_up = $hi_below + 0.1 * rise_up / 10u
+let release_at = $hi_above - 0.1 * (fall_up - 10u) / 10u
+let offset_up = (trip_up - $hi) * 1000
 let hyst_up = (trip_up - release_at) * 1000
 echo "offset_up_mv = $&offset_up"
 echo "hysteresis_up_mv = $&hyst_up"
-alter vcds pwl = [ 0 0.85 10u 0.75 20u 0.85 ]
+alter vcds pwl = [ 0 $lo_above 10u $lo_below 20u $lo_above ]
 tran 10n 20u
 meas tran rise_dn when v(dn)=$half rise=1
 meas tran fall_dn when v(dn)=$half fall=1
-let trip_dn = 0.85 - 0.1 * rise_dn / 10u
-let release_dn_at = 0.75 + 0.1 * (fall_dn - 10u) / 10u
-let offset_dn = (trip_dn - 0.8) * 1000
+let trip_dn = $lo_above - 0.1 * rise_dn / 10u
+let release_dn_at = $lo_below + 0.1 * (fall_dn - 10u) / 10u
+let offset_dn = (trip_dn - $lo) * 1000
 let hyst_dn = (release_dn_at - trip_dn) * 1000
 echo "offset_dn_mv = $&offset_dn"
 echo "hysteresis_dn_mv = $&hyst_dn"

@@ -1,7 +1,12 @@
 warbl integrator loop gain, integrating and in reset
 vdd vdd 0 {vdd}
 bib ib 0 I = 5u*(temper+273.15)/300.15
-vref vref 0 0.9
+* references at this corner's level: the threshold generator on a supply of its own, copied
+* without its noise or load
+bibth ibth 0 I = 5u*(temper+273.15)/300.15
+vdd_ref vdd_ref 0 {vdd}
+xref vdd_ref 0 ibth vref_gen vth_hi_gen vth_lo_gen vpre_gen threshold
+evref vref 0 vref_gen 0 1
 xamp vdd 0 ib vref inm out integrator_amp
 vinj inm x dc 0 ac 1
 

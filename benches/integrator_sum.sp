@@ -1,8 +1,13 @@
 warbl integrator SUM error while integrating the 0.1 % current
 vdd vdd 0 {vdd}
 bib ib 0 I = 5u*(temper+273.15)/300.15
-vref vref 0 0.9
-vpre vpre 0 1.0
+* references at this corner's level: the threshold generator on a supply of its own, copied
+* without its noise or load
+bibth ibth 0 I = 5u*(temper+273.15)/300.15
+vdd_ref vdd_ref 0 {vdd}
+xref vdd_ref 0 ibth vref_gen vth_hi_gen vth_lo_gen vpre_gen threshold
+evref vref 0 vref_gen 0 1
+evpre vpre 0 vpre_gen 0 1
 vlow low 0 0
 
 * 0.1 % of the arm is 0.5 mV at the preamplifier, 0.245 uA into SUM at Gm = 0.49 mS

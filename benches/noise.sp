@@ -2,8 +2,13 @@ warbl input-referred noise of the preamplifier and integrator from 5 kohm source
 vdd vdd 0 {vdd}
 bib ib 0 I = 10u*(temper+273.15)/300.15
 bibi ibi 0 I = 5u*(temper+273.15)/300.15
-vref vref 0 0.9
-vpre vpre 0 1.0
+* references at this corner's level: the threshold generator on a supply of its own, copied
+* without its noise or load
+bibth ibth 0 I = 5u*(temper+273.15)/300.15
+vdd_ref vdd_ref 0 {vdd}
+xref vdd_ref 0 ibth vref_gen vth_hi_gen vth_lo_gen vpre_gen threshold
+evref vref 0 vref_gen 0 1
+evpre vpre 0 vpre_gen 0 1
 bcm cm 0 V = 0.51*(temper+273.15)/300.15
 vin inp_s cm dc 0 ac 1
 rp inp_s inp 5k
@@ -21,7 +26,7 @@ cservo servo 0 1
 gs2 0 iout servo 0 1u
 
 * the servo also admits a solution with SUM below ground, so start the search at VREF
-.nodeset v(xint.sum)=0.9 v(iout)=0.9 v(servo)=0
+.nodeset v(xint.sum)=0.85 v(iout)=0.85 v(servo)=0
 
 .control
 op

@@ -1,7 +1,12 @@
 warbl input-referred noise of the front end with the bias block driving the arms
 vdd vdd 0 {vdd}
-vref vref 0 0.9
-vpre vpre 0 1.0
+* references at this corner's level: the threshold generator on a supply of its own, copied
+* without its noise or load
+bibth ibth 0 I = 5u*(temper+273.15)/300.15
+vdd_ref vdd_ref 0 {vdd}
+xref vdd_ref 0 ibth vref_gen vth_hi_gen vth_lo_gen vpre_gen threshold
+evref vref 0 vref_gen 0 1
+evpre vpre 0 vpre_gen 0 1
 vlow low 0 0
 vhigh high 0 {vdd}
 
@@ -24,7 +29,7 @@ gs2_f 0 iout_f servo_f 0 1u
 
 
 * the servo also admits a solution with SUM below ground, so start the search at VREF
-.nodeset v(xint_f.sum)=0.9 v(iout_f)=0.9 v(servo_f)=0
+.nodeset v(xint_f.sum)=0.85 v(iout_f)=0.85 v(servo_f)=0
 
 .control
 op

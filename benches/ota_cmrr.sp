@@ -7,7 +7,13 @@ vdp sp cm dc 0
 vdn sn cm dc 0
 rp sp inp 5k
 rn sn inn 5k
-vload iout 0 0.9
+* references at this corner's level: the threshold generator on a supply of its own, copied
+* without its noise or load
+bibth ibth 0 I = 5u*(temper+273.15)/300.15
+vdd_ref vdd_ref 0 {vdd}
+xref vdd_ref 0 ibth vref_gen vth_hi_gen vth_lo_gen vpre_gen threshold
+* the output held at VREF, where SUM sits
+eload iout 0 vref_gen 0 1
 x1 vdd 0 inp inn ib iout preamp
 
 .control
@@ -15,12 +21,12 @@ x1 vdd 0 inp inn ib iout preamp
 alter vdp dc = 0.25m
 alter vdn dc = -0.25m
 op
-let iplus = i(vload)
+let iplus = i(eload)
 set iplus = $&iplus
 alter vdp dc = -0.25m
 alter vdn dc = 0.25m
 op
-let gdm = (i(vload) - ($iplus)) / 1e-3
+let gdm = (i(eload) - ($iplus)) / 1e-3
 set gdm = $&gdm
 
 * common-mode step of 100 mV about the arm level
@@ -28,11 +34,11 @@ alter vdp dc = 0
 alter vdn dc = 0
 alter vcm dc = -0.05
 op
-let ilow = i(vload)
+let ilow = i(eload)
 set ilow = $&ilow
 alter vcm dc = 0.05
 op
-let gcm = (i(vload) - ($ilow)) / 0.1
+let gcm = (i(eload) - ($ilow)) / 0.1
 let ratio = abs(($gdm) / gcm)
 let cmrr = 20 * log10(ratio)
 let gm = abs($gdm) * 1e3

@@ -7,7 +7,13 @@ vdp sp cm dc 0
 vdn sn cm dc 0
 rp sp inp 5k
 rn sn inn 5k
-vout iout_m 0 0.9
+* references at this corner's level: the threshold generator on a supply of its own, copied
+* without its noise or load
+bibth ibth 0 I = 5u*(temper+273.15)/300.15
+vdd_ref vdd_ref 0 {vdd}
+xref vdd_ref 0 ibth vref_gen vth_hi_gen vth_lo_gen vpre_gen threshold
+* the output held at VREF, where SUM sits
+evout iout_m 0 vref_gen 0 1
 vmeter iout iout_m 0
 x1 vdd 0 inp inn ib iout preamp
 

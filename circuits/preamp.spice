@@ -47,10 +47,10 @@ XMNB VCN VCN RB VSS sky130_fd_pr__nfet_01v8 W=6.67 L=1 ad=1.93 as=1.93 pd=13.92 
 XRB RB VSS VSS sky130_fd_pr__res_high_po W=0.35 L=54 $ about 50 kohm, 0.25 V at 27 C
 
 * lvt PMOS output mirror with a self-biased cascode
-XMP3 Z3 X3 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ narrow enough that its Vsg spans its own and the cascode's margin at ff hot and ss cold
-XMP4 Z4 X3 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches XMP3, ratio 1
+XMP3 Z3 X3 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=50 L=4 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ its Vsg spans its own and the cascode's margin from ff hot to ss hot with OUT at VREF
+XMP4 Z4 X3 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=50 L=4 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ matches XMP3, ratio 1
 XMPC3 X3 Y3 Z3 VDD sky130_fd_pr__pfet_01v8_lvt W=600 L=1 ad=174 as=174 pd=1200.58 ps=1200.58 $ wide for a low Vdsat, L=1 holds Z3 and Z4 equal
 XMPC4 IOUT Y3 Z4 VDD sky130_fd_pr__pfet_01v8_lvt W=600 L=1 ad=174 as=174 pd=1200.58 ps=1200.58 $ matches XMPC3
-XR3 X3 Y3 VSS sky130_fd_pr__res_high_po W=0.69 L=9 $ about 4 kohm at 30 uA, cascode gate 0.12 V under the mirror gate; balances the mirror's and cascode's margins
+XR3 X3 Y3 VSS sky130_fd_pr__res_high_po W=0.69 L=8.5 $ about 3.8 kohm at 30 uA, cascode gate 0.11 V under the mirror gate; balances the mirror's and cascode's margins
 
 .ends preamp

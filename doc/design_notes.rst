@@ -267,6 +267,24 @@ Down packets carry 5 % less charge than up packets (open)
    the bench, and its agreement on sensitivity moved from 1.3 to 1.1 % at tt, from 0.7 to 1.9 %
    at ss_cold and from 2.3 to 0.46 % at ff_hot.
 
+Block benches held VREF at 0.9 V at every corner
+   The integrator, noise, preamplifier, CMRR and comparator benches drove VREF (and VPRE, and the
+   comparator's thresholds) from fixed sources, while the threshold generator puts VREF at
+   0.867, 0.982 and 0.744 V at tt, ss_cold and ff_hot. Each of those benches now runs the
+   threshold generator on a supply of its own and copies its outputs through unity-gain
+   controlled sources, so the levels are the corner's own and its noise and load stay out. The
+   comparator's steps and ramps are set from the generated thresholds. The figures moved little:
+   SUM error 0.49, 0.38 and 0.73 mV, preamplifier offset 0.008, 0.028 and 0.047 uA, worst
+   saturation margin 133, 127 and 120 mV, comparator delay 26.2, 27.3 and 22.6 ns.
+
+Output cascode short of margin at the slow, hot, low-supply crossing
+   With the preamplifier's output held at the corner's own VREF, ss at 1.62 V and 85 C puts it at
+   1.0 V, 0.62 V under the supply, and the output cascode kept 75 mV (``make crossings``,
+   ``preamp_devices`` on the schematic). A sweep of the output mirror's width (30 to 60 um) and
+   the cascode bias resistor (L = 5 to 9 um) over the three corners and the five crossings gave
+   the best worst case at W = 50 um and L = 8.5 um: 102.8 mV at ss_rc_low, and 124, 119 and
+   110 mV at tt, ss_cold and ff_hot. The margin against 100 mV is thin at the crossings.
+
 Counter-driven RST and CLAMP stopped the trim search
    The conversion bench first chose RST and CLAMP with behavioural sources between the PWL
    sources and the counter's outputs, and the first operating point ended in "too many

@@ -537,11 +537,11 @@ proc draw_preamp {} {
 
     # output mirror with its self-biased cascode
     lassign [row preamp 0 $y {
-        {p_mp3 pfet_01v8_lvt 10 4 4 Z3 X3 VDD VDD}
-        {p_mp4 pfet_01v8_lvt 10 4 4 Z4 X3 VDD VDD}
+        {p_mp3 pfet_01v8_lvt 12.5 4 4 Z3 X3 VDD VDD}
+        {p_mp4 pfet_01v8_lvt 12.5 4 4 Z4 X3 VDD VDD}
         {p_mpc3 pfet_01v8_lvt 25 1 24 X3 Y3 Z3 VDD}
         {p_mpc4 pfet_01v8_lvt 25 1 24 IOUT Y3 Z4 VDD}
-        {r_r3 res 0.69 9 1 X3 Y3}
+        {r_r3 res 0.69 8.5 1 X3 Y3}
     }] right top_via
     route_row [expr {$top_via + [u 0.8]}]
 
