@@ -126,9 +126,9 @@ def compile_model(folder):
     return program
 
 
-def run_model(program, figures, dr_pct, length_us):
+def run_model(program, figures, dr_pct, length_us, rate=True):
     """The model over one counter window at one input: counts per 1 ms from its packet events, as
-    on the transistors, and the counter's own count of the window."""
+    on the transistors (None without rate), and the counter's own count of the window."""
     arguments = [f"+{name}={value:.10g}" for name, value in figures.items()]
     arguments += [f"+dr_pct={dr_pct:.10g}", f"+tint={round(length_us / CLOCK_US)}"]
     result = subprocess.run(["vvp", "-n", str(program), *arguments], capture_output=True, text=True)
@@ -136,7 +136,8 @@ def run_model(program, figures, dr_pct, length_us):
     if result.returncode != 0 or "model bench complete" not in log:
         raise SystemExit(f"model bench: the model did not finish at {dr_pct} %:\n{log[-1500:]}")
     try:
-        return measure.counts_per_ms(model.events(log)), model.echoed(log, "counter_count")
+        counted = model.echoed(log, "counter_count")
+        return (measure.counts_per_ms(model.events(log)) if rate else None), counted
     except ValueError as error:
         raise SystemExit(f"model bench: model at {dr_pct} %: {error}") from error
 
@@ -165,14 +166,13 @@ def main():
     figure("sens_model", sens_model)
     figure("sens_error_pct", model.error_pct(sens_model, transistors))
 
-    # transfer curve over +-0.1 %, 1 ms a point
+    # Transfer curve over +-0.1 %, from the counter's count of each 1 ms window. Near zero input a
+    # good trim leaves fewer than the three packets that a spike interval needs.
     curve = []
     for dr in LINEARITY_PCT:
-        rate, counted = run_model(program, figures, dr, LINEARITY_US)
-        label = f"{'p' if dr >= 0 else 'm'}{abs(dr) * 1000:03.0f}"
-        figure(f"curve_{label}", rate)
-        figure(f"counter_curve_{label}", counted)
-        curve.append(rate)
+        _, counted = run_model(program, figures, dr, LINEARITY_US, rate=False)
+        figure(f"curve_{'p' if dr >= 0 else 'm'}{abs(dr) * 1000:03.0f}", counted)
+        curve.append(counted)
     figure("inl_pct_fs", model.inl_pct_fs(LINEARITY_PCT, curve))
 
 

@@ -285,6 +285,13 @@ Output cascode short of margin at the slow, hot, low-supply crossing
    the best worst case at W = 50 um and L = 8.5 um: 102.8 mV at ss_rc_low, and 124, 119 and
    110 mV at tt, ss_cold and ff_hot. The margin against 100 mV is thin at the crossings.
 
+Model's transfer curve failed at zero input
+   With the block benches at the corner's own VREF the model's trim at ss_cold left fewer than
+   three packets in the 1 ms window at zero input, and the curve's spike-interval rate, which
+   needs three, could not be formed. The curve and ``make linearity`` now take the counter's own
+   count of each window, which is the channel's output; the sensitivity comparison keeps the
+   spike-interval rate of the transistor benches.
+
 Counter-driven RST and CLAMP stopped the trim search
    The conversion bench first chose RST and CLAMP with behavioural sources between the PWL
    sources and the counter's outputs, and the first operating point ended in "too many
