@@ -152,12 +152,12 @@ The model bench takes every figure from this corner's block benches, run on the 
      - ``packet_charge`` (line through its four down levels)
      - 436
      - 382
-     - 465
+     - 464
    * - SUM error over the integrated current, up and down, mV per uA
      - ``packet_charge`` (slopes of the same lines)
      - 0.64, 0.47
      - 0.41, -1.63
-     - 0.91, 1.17
+     - 0.91, 1.69
    * - Vth, mV
      - ``threshold_vth``
      - 101.5
@@ -170,20 +170,20 @@ The model bench takes every figure from this corner's block benches, run on the 
      - 120.2
    * - Comparator delay, ns; hysteresis, mV
      - ``comparator_delay``
-     - 27.3; 3.1
-     - 29.1; 2.7
-     - 23.3; 1.7
+     - 27.6; 3.1
+     - 28.3; 2.7
+     - 25.3; 1.8
    * - Preamplifier offset, nA
      - ``preamp_op``
-     - 5
-     - 20
-     - 35
+     - 13
+     - 28
+     - 58
 
-The model agrees with the transistors on sensitivity within 1.9 % at every corner. Because a
+The model agrees with the transistors on sensitivity within 2.2 % at every corner. Because a
 down packet carries about 5 % less charge than an up packet on the drawn core, the transfer
 bends at zero input, and the model's integral nonlinearity of 1.3 % of full scale comes almost
-all from that bend. The transistors' linearity ratio (4.023 at tt) averages both signs, as the
-model's does (4.00); its small excess rests on runs at +-0.025 % of about 14 packets, where a
+all from that bend. The transistors' linearity ratio (3.999 to 4.021) averages both signs, as the
+model's does (4.00); its spread rests on runs at +-0.025 % of about 14 packets, where a
 two-count change of the residual between runs moves it by 0.03.
 
 Electrical characteristics
@@ -206,43 +206,43 @@ drawn layout and the other blocks as schematics. Model figures are from ``make l
      - Unit
      - Source
    * - Sensitivity, +-0.05 % over 100 us
-     - 4,779
-     - 5,569
-     - 6,448
+     - 4,775
+     - 5,577
+     - 6,455
      - counts per % in 1 ms
      - extracted core, ``sensitivity``
    * - Span C(+0.1 %) - C(-0.1 %)
      - 958
-     - 1,115
+     - 1,116
      - 1,288
      - counts per 1 ms
      - extracted core, ``conversion``
    * - Linearity ratio, span at +-0.1 % over span at +-0.025 %
-     - 4.017
-     - 4.023
-     - 4.023
+     - 3.999
+     - 4.013
+     - 4.021
      -
      - extracted core, ``conversion``
    * - Integral nonlinearity over +-0.1 %, end-point line
-     - 1.27
-     - 1.27
+     - 1.26
+     - 1.26
      - 1.39
      - % of full scale
      - model, ``make linearity``
    * - Model against transistors, sensitivity
-     - 0.46
-     - 1.11
-     - 1.86
+     - 0.73
+     - 1.10
+     - 2.19
      - %
      - model and extracted core, ``model``
    * - Sensitivity change from 27 C to -40 and 85 C
-     - 0.93
-     - 0.93
-     - 2.11
+     - 0.97
+     - 0.97
+     - 2.38
      - %
      - extracted core, ``drift``
    * - Input noise, 10 Hz to 1 kHz
-     - 2.43
+     - 2.42
      - 2.44
      - 2.44
      - uVrms
@@ -255,13 +255,13 @@ drawn layout and the other blocks as schematics. Model figures are from ``make l
      - extracted core, ``balance``
    * - Residual at the best code, worst of 10 samples
      -
-     - 30.6
-     - 44.0
+     - 26.9
+     - 41.6
      - counts per 1 ms
      - extracted core, ``balance``
    * - OTA CMRR, worst of 30 samples
-     - 83.3
-     - 98.7
+     - 84.1
+     - 98.3
      -
      - dB
      - extracted preamplifier, ``ota_cmrr``
@@ -273,7 +273,7 @@ drawn layout and the other blocks as schematics. Model figures are from ``make l
      - extracted core, ``supply`` (tt only)
    * - Start-up from the supply ramp to settled counts
      - 12.5
-     - 25
+     - 12.5
      - 25
      - us
      - extracted core, ``startup``
@@ -326,15 +326,15 @@ drawn layout and the other blocks as schematics. Model figures are from ``make l
      - LSB
      - schematic, ``bias_dac``
    * - Comparator delay at 10 mV
-     - 22.3
-     - 26.0
-     - 27.6
+     - 22.6
+     - 26.2
+     - 27.3
      - ns
      - schematic, ``comparator_delay``
    * - Integrator phase margin, integrating
-     - 62.3
+     - 62.5
      - 68.9
-     - 76.1
+     - 76.0
      - degrees
      - schematic amplifier, ``integrator_loop``
 
@@ -343,7 +343,7 @@ The counter's own count of a 100 us window sits beside the spike-interval count 
 
 The channel rows that are not met yet, with their best figures and the reason, are in
 ``signoff/pending``: the preamplifier's Gm Ut/Ibias drift (2.09 to 2.52 % against 2 %), the
-SUM error at ff_hot (0.72 mV against 0.5 mV), and the packet charge, whose spread over both
+SUM error at ff_hot (0.73 mV against 0.5 mV), and the packet charge, whose spread over both
 signs is 5.6 to 6.6 % against 1 % because down packets carry about 5 % less charge than up
 packets on the drawn core (within one sign it is 0.37 to 1.03 %).
 

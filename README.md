@@ -56,34 +56,34 @@ reasons, in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| converts_typical, converts: C(+0.1 %) - C(-0.1 %), counts per 1 ms | 900 to 1,500 | 1,115 | 958 | 1,288 | channel, counter co-simulated |
-| linearity_ratio | 3.94 to 4.06 | 4.023 | 4.019 | 4.017 | channel |
-| sensitivity, counts per % dR/R | 4,500 to 7,500 | 5,569 | 4,779 | 6,448 | channel |
-| input_noise, 10 Hz to 1 kHz, uVrms (.noise estimate) | at most 5 | 2.44 | 2.43 | 2.44 | extracted |
+| converts_typical, converts: C(+0.1 %) - C(-0.1 %), counts per 1 ms | 900 to 1,500 | 1,116 | 958 | 1,288 | channel, counter co-simulated |
+| linearity_ratio | 3.94 to 4.06 | 4.013 | 4.021 | 3.999 | channel |
+| sensitivity, counts per % dR/R | 4,500 to 7,500 | 5,577 | 4,775 | 6,455 | channel |
+| input_noise, 10 Hz to 1 kHz, uVrms (.noise estimate) | at most 5 | 2.44 | 2.42 | 2.43 | extracted |
 | balance_span, % dR/R, worst of 10 samples | at least 2.2 | 2.58 | 2.51 | 2.51 | channel |
-| balance_residual, counts per 1 ms, worst of 10 samples | at most 60 | 30.6 | 44.0 | 30.2 | channel |
-| ota_cmrr, dB, worst of 30 samples | at least 60 | 98.7 | 85.4 | 83.3 | extracted |
-| drift, % (drift_stretch: 1.5, printed) | at most 4 | 0.93 | 2.11 | 1.93 | channel |
+| balance_residual, counts per 1 ms, worst of 10 samples | at most 60 | 26.9 | 41.6 | 27.9 | channel |
+| ota_cmrr, dB, worst of 30 samples | at least 60 | 98.3 | 86.5 | 84.1 | extracted |
+| drift, % (drift_stretch: 1.5, printed) | at most 4 | 0.97 | 2.28 | 2.38 | channel |
 | supply_current, uA | at most 320 | 291 | | | channel |
-| integrator_stability, phase margin, deg | at least 45 | 68.9 | 76.1 | 62.3 | amplifier schematic |
-| startup, us | at most 50 | 25 | 25 | 12.5 | channel |
+| integrator_stability, phase margin, deg | at least 45 | 68.9 | 76.0 | 62.5 | amplifier schematic |
+| startup, us | at most 50 | 12.5 | 25 | 12.5 | channel |
 | overload: sign errors, slowest rate in counts per 1 ms | 0, at least 1,000 | 0, 2,000 | 0, 2,000 | 0, 2,000 | channel |
 | step_count: change of a 100 us count at half the largest step, packets | at most 1 | 0 | | | channel |
 | DAC DNL over the balance codes, LSB, worst of 10 samples | at most 0.3 | 0.264 | | | schematic |
-| preamp offset, uA | at most 0.1 | 0.005 | 0.020 | 0.035 | extracted |
+| preamp offset, uA | at most 0.1 | 0.013 | 0.028 | 0.058 | extracted |
 | pair Vsd, mV | at least 150 | 325 | 380 | 270 | extracted |
 | pair gm/Id, /V | at least 17 at tt | 17.7 | | | schematic only, pending (tool) |
-| worst Vds - Vdsat in the preamplifier, mV | at least 100 | 133 | 129 | 120 | schematic only, pending (tool) |
-| Gm Ut/Ibias drift, % | at most 2 | 2.09 | 2.52 | 2.24 | extracted, pending |
-| SUM error integrating the 0.1 % current, mV | at most 0.5 | 0.48 | 0.37 | 0.72 | extracted, pending |
+| worst Vds - Vdsat in the preamplifier, mV | at least 100 | 124 | 119 | 110 | schematic only, pending (tool) |
+| Gm Ut/Ibias drift, % | at most 2 | 2.09 | 2.51 | 2.24 | extracted, pending |
+| SUM error integrating the 0.1 % current, mV | at most 0.5 | 0.49 | 0.38 | 0.73 | extracted, pending |
 | Vth PTAT error, % | at most 1 | 0.94 | 0.94 | 0.97 | schematic |
 | VTH_HI move at a precharge, mV; VPRE recovery, ns | at most 2; at most 400 | 0.53; 213 | 0.27; 285 | 0.88; 178 | schematic |
 | bias lines and DAC settled after the supply ramp, us | at most 45 | 22.8 | 25.5 | 21.8 | schematic |
-| comparator delay at 10 mV, ns; wrong outputs rail to rail | at most 40; 0 | 26.0; 0 | 27.6; 0 | 22.3; 0 | schematic |
+| comparator delay at 10 mV, ns; wrong outputs rail to rail | at most 40; 0 | 26.2; 0 | 27.3; 0 | 22.6; 0 | schematic |
 | sequencer: failures, latency, closest makes | 0, at most 4, at least 5 clocks | 0, 3.995, 5 | | | Icarus |
 | packet charge spread over 0.7 to 6 us intervals, up and down packets, % | at most 1 | 5.6 | 6.6 | 6.4 | integrator extracted, comparator and threshold schematic, pending |
-| model_agreement: model against transistors on sensitivity, % | at most 3 | 1.11 | 1.86 | 0.46 | model and channel |
-| inl_stretch: integral nonlinearity over +-0.1 %, % of full scale (printed) | at most 0.3 | 1.26 | 1.36 | 1.37 | model |
+| model_agreement: model against transistors on sensitivity, % | at most 3 | 1.10 | 2.19 | 0.73 | model and channel |
+| inl_stretch: integral nonlinearity over +-0.1 %, % of full scale (printed) | at most 0.3 | 1.24 | 1.39 | 1.39 | model |
 | logic: failures, checks, unknown outputs after reset | 0, at least 1,000, 0 | 0, 3,474, 0 | | | Icarus |
 | flow: route violations, setup and hold slack in ns, derate % | 0, at least 0, at least 0, at least 5 | 0, 17.37, 0.120, 5 | | | OpenROAD |
 
@@ -98,19 +98,23 @@ packet only. The transfer therefore bends at zero input, by 1.3 % of full scale 
 while sensitivity, span and the linearity ratio, which take both signs together, are not
 affected. The cause and the layout fix are in the design notes; the fix is not built.
 
+The step bench, run once more at ss_cold and ff_hot outside CI (`signoff sim signoff/warbl.toml
+step --corner C`, before the last change to the output mirror), changed no count either: 0
+packets at both corners.
+
 The block benches at the crossings of the ranges (slow and hot or fast and hot at 1.62 V, and
 passives against transistors) are run by `make crossings` outside CI, and their figures are in
 `doc/crossings.rst`.
 
 ### Simulation time
 
-A 100 us channel transient with the logic co-simulated took 30.8 s at tt, 24.3 s at ss_cold and
-33.4 s at ff_hot on one thread, inside the whole CI run with eight simulations at once
+A 100 us channel transient with the logic co-simulated took 35.5 s at tt, 29.4 s at ss_cold and
+40.4 s at ff_hot on one thread, inside the whole CI run with eight simulations at once
 (conversion bench, +0.1 % run, `tran_s_p100` in its log). Alone on an idle machine the
 sequencer-only runs took 31.7, 29.8 and 40.8 s before the last change to the output mirror.
 
-The whole of `.ci/run` on a clean clone took 658 s on 8 cores, and everything it ran used 61
-CPU-minutes (59.4 user and 1.9 system), so it would fit in CI's 120 minutes on 2 cores. The
+The whole of `.ci/run` on a clean clone took 746 s on 8 cores, and everything it ran used 69
+CPU-minutes (67.4 user and 2.1 system), so it would fit in CI's 120 minutes on 2 cores. The
 OpenROAD flow of the logic takes about 90 s on 2 cores of that.
 
 ## Setting up and running
