@@ -24,7 +24,7 @@ SEQUENCER = ROOT / "build/sequencer_cosim"
 LOGIC = ROOT / "build/logic_cosim"
 COUNTER_END = 0.4e-6  # the counter's window closes this long after the sources' CLAMP would
 COUNTER_WINDOW = 100e-6  # Tint of the co-simulation wrapper, 1,000 clocks
-PHASES = ["pre_a", "ups_a", "dns_a", "pre_b", "ups_b", "dns_b"]
+PHASES = [f"{switch}_{capacitor}" for capacitor in "xyz" for switch in ("bs", "br", "tp", "tr")]
 SAVED = ["v(ev_up)", "v(ev_dn)", "v(up)", "v(dn)", "v(xdut.out)", "v(xdut.xint.sum)", "v(inp)", "v(inn)", "i(vdd)"]
 # XSPICE devices cut trtol to 1 unless xtrtol is set. At the default 7 and a 50 ns step a 100 us
 # run takes half the time and gives the same counts. At 100 ns it lost a comparator edge.
@@ -105,7 +105,7 @@ alogic_out [{digital} d_ev_up d_ev_dn d_rst d_clamp] [{sources} ev_up ev_dn rst_
         else:
             control = f"""vrst rst_src 0 dc {vdd} pwl({rst})
 vclamp clamp_src 0 dc {vdd} pwl({clamp})"""
-            logic_lines = f"""* sequencer, co-simulated with its own 10 MHz clock
+            logic_lines = f"""* sequencer, co-simulated with its own 10 MHz clock, cleared by RST
 * An unknown phase reaches the buffers as low, so the switches stay open before the first clock.
 .model sequencer d_cosim simulation="ivlng" sim_args=["{SEQUENCER}"]
 .model to_digital adc_bridge(in_low={vdd / 2} in_high={vdd / 2})
@@ -156,9 +156,9 @@ xdut vdd 0 iptat inp inn trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 r
     def add(self, text):
         self.lines.append(text)
 
-    def run(self, name, save=True, text=None):
+    def run(self, name, save=True, text=None, saved=None):
         """One ngspice process on the circuit with the control lines gathered so far."""
-        control = ("save " + " ".join(SAVED) + "\n" if save else "") + "\n".join(self.lines)
+        control = ("save " + " ".join(saved or SAVED) + "\n" if save else "") + "\n".join(self.lines)
         self.lines = []
         deck = f"{name}.sp"
         (self.folder / deck).write_text((text or self.text) + "\n.control\n" + control + "\n.endc\n.end\n")
@@ -277,7 +277,7 @@ xdut vdd 0 iptat inp inn trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 r
         return int(check_trim(log)[-1]), log
 
     def transient(self, label, code, dr_pct, length, step=STEP, temp=None, probes=("v(ev_up)", "v(ev_dn)", "v(up)", "v(dn)"),
-                  after=None):
+                  after=None, saved=None):
         """One transient from reset at a fixed code, in a process of its own."""
         if temp is not None:
             self.add(f"option temp = {temp}")
@@ -292,7 +292,7 @@ xdut vdd 0 iptat inp inn trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 r
         self.add(f"wrdata {label}.txt {' '.join(probes)}")
         if after:
             after(self)
-        log = self.run(label, text=self.counter_text)
+        log = self.run(label, text=self.counter_text, saved=saved)
         cost(log)
         return log
 
@@ -391,28 +391,57 @@ def counter_count(log):
     values = echoed(log, "counter_count")
     if len(values) != 1:
         raise SystemExit(f"channel bench: {len(values)} counter windows closed in one run")
-    if echoed(log, "counter_overflow") != [0.0]:
-        raise SystemExit("channel bench: the counter overflowed")
+    if echoed(log, "counter_overload") != [0.0]:
+        raise SystemExit("channel bench: the counter flagged an overload")
     return values[0]
 
 
-def run_cases(env, mode, cases, length, extra=None, counter=False):
-    """Trim, then one transient a case at the best code; returns the trim log, the counts by label
-    and, with the counter, its own counts by label."""
-    deck = Deck(env, mode, counter=counter)
+def run_cases(env, mode, cases, length, extra=None):
+    """Trim, then one transient a case at the best code; returns the trim log and the counts by label."""
+    deck = Deck(env, mode)
     code, log = deck.trim(extra=extra)
     figure("trim_code", code)
-    counted = {}
     for label, dr in cases.items():
-        run_log = deck.transient(label, code, dr, length)
-        if counter:
-            counted[label] = counter_count(run_log)
-    return log, {label: count(env, label) for label in cases}, counted
+        deck.transient(label, code, dr, length)
+    return log, {label: count(env, label) for label in cases}
+
+
+def clamp_step(env, label):
+    """Step of CDS - VREF at CLAMP's fall, in Vth, with the input's ramp fitted out. No packet may
+    fall inside the fit, which ends 0.5 us after the release."""
+    columns = read_waveforms(pathlib.Path(env["SIGNOFF_DIR"]) / f"{label}_clamp.txt")
+    times, clamp, cds, vref, vth_hi = columns[0], columns[1], columns[3], columns[5], columns[7]
+    level = float(env["SIGNOFF_VDD"]) / 2
+    try:
+        falls = [t for t in measure.crossings(times, [-v for v in clamp], -level, rising_only=True) if t > T_RESET]
+        if len(falls) != 1:
+            raise ValueError(f"CLAMP fell {len(falls)} times in the run")
+        fall = falls[0]
+        made = read_waveforms(pathlib.Path(env["SIGNOFF_DIR"]) / f"{label}.txt")
+        if any(t < fall + 0.6e-6 for t, _ in measure.packet_events(made[0], made[1], made[3], level, fall)):
+            raise ValueError("a packet fell inside the step's fit window")
+        step = measure.clamp_step(times, [c - r for c, r in zip(cds, vref)], fall, 100e-9, 500e-9)
+        vth = [h - r for t, h, r in zip(times, vth_hi, vref) if fall - 100e-9 <= t < fall]
+        if not vth:
+            raise ValueError("no threshold sample before CLAMP's fall")
+    except ValueError as error:
+        raise SystemExit(f"channel bench: run {label}: {error}") from error
+    return step / (sum(vth) / len(vth))
 
 
 def conversion(env):
     cases = {"p100": 0.1, "m100": -0.1, "p025": 0.025, "m025": -0.025}
-    _, counts, counted = run_cases(env, "conversion", cases, COUNTER_WINDOW, counter=True)
+    deck = Deck(env, "conversion", counter=True)
+    code, _ = deck.trim()
+    figure("trim_code", code)
+    counts, counted = {}, {}
+    for label, dr in cases.items():
+        def window_start(deck, label=label):
+            deck.add(f"wrdata {label}_clamp.txt v(clamp) v(xdut.cds) v(xdut.vref) v(xdut.vth_hi)")
+        saved = SAVED + ["v(clamp)", "v(xdut.cds)", "v(xdut.vref)", "v(xdut.vth_hi)"]
+        log = deck.transient(label, code, dr, COUNTER_WINDOW, after=window_start, saved=saved)
+        counted[label] = counter_count(log)
+        counts[label] = count(env, label)
     for label, value in counts.items():
         figure(f"c_{label}", value)
         figure(f"counter_{label}", counted[label])
@@ -422,9 +451,24 @@ def conversion(env):
     figure("span_counts", large)
     figure("ratio", measure.ratio(large, small))
 
+    # one gain for each sign, from the four counts
+    try:
+        up, down = measure.sign_gains({cases[label]: value for label, value in counts.items()})
+        figure("gain_up", up)
+        figure("gain_dn", down)
+        figure("sign_symmetry_pct", measure.sign_symmetry_pct(up, down))
+    except ValueError as error:
+        raise SystemExit(f"channel bench: {error}") from error
+
+    # the window's first step, at the small inputs, where no packet falls early
+    steps = {label: clamp_step(env, label) for label in ("p025", "m025")}
+    for label, value in steps.items():
+        figure(f"clamp_step_{label}_vth", value)
+    figure("clamp_step_vth", max(abs(v) for v in steps.values()))
+
 
 def sensitivity(env):
-    _, counts, _ = run_cases(env, "sensitivity", {"p050": 0.05, "m050": -0.05}, 100e-6)
+    _, counts = run_cases(env, "sensitivity", {"p050": 0.05, "m050": -0.05}, 100e-6)
     figure("c_p050", counts["p050"])
     figure("c_m050", counts["m050"])
     figure("counts_per_pct", measure.sensitivity(counts["p050"], counts["m050"], 0.05))
@@ -445,7 +489,7 @@ def balance(env):
         deck.error_probe("bal_slope")
         deck.add('echo "bal_slope = $bal_slope"')
 
-    log, counts, _ = run_cases(env, "balance", {"p025": 0.025, "m025": -0.025}, 50e-6, extra=span_points)
+    log, counts = run_cases(env, "balance", {"p025": 0.025, "m025": -0.025}, 50e-6, extra=span_points)
     points = {label: echoed(log, f"bal_{label}")[-1] for label in ("zero", "plus", "minus", "slope")}
     arms_pct = (R_SENSOR / R_DUMMY - 1) * 100
     figure("span_pct", measure.balance_span(points, arms_pct, 0.1))
@@ -464,6 +508,22 @@ def drift(env):
         by_temp[temp] = measure.sensitivity(count(env, f"p050_{name}"), count(env, f"m050_{name}"), 0.05)
         figure(f"s_{name}", by_temp[temp])
     figure("drift_pct", measure.drift_pct(by_temp))
+
+
+def retrim(env):
+    """Trim at 27 C only, then the residual at -40 and 85 C with that code: the offset that a part
+    trimmed once at room temperature keeps at the ends of the range."""
+    deck = Deck(env, "retrim")
+    code, _ = deck.trim(temp=27)
+    figure("trim_code", code)
+    residuals = {}
+    for temp in (-40, 85):
+        name = "m40" if temp < 0 else str(temp)
+        deck.transient(f"p025_{name}", code, 0.025, 50e-6, temp=temp)
+        deck.transient(f"m025_{name}", code, -0.025, 50e-6, temp=temp)
+        residuals[temp] = measure.residual(count(env, f"p025_{name}"), count(env, f"m025_{name}"))
+        figure(f"residual_{name}_counts", residuals[temp])
+    figure("residual_counts", max(residuals.values()))
 
 
 def supply(env):
@@ -559,7 +619,7 @@ def step(env):
 
 
 MODES = {"startup": startup, "conversion": conversion, "sensitivity": sensitivity, "balance": balance, "drift": drift,
-         "supply": supply, "overload": overload, "step": step}
+         "supply": supply, "overload": overload, "step": step, "retrim": retrim}
 
 
 def main(argv):

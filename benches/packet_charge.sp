@@ -22,27 +22,33 @@ bin src 0 I = (temper+273.15)/300.15 * pwl(time, 0, 0.61u, 35.2u, 0.61u, 35.3u, 
 rsrc src 0 100meg
 vmeter iout src 0
 
-xint vdd 0 ib_int iout vref vpre rst clamp pre_a ups_a dns_a pre_b ups_b dns_b out cds integrator
+xint vdd 0 ib_int iout vref vpre rst clamp bs_x br_x tp_x tr_x bs_y br_y tp_y tr_y bs_z br_z tp_z tr_z out cds integrator
 xcmp vdd 0 ib_cmp cds vth_hi vth_lo up dn comparator
 xth vdd 0 ib_th vref vth_hi vth_lo vpre threshold
 
-* sequencer, co-simulated with its own 10 MHz clock
+* sequencer, co-simulated with its own 10 MHz clock, cleared by RST
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer_cosim"]
 .model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2})
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=1n t_fall=1n)
 cup up 0 5f $ wire-load estimate with the synchroniser's input
 cdn dn 0 5f $ wire-load estimate with the synchroniser's input
 aseq_in [up dn rst] [d_up d_dn d_rst] to_digital
-aseq [d_up d_dn d_rst] [d_pre_a d_ups_a d_dns_a d_pre_b d_ups_b d_dns_b d_ev_up d_ev_dn] sequencer
-aseq_out [d_pre_a d_ups_a d_dns_a d_pre_b d_ups_b d_dns_b d_ev_up d_ev_dn] [pre_a_src ups_a_src dns_a_src pre_b_src ups_b_src dns_b_src ev_up ev_dn] to_analog
+aseq [d_up d_dn d_rst] [d_bs_x d_br_x d_tp_x d_tr_x d_bs_y d_br_y d_tp_y d_tr_y d_bs_z d_br_z d_tp_z d_tr_z d_ev_up d_ev_dn] sequencer
+aseq_out [d_bs_x d_br_x d_tp_x d_tr_x d_bs_y d_br_y d_tp_y d_tr_y d_bs_z d_br_z d_tp_z d_tr_z d_ev_up d_ev_dn] [bs_x_src br_x_src tp_x_src tr_x_src bs_y_src br_y_src tp_y_src tr_y_src bs_z_src br_z_src tp_z_src tr_z_src ev_up ev_dn] to_analog
 
 * phases through kit buffers
-xbpre_a pre_a_src 0 0 vdd vdd pre_a sky130_fd_sc_hd__buf_2
-xbups_a ups_a_src 0 0 vdd vdd ups_a sky130_fd_sc_hd__buf_2
-xbdns_a dns_a_src 0 0 vdd vdd dns_a sky130_fd_sc_hd__buf_2
-xbpre_b pre_b_src 0 0 vdd vdd pre_b sky130_fd_sc_hd__buf_2
-xbups_b ups_b_src 0 0 vdd vdd ups_b sky130_fd_sc_hd__buf_2
-xbdns_b dns_b_src 0 0 vdd vdd dns_b sky130_fd_sc_hd__buf_2
+xbbs_x bs_x_src 0 0 vdd vdd bs_x sky130_fd_sc_hd__buf_2
+xbbr_x br_x_src 0 0 vdd vdd br_x sky130_fd_sc_hd__buf_2
+xbtp_x tp_x_src 0 0 vdd vdd tp_x sky130_fd_sc_hd__buf_2
+xbtr_x tr_x_src 0 0 vdd vdd tr_x sky130_fd_sc_hd__buf_2
+xbbs_y bs_y_src 0 0 vdd vdd bs_y sky130_fd_sc_hd__buf_2
+xbbr_y br_y_src 0 0 vdd vdd br_y sky130_fd_sc_hd__buf_2
+xbtp_y tp_y_src 0 0 vdd vdd tp_y sky130_fd_sc_hd__buf_2
+xbtr_y tr_y_src 0 0 vdd vdd tr_y sky130_fd_sc_hd__buf_2
+xbbs_z bs_z_src 0 0 vdd vdd bs_z sky130_fd_sc_hd__buf_2
+xbbr_z br_z_src 0 0 vdd vdd br_z sky130_fd_sc_hd__buf_2
+xbtp_z tp_z_src 0 0 vdd vdd tp_z sky130_fd_sc_hd__buf_2
+xbtr_z tr_z_src 0 0 vdd vdd tr_z sky130_fd_sc_hd__buf_2
 
 .option klu
 .control

@@ -151,3 +151,105 @@ runs on copies of the preamplifier.
        most four clocks.
      - ``sequencer`` bench rows; ``overload`` rows
 
+
+Review of the landed channel
+----------------------------
+
+The channel that met every row at three corners was then measured as a user would and read as a
+designer would: short mismatch runs of copies of the integrator amplifier, the threshold
+generator and the preamplifier, a probe of the drawn core's packet capacitors, the logic, the
+model, the flow and the planted faults, and transient runs of the whole channel at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - On the drawn core an up packet carried 5.2 to 5.7 % more charge than a down packet,
+       because the plate that moved onto SUM in an up make had 235 fF to nodes that do not
+       follow it, which only an up make discharged into SUM. The transfer bent by 1.3 % of full
+       scale at zero, which no row saw since each averages both signs.
+     - high
+     - Three packet capacitors kept empty, full and on SUM. Plate B alone touches SUM and moves
+       by the amplifier's offset only, plate T is always driven by VPRE or VREF. Track order on
+       SUM, CDS and the plates chosen by hand.
+     - ``packet_charge`` row over both signs on the extracted integrator; ``sign_symmetry`` row
+       from the conversion bench; ``inl_stretch``
+   * - R21
+     - A packet carries Cq (Vth -+ Vos). Forty copies of the integrator amplifier with mismatch
+       gave sigma(Vos) = 1.8 mV, so up and down packets differ by 3.6 % sigma on a real part. The
+       SUM row ran without mismatch.
+     - high
+     - The amplifier's offset is stored during RST on a capacitor in series with its inverting
+       input, so SUM sits at VREF while integrating.
+     - ``integrator_sum_error`` at 0.15 mV with 10 mismatch samples
+   * - R22
+     - The threshold followers were written with m=, so their copies shared one mismatch draw.
+       With the units repeated, 26 of 30 generators left Vth more than 1 % from PTAT.
+     - high
+     - Every follower is a repeated unit, sized for mismatch.
+     - ``threshold_ptat`` with 10 mismatch samples
+   * - R23
+     - The preamplifier's device rows stood pending as a limit of the sign-off command, while a
+       bench can find the devices by their terminals in the extracted netlist.
+     - medium
+     - Both rows are read on the extracted netlist.
+     - ``preamp_pair_gm_id``, ``preamp_saturation``
+   * - R24
+     - The reset test let the six switch phases be unknown, because the phase flops had no
+       asynchronous reset, and the co-simulation turned X into 0.
+     - high
+     - Every phase flop is cleared asynchronously, and the reset test fails on any unknown
+       output.
+     - ``logic_reset``
+   * - R25
+     - The starved-VPRE fault was said to move the model's packet charge, but only a block row
+       checked it.
+     - medium
+     - The fault now fails the packet charge row, a figure that the model reads, and the
+       model's figures with the patch applied are recorded in the design notes.
+     - its ``[[fault]]`` entry
+   * - R26
+     - The supply row left out the sequencer and counter, about 20 uA at 10 MHz.
+     - medium
+     - The supply figure adds the current of the synthesised logic, simulated on the kit's cells
+       with the activity of a window.
+     - ``supply_current``
+   * - R27
+     - CDS - VREF fell by 0.56 Vth within 0.14 us of CLAMP's fall, so every window started half
+       a packet off. The extracted core had 43 fF from the CLAMP line to the CDS node.
+     - medium
+     - CDS is routed beside static nets only.
+     - ``clamp_step`` row from the conversion bench, at every corner
+   * - R28
+     - Trimmed at 27 C, the DAC's PTAT correction and the preamplifier's offset part at -40 and
+       85 C (estimated median 85 and worst 465 counts per 1 ms).
+     - medium
+     - The datasheet gives the residual after a trim at 27 C over 10 samples, and the code can
+       be searched again at any temperature.
+     - ``make retrim``, recorded in the datasheet
+   * - R29
+     - Block benches loaded their blocks lightly: the integrator loop with 100 fF for the
+       preamplifier, the bias lines with a fraction of their gate area, the comparator's input
+       from an ideal source.
+     - low
+     - Each bench loads its block with its next stage.
+     - ``integrator_loop``, ``bias_settle``, ``comparator_delay``
+   * - R30
+     - The noise row covers the preamplifier and integrator only, while the bias block adds
+       about 1 uVrms at the trim code.
+     - low
+     - The noise bench prints the front end with the bias block at the trim code at every
+       corner, for the datasheet.
+     - ``noise_front`` bench
+   * - R31
+     - Magic's extraction adds about 45 fF from top to bottom plate of each MIM unit, so the
+       extracted Cq and Cint read about 4.4 % high.
+     - low
+     - Noted in the design notes. It moves gain, not symmetry.
+     - ``core_sensitivity``

@@ -235,3 +235,41 @@ def test_read_wrdata_rejects_garbled_files(tmp_path):
     empty.write_text("\n")
     with pytest.raises(ValueError):
         measure.read_wrdata(empty)
+
+
+def test_sign_gains_known_answer_with_offset():
+    # g_up 6,000 and g_dn 5,000 counts per %, offset 0.01 %
+    counts = {x: (6000 if x + 0.01 > 0 else 5000) * (x + 0.01) for x in (0.1, -0.1, 0.025, -0.025)}
+    up, down = measure.sign_gains(counts)
+    assert up == pytest.approx(6000)
+    assert down == pytest.approx(5000)
+    assert measure.sign_symmetry_pct(up, down) == pytest.approx(20.0)
+    assert measure.sign_symmetry_pct(down, up) == pytest.approx(100 / 6)
+
+
+def test_sign_gains_refuses_a_count_of_the_wrong_sign():
+    counts = {0.1: 600.0, 0.025: -10.0, -0.1: -500.0, -0.025: -125.0}
+    with pytest.raises(ValueError):
+        measure.sign_gains(counts)
+    with pytest.raises(ValueError):
+        measure.sign_gains({0.1: 600.0, 0.025: 150.0, -0.1: -500.0})
+    with pytest.raises(ValueError):
+        measure.sign_gains({0.1: 600.0, 0.025: float("nan"), -0.1: -500.0, -0.025: -125.0})
+
+
+def test_clamp_step_takes_out_the_ramp():
+    fall = 2e-6
+    times = [k * 5e-9 for k in range(1000)]
+    # 40 mV down at the release, then a 0.05 V/us ramp; a glitch in the first 50 ns is ignored
+    values = [0.0 if t < fall else -0.040 + 0.05e6 * (t - fall) + (0.1 if t - fall < 50e-9 else 0.0) for t in times]
+    assert measure.clamp_step(times, values, fall, 100e-9, 500e-9) == pytest.approx(-0.040, abs=1e-6)
+    rising = [-v for v in values]
+    assert measure.clamp_step(times, rising, fall, 100e-9, 500e-9) == pytest.approx(0.040, abs=1e-6)
+
+
+def test_clamp_step_needs_samples():
+    times = [0.0, 1e-6, 2e-6, 3e-6]
+    with pytest.raises(ValueError):
+        measure.clamp_step(times, [0.0] * 4, 2e-6, 100e-9, 500e-9)
+    with pytest.raises(ValueError):
+        measure.clamp_step(times, [0.0] * 3, 2e-6, 100e-9, 500e-9)

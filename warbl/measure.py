@@ -137,6 +137,60 @@ def sensitivity(count_pos, count_neg, step_pct):
     return (count_pos - count_neg) / (2 * step_pct)
 
 
+def sign_gains(counts):
+    """Up and down gains in counts per 1 ms per % from counts at two inputs of each sign.
+
+    counts maps an input in % to its count. A count is g_up (x + x0) when positive and
+    g_dn (x + x0) when negative, where x0 is the input offset left by the trim; each gain is the
+    slope between the two inputs of its sign, so the offset drops out. A count whose sign
+    differs from its input's would mix the two gains and is refused.
+    """
+    positive = sorted((x, c) for x, c in counts.items() if x > 0)
+    negative = sorted((x, c) for x, c in counts.items() if x < 0)
+    if len(positive) != 2 or len(negative) != 2 or len(counts) != 4:
+        raise ValueError("sign gains need two inputs of each sign")
+    for x, c in positive + negative:
+        if not math.isfinite(c) or c == 0 or (c > 0) != (x > 0):
+            raise ValueError(f"the count {c} at {x} % does not have the input's sign")
+    (x1, c1), (x2, c2) = positive
+    (x3, c3), (x4, c4) = negative
+    return (c2 - c1) / (x2 - x1), (c4 - c3) / (x4 - x3)
+
+
+def sign_symmetry_pct(gain_up, gain_dn):
+    """|g_up / g_dn - 1| in %."""
+    if gain_dn <= 0 or gain_up <= 0:
+        raise ValueError("both gains must be positive")
+    return abs(gain_up / gain_dn - 1) * 100
+
+
+def clamp_step(times, values, fall, fit_from, fit_to):
+    """Step of a waveform at a clamp's release: the straight line fitted over [fall + fit_from,
+    fall + fit_to] and extrapolated back to the release, less the mean level over the 20 ns
+    before it. The fit takes out the ramp of the integrated input current."""
+    if len(times) != len(values) or len(times) < 2:
+        raise ValueError("a waveform needs at least two points of equal length")
+    if not 0 < fit_from < fit_to:
+        raise ValueError("the fit window must follow the release")
+    before = [v for t, v in zip(times, values) if fall - 20e-9 <= t < fall]
+    window = [(t - fall, v) for t, v in zip(times, values) if fit_from <= t - fall <= fit_to]
+    if not before:
+        raise ValueError("no sample in the 20 ns before the release")
+    if len(window) < 3:
+        raise ValueError(f"only {len(window)} samples in the fit window")
+    n = len(window)
+    mean_t = sum(t for t, _ in window) / n
+    mean_v = sum(v for _, v in window) / n
+    spread = sum((t - mean_t) ** 2 for t, _ in window)
+    if spread == 0:
+        raise ValueError("the fit window has no extent")
+    slope = sum((t - mean_t) * (v - mean_v) for t, v in window) / spread
+    step = mean_v - slope * mean_t - sum(before) / len(before)
+    if not math.isfinite(step):
+        raise ValueError("non-finite step")
+    return step
+
+
 def residual(count_pos, count_neg):
     """|C(+x) + C(-x)| / 2, the offset left after the trim."""
     return abs(count_pos + count_neg) / 2
