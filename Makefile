@@ -1,10 +1,10 @@
-# warbl: schematic-level channel on SKY130
+# warbl: bridge-sensor readout channel on SKY130, transistor level with the core drawn
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/sequencer.sv
 
-.PHONY: rtl convert test unit signoff layout picture crossings linearity plots flow clean
+.PHONY: rtl convert test unit signoff layout picture crossings linearity retrim plots flow clean
 
 # Logic for the channel benches' co-simulation: the sequencer alone, and with the counter
 rtl: build/sequencer_cosim build/logic_cosim
@@ -47,6 +47,10 @@ flow:
 # The model's full transfer curve and long-Tint counts at each corner; writes doc/linearity.rst
 linearity: rtl layout
 	$(PYTHON) benches/linearity.py
+
+# Residual after one trim at 27 C, counted at -40 and 85 C over 10 samples; writes doc/retrim.rst
+retrim: rtl layout
+	$(PYTHON) benches/retrim.py
 
 # The datasheet's plots, from the last whole sign-off run and the linearity run
 plots:

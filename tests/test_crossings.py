@@ -58,3 +58,4 @@ def test_shown_marks_a_miss_outside_the_row_corners():
     assert crossings.shown("missed", 15.95, None) == "15.95 (missed)"
     assert crossings.shown("missed", 15.95, ["tt"]) == "15.95 (row at tt only)"
     assert crossings.shown("not measured", None, None) == "not measured"
+
