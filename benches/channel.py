@@ -346,6 +346,17 @@ def events(env, label, start=T_CLAMP):
     return found
 
 
+def edge_count(env, label, start=T_CLAMP):
+    """Counts per 1 ms from the comparator's rising edges. The loop crosses a threshold once per
+    Q / I whatever the clocked make does, so these intervals carry no clock quantisation."""
+    columns = read_waveforms(pathlib.Path(env["SIGNOFF_DIR"]) / f"{label}.txt")
+    level = float(env["SIGNOFF_VDD"]) / 2
+    try:
+        return measure.counts_per_ms(measure.packet_events(columns[0], columns[5], columns[7], level, start))
+    except ValueError as error:
+        raise SystemExit(f"channel bench: run {label}: {error}") from error
+
+
 def count(env, label, start=T_CLAMP):
     found = events(env, label, start)
     try:
@@ -451,9 +462,13 @@ def conversion(env):
     figure("span_counts", large)
     figure("ratio", measure.ratio(large, small))
 
-    # one gain for each sign, from the four counts
+    # One gain for each sign, from the four runs' comparator edges: a clocked event moves a
+    # 100 us count by up to 0.2 %, a third of the row's limit in the difference of two counts.
+    edges = {label: edge_count(env, label) for label in cases}
+    for label, value in edges.items():
+        figure(f"c_edge_{label}", value)
     try:
-        up, down = measure.sign_gains({cases[label]: value for label, value in counts.items()})
+        up, down = measure.sign_gains({cases[label]: value for label, value in edges.items()})
         figure("gain_up", up)
         figure("gain_dn", down)
         figure("sign_symmetry_pct", measure.sign_symmetry_pct(up, down))
