@@ -33,14 +33,8 @@ BENCHES = [
     ("threshold", "threshold_vth", ["vth_hi_mv", "ptat_err_pct", "vth_hi_step_mv", "vpre_recovery_ns", "vref_v"]),
 ]
 
-# Device figures are read by device name, which only the schematic keeps.
-SCHEMATIC = {"preamp_devices"}
-
-
 def run(bench, corner):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", f"build/crossings/{bench}.{corner}"]
-    if bench in SCHEMATIC:
-        command.append("--schematic")
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     text = result.stdout + result.stderr
     # signoff sim exits 1 when a row is missed there, which the table records; anything else is a failure.
