@@ -3,66 +3,145 @@
 .subckt threshold VDD VSS IB VREF VTH_HI VTH_LO VPRE
 
 * bias mirror, 1 uA units
-XMPB IB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ takes the 5 uA IB_TH sink, one draw scales every current alike
-XMPGH gate_hi IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ upper MB current, sets the module ratio
-XMPXH chain_hi IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2.2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ upper MA extra current, 0.91 unit, trims Vth to 0.1 V
-XMPGL gate_lo IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lower MB current; lower MA carries all three
+XMPB0 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit, five take the 5 uA IB_TH sink; regular Vt and L = 8 for matching
+XMPB1 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
+XMPB2 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
+XMPB3 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
+XMPB4 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
+XMPGH0 gate_hi IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ upper MB current
+XMPXH0 chain_hi IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ upper MA extra current, MA carries two units
+XMPGL0 gate_lo IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lower MB current; lower MA carries all three
 
-* Modules. nfet_01v8 in their own isolated p-wells (deep n-well), each well tied to its MA source.
-* MA runs at about 1 uA a W=3 L=8 unit, near moderate inversion. There the kit's module bows
-* by about 0.9 % over -40 to 85 C with its slope on PTAT, while deep weak inversion leaves
-* a slope error of +2.2/-1.0 %. The ratio is 3 x 1.91 = 5.7 for 0.1 V, not the ideal 47,
-* because the kit's module gives about 1.3 Ut an e-fold at this density.
+* Modules, nfet_01v8 in their own isolated p-wells (deep n-well), each well tied to its MA
+* source. At 1 uA on W = 3, L = 16 units they run near moderate inversion, where the module
+* voltage rises a little faster than PTAT and bows less than deeper in weak inversion. The
+* followers' density step below takes the slope back out.
 
 * upper module, chain_hi over chain_ref
-XMAH0 chain_hi gate_hi chain_ref chain_ref sky130_fd_pr__nfet_01v8 W=3 L=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MA unit, triode
-XMAH1 chain_hi gate_hi chain_ref chain_ref sky130_fd_pr__nfet_01v8 W=3 L=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MA unit, triode
-XMBH0 gate_hi gate_hi chain_hi chain_ref sky130_fd_pr__nfet_01v8 W=3 L=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MB unit, saturated
-XMBH1 gate_hi gate_hi chain_hi chain_ref sky130_fd_pr__nfet_01v8 W=3 L=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MB unit, saturated
-XMBH2 gate_hi gate_hi chain_hi chain_ref sky130_fd_pr__nfet_01v8 W=3 L=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MB unit, saturated
-XMBH3 gate_hi gate_hi chain_hi chain_ref sky130_fd_pr__nfet_01v8 W=3 L=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MB unit, saturated
-XMBH4 gate_hi gate_hi chain_hi chain_ref sky130_fd_pr__nfet_01v8 W=3 L=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MB unit, saturated
-XMBH5 gate_hi gate_hi chain_hi chain_ref sky130_fd_pr__nfet_01v8 W=3 L=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MB unit, saturated
+XMAH0 chain_hi gate_hi chain_ref chain_ref sky130_fd_pr__nfet_01v8 W=3 L=16 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MA unit, triode
+XMAH1 chain_hi gate_hi chain_ref chain_ref sky130_fd_pr__nfet_01v8 W=3 L=16 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MA unit, triode
+XMAH2 chain_hi gate_hi chain_ref chain_ref sky130_fd_pr__nfet_01v8 W=3 L=16 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MA unit, triode
+XMAH3 chain_hi gate_hi chain_ref chain_ref sky130_fd_pr__nfet_01v8 W=3 L=16 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MA unit, triode
+XMAH4 chain_hi gate_hi chain_ref chain_ref sky130_fd_pr__nfet_01v8 W=3 L=16 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MA unit, triode
+XMAH5 chain_hi gate_hi chain_ref chain_ref sky130_fd_pr__nfet_01v8 W=3 L=16 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MA unit, triode
+XMAH6 chain_hi gate_hi chain_ref chain_ref sky130_fd_pr__nfet_01v8 W=3 L=16 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MA unit, triode
+XMBH0 gate_hi gate_hi chain_hi chain_ref sky130_fd_pr__nfet_01v8 W=3 L=16 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MB unit, saturated
+XMBH1 gate_hi gate_hi chain_hi chain_ref sky130_fd_pr__nfet_01v8 W=3 L=16 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MB unit, saturated
+XMBH2 gate_hi gate_hi chain_hi chain_ref sky130_fd_pr__nfet_01v8 W=3 L=16 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MB unit, saturated
+XMBH3 gate_hi gate_hi chain_hi chain_ref sky130_fd_pr__nfet_01v8 W=3 L=16 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MB unit, saturated
 
-* lower module, chain_ref over chain_lo, same densities at 3 uA
-XMAL0 chain_ref gate_lo chain_lo chain_lo sky130_fd_pr__nfet_01v8 W=3 L=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MA unit, triode
-XMAL1 chain_ref gate_lo chain_lo chain_lo sky130_fd_pr__nfet_01v8 W=3 L=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MA unit, triode
-XMAL2 chain_ref gate_lo chain_lo chain_lo sky130_fd_pr__nfet_01v8 W=3 L=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MA unit, triode
-XMBL0 gate_lo gate_lo chain_ref chain_lo sky130_fd_pr__nfet_01v8 W=3 L=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MB unit, saturated
-XMBL1 gate_lo gate_lo chain_ref chain_lo sky130_fd_pr__nfet_01v8 W=3 L=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MB unit, saturated
-XMBL2 gate_lo gate_lo chain_ref chain_lo sky130_fd_pr__nfet_01v8 W=3 L=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MB unit, saturated
-XMBL3 gate_lo gate_lo chain_ref chain_lo sky130_fd_pr__nfet_01v8 W=3 L=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MB unit, saturated
-XMBL4 gate_lo gate_lo chain_ref chain_lo sky130_fd_pr__nfet_01v8 W=3 L=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MB unit, saturated
-XMBL5 gate_lo gate_lo chain_ref chain_lo sky130_fd_pr__nfet_01v8 W=3 L=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MB unit, saturated
+* lower module, chain_ref over chain_lo, at 3 uA
+XMAL0 chain_ref gate_lo chain_lo chain_lo sky130_fd_pr__nfet_01v8 W=3 L=16 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MA unit, triode
+XMAL1 chain_ref gate_lo chain_lo chain_lo sky130_fd_pr__nfet_01v8 W=3 L=16 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MA unit, triode
+XMAL2 chain_ref gate_lo chain_lo chain_lo sky130_fd_pr__nfet_01v8 W=3 L=16 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MA unit, triode
+XMAL3 chain_ref gate_lo chain_lo chain_lo sky130_fd_pr__nfet_01v8 W=3 L=16 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MA unit, triode
+XMAL4 chain_ref gate_lo chain_lo chain_lo sky130_fd_pr__nfet_01v8 W=3 L=16 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MA unit, triode
+XMAL5 chain_ref gate_lo chain_lo chain_lo sky130_fd_pr__nfet_01v8 W=3 L=16 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MA unit, triode
+XMAL6 chain_ref gate_lo chain_lo chain_lo sky130_fd_pr__nfet_01v8 W=3 L=16 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MA unit, triode
+XMAL7 chain_ref gate_lo chain_lo chain_lo sky130_fd_pr__nfet_01v8 W=3 L=16 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MA unit, triode
+XMBL0 gate_lo gate_lo chain_ref chain_lo sky130_fd_pr__nfet_01v8 W=3 L=16 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MB unit, saturated
+XMBL1 gate_lo gate_lo chain_ref chain_lo sky130_fd_pr__nfet_01v8 W=3 L=16 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MB unit, saturated
+XMBL2 gate_lo gate_lo chain_ref chain_lo sky130_fd_pr__nfet_01v8 W=3 L=16 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MB unit, saturated
+XMBL3 gate_lo gate_lo chain_ref chain_lo sky130_fd_pr__nfet_01v8 W=3 L=16 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MB unit, saturated
 
 * Chain foot. The PTAT chain current in poly lifts the chain as the followers' Vsg falls
 * with temperature, which holds VREF near 0.9 V at every corner.
-XRFOOT chain_lo VSS VSS sky130_fd_pr__res_high_po W=0.35 L=139 $ about 130 kOhm, 0.39 V at 3 uA
+XRFOOT chain_lo VSS VSS sky130_fd_pr__res_high_po W=0.35 L=95.42 $ about 100 kOhm, 0.26 V at 3 uA
 
-* Followers, pfet_01v8_lvt with each well tied to its source. Every follower runs 1 uA per
-* W=10 L=0.5 unit, so their Vsg cancel in VTH_HI - VREF and VREF - VTH_LO.
-XMPFH VTH_HI IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA for the comparator gate
-XMFH drain_hi chain_hi VTH_HI VTH_HI sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two follower units
-XMPFR VREF IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA, sources the 8 uA clamp dump
-XMFR drain_ref chain_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ ten follower units
-XMPFL VTH_LO IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA, VTH_LO only loads a comparator gate
-XMFL VSS chain_lo VTH_LO VTH_LO sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one follower unit
+* Followers, pfet_01v8_lvt with each well tied to its source, L = 4 for matching, 1 uA a unit.
+* The VTH_HI and VPRE units are half as wide as the VREF unit, so their Vsg is larger by about
+* 55 mV. That step falls a little slower than PTAT with temperature and bends the other way
+* from the module, which leaves Vth within 0.35 % of PTAT. VTH_LO's unit is twice as wide.
 
-* Drain resistors step the follower drains by Vth, so that every follower sees the same Vsd
-* and their DIBL cancels along with Vsg.
+* VTH_HI, 2 uA for the comparator gates
+XMPFH0 VTH_HI IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMFH0 drain_hi chain_hi VTH_HI VTH_HI sky130_fd_pr__pfet_01v8_lvt W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower unit, twice the VREF density
+XMPFH1 VTH_HI IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMFH1 drain_hi chain_hi VTH_HI VTH_HI sky130_fd_pr__pfet_01v8_lvt W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower unit, twice the VREF density
+
+* VREF, 14 uA, sources the 8 uA clamp dump with room at -40 C
+XMPFR0 VREF IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMFR0 drain_ref gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower unit
+XMPFR1 VREF IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMFR1 drain_ref gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower unit
+XMPFR2 VREF IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMFR2 drain_ref gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower unit
+XMPFR3 VREF IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMFR3 drain_ref gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower unit
+XMPFR4 VREF IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMFR4 drain_ref gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower unit
+XMPFR5 VREF IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMFR5 drain_ref gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower unit
+XMPFR6 VREF IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMFR6 drain_ref gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower unit
+XMPFR7 VREF IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMFR7 drain_ref gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower unit
+XMPFR8 VREF IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMFR8 drain_ref gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower unit
+XMPFR9 VREF IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMFR9 drain_ref gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower unit
+XMPFR10 VREF IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMFR10 drain_ref gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower unit
+XMPFR11 VREF IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMFR11 drain_ref gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower unit
+XMPFR12 VREF IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMFR12 drain_ref gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower unit
+XMPFR13 VREF IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMFR13 drain_ref gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower unit
+
+* VTH_LO, 1 uA for a comparator gate
+XMPFL0 VTH_LO IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMFL0 VSS chain_lo VTH_LO VTH_LO sky130_fd_pr__pfet_01v8_lvt W=40 L=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ follower unit, half the VREF density
+
+* VPRE, 14 uA, apart from the comparator's VTH_HI
+XMPFP0 VPRE IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMFP0 drain_pre gate_pre VPRE VPRE sky130_fd_pr__pfet_01v8_lvt W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower unit, the VTH_HI unit
+XMPFP1 VPRE IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMFP1 drain_pre gate_pre VPRE VPRE sky130_fd_pr__pfet_01v8_lvt W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower unit, the VTH_HI unit
+XMPFP2 VPRE IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMFP2 drain_pre gate_pre VPRE VPRE sky130_fd_pr__pfet_01v8_lvt W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower unit, the VTH_HI unit
+XMPFP3 VPRE IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMFP3 drain_pre gate_pre VPRE VPRE sky130_fd_pr__pfet_01v8_lvt W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower unit, the VTH_HI unit
+XMPFP4 VPRE IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMFP4 drain_pre gate_pre VPRE VPRE sky130_fd_pr__pfet_01v8_lvt W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower unit, the VTH_HI unit
+XMPFP5 VPRE IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMFP5 drain_pre gate_pre VPRE VPRE sky130_fd_pr__pfet_01v8_lvt W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower unit, the VTH_HI unit
+XMPFP6 VPRE IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMFP6 drain_pre gate_pre VPRE VPRE sky130_fd_pr__pfet_01v8_lvt W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower unit, the VTH_HI unit
+XMPFP7 VPRE IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMFP7 drain_pre gate_pre VPRE VPRE sky130_fd_pr__pfet_01v8_lvt W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower unit, the VTH_HI unit
+XMPFP8 VPRE IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMFP8 drain_pre gate_pre VPRE VPRE sky130_fd_pr__pfet_01v8_lvt W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower unit, the VTH_HI unit
+XMPFP9 VPRE IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMFP9 drain_pre gate_pre VPRE VPRE sky130_fd_pr__pfet_01v8_lvt W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower unit, the VTH_HI unit
+XMPFP10 VPRE IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMFP10 drain_pre gate_pre VPRE VPRE sky130_fd_pr__pfet_01v8_lvt W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower unit, the VTH_HI unit
+XMPFP11 VPRE IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMFP11 drain_pre gate_pre VPRE VPRE sky130_fd_pr__pfet_01v8_lvt W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower unit, the VTH_HI unit
+XMPFP12 VPRE IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMFP12 drain_pre gate_pre VPRE VPRE sky130_fd_pr__pfet_01v8_lvt W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower unit, the VTH_HI unit
+XMPFP13 VPRE IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMFP13 drain_pre gate_pre VPRE VPRE sky130_fd_pr__pfet_01v8_lvt W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower unit, the VTH_HI unit
+
+* Gate filters. Each packet moves VPRE and VREF by tens of mV, and the large followers' gate
+* capacitance would carry that into the chain and move VTH_HI by up to 10 mV. The VPRE and
+* VREF follower gates hang on their own capacitors behind poly resistors. No DC flows in these
+* resistors, so they set no offset.
+XRPG chain_hi gate_pre VSS sky130_fd_pr__res_high_po W=0.35 L=400 $ about 400 kOhm, 5 us with XCPG
+XCPG gate_pre VSS sky130_fd_pr__cap_mim_m3_1 W=80 L=80 $ 13 pF, ten times the VPRE followers' gate
+XRRG chain_ref gate_ref VSS sky130_fd_pr__res_high_po W=0.35 L=400 $ about 400 kOhm, 8 us with XCRG
+XCRG gate_ref VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100 $ 20 pF, ten times the VREF followers' gate
+
+* Drain resistors step the follower drains with their sources, so that the VTH_HI, VPRE and
+* VREF followers see about the same Vsd.
 XRDH drain_hi VSS VSS sky130_fd_pr__res_high_po W=0.35 L=107 $ 110 kOhm, 0.22 V at 2 uA
-XRDR drain_ref VSS VSS sky130_fd_pr__res_high_po W=0.35 L=10.35 $ 11.5 kOhm, 0.115 V at 10 uA
-XRDP drain_pre VSS VSS sky130_fd_pr__res_high_po W=0.35 L=13.41 $ 14.6 kOhm, 0.22 V at 15 uA
-
-* precharge follower on the upper module, apart from the comparator's VTH_HI
-XMPFP VPRE IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 m=15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 15 uA, slews a precharge back in about 30 ns
-XMFP drain_pre chain_hi VPRE VPRE sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 m=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ fifteen follower units, the VTH_HI density
+XRDR drain_ref VSS VSS sky130_fd_pr__res_high_po W=0.35 L=7.5 $ 0.115 V at 14 uA
+XRDP drain_pre VSS VSS sky130_fd_pr__res_high_po W=0.35 L=15.4 $ 0.22 V at 14 uA
 
 * decoupling
-XCREF VREF VSS sky130_fd_pr__cap_mim_m3_1 W=70 L=70 $ 10 pF takes a packet's return charge
+XCREF VREF VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25 $ 1.3 pF; more only slows the VREF follower after a down make
 XCHI VTH_HI VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ 2 pF filters the comparator threshold
-XCPRE VPRE VSS sky130_fd_pr__cap_mim_m3_1 W=39 L=39 $ 3 pF, small so that the follower settles fast
-XCCHAIN chain_hi VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ 2 pF against the VPRE follower's gate coupling
+XCCHAIN chain_hi VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ 2 pF holds chain_hi against the VTH_HI follower's gate
 
 C_CHAIN_REF chain_ref VSS 20f $ wire-load estimate
 C_GATE_HI gate_hi VSS 10f $ wire-load estimate
