@@ -25,16 +25,18 @@ VAN inn arm_n 0
 RSENSOR arm_p 0 5.1k
 RDUMMY arm_n 0 5.0k
 
-* Next-stage loads: the diode-connected PMOS inputs of the preamp, integrator, comparator
-* and threshold mirrors, each behind an ammeter.
+* Next stages, each behind an ammeter: the preamplifier on the arms, the comparator, the
+* threshold generator, and the integrator amplifier's bias input. The preamplifier's output goes
+* to VREF, where the clamp dump puts it, and the comparator's CDS sits at VREF as clamped.
 VIB_OTA ib_ota_in ib_ota 0
 VIB_INT ib_int_in ib_int 0
 VIB_CMP ib_cmp_in ib_cmp 0
 VIB_TH ib_th_in ib_th 0
-XLOTA ib_ota_in ib_ota_in vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=2 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLINT ib_int_in ib_int_in vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=2 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLCMP ib_cmp_in ib_cmp_in vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=2 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLTH ib_th_in ib_th_in vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=2 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPRE vdd 0 inp inn ib_ota_in vref preamp
+XCMP vdd 0 ib_cmp_in vref vth_hi vth_lo up dn comparator
+XTH vdd 0 ib_th_in vref vth_hi vth_lo vpre threshold
+* integrator_amp stands in for the integrator's bias input until the three-capacitor integrator lands
+XAMP vdd 0 ib_int_in vref vref amp_out integrator_amp
 CLOTA ib_ota 0 200f $ wire-load estimate
 CLINT ib_int 0 200f $ wire-load estimate
 CLCMP ib_cmp 0 200f $ wire-load estimate
