@@ -1,7 +1,7 @@
 * warbl window comparator
 
 .subckt comparator_half VDD VSS NB INP INM OUT
-XMT TAIL NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 uA tail, twice the bias diode
+XMT TAIL NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA tail, twice the bias diode; 6.1 uA at tt, since XMB1 runs at a higher Vsd than XMB0
 XM1 D1 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, works with the tail saturated for inputs down to 0.7 V cold
 XM2 D2 INM TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XM1, 4 um2 keeps the CDS load near 10 fF
 XMP1 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt diode load leaves headroom at 1.62 V, L=1 halves the load capacitance for speed
