@@ -323,3 +323,73 @@ Resistor widths without a generator
 Latch-up distance from a single tap
    One tap a device left the far diffusion of the 25 um fingers more than 15 um away. Each device
    now has tap strips under it and over its gate contacts, joined on local interconnect.
+
+Third round: threshold generator over mismatch, block benches with their next stages
+------------------------------------------------------------------------------------
+
+Figures in this part are schematic runs of ``threshold_vth``, ``bias_settle`` (extracted
+preamplifier) and ``comparator_delay`` at tt, ss_cold and ff_hot.
+
+Threshold followers shared one mismatch draw
+   The followers and the bias mirror were written with m=, so each group took one draw. With the
+   units repeated, 30 generators gave sigma(VPRE - VREF) = 2.1 % and Vth up to 2.5 % from PTAT.
+   The kit's pfet_01v8_lvt has a matching constant of 10.9 mV um, so a W = 10, L = 0.5 unit
+   carries 4.9 mV of its own. Every follower and mirror unit is now its own instance. The
+   followers are L = 4 (W = 20 for VREF, W = 10 for VTH_HI and VPRE, 1 uA a unit), the mirror
+   units regular-Vt W = 4, L = 8 (5.9 mV um, in strong inversion), and the module units
+   W = 3, L = 16. Over 30 samples at tt, sigma(VPRE - VREF) is 0.60 mV, 0.58 % of Vth, and
+   sigma(VTH_HI - VREF) is 1.22 mV, since VTH_HI has two follower units against fourteen on VPRE.
+
+Module bowed 0.9 % from PTAT at every density
+   With a PTAT current the kit's module sits above the PTAT line at both ends, by about 0.9 % at
+   the first cut's density, and no module size removes it. Deeper in weak inversion the slope
+   turns sub-PTAT (+5.0 / -1.5 % at -40 / 85 C at a quarter of the current) and the bow grows;
+   at higher inversion the bow shrinks and the slope turns super-PTAT (-1.9 / +2.5 % at twice
+   the current). A module current rising as T^0.4 to T^0.6 would flatten it, but needs a shaped
+   current whose mix moves with the corner. Instead the modules run at higher inversion
+   (L = 16) and the VTH_HI and VPRE follower units are twice as dense as the VREF unit. Their
+   Vsg is about 55 mV larger, and that step falls slower than PTAT and bends the other way,
+   which cancels both the slope and the bow. Vth is 0.27, 0.27 and 0.35 % from PTAT, and
+   0.57, 0.61 and 0.53 % worst of 10 mismatch samples (``threshold_ptat``). Vth reads 103.4 mV at
+   tt (100.9 before) and 79.5 mV at ss_cold (79.3). VTH_LO's follower is half as dense as the
+   VREF unit and lands at 0.43 to 0.51 %, 0.87 % worst of 10 samples.
+
+Larger followers moved VTH_HI by 10 mV at a make
+   The VPRE follower's gate area couples each VPRE dip into chain_hi, and the VREF follower's
+   couples each VREF bump into chain_ref, which carries the whole chain. With the followers on
+   the chain directly, VTH_HI moved 9.5 mV and VREF took 1.2 us to recover at tt. The VPRE and
+   VREF follower gates now sit behind 400 kohm of poly on 13 pF and 20 pF of MIM, and VTH_HI
+   moves 0.24, 0.13 and 0.36 mV. The filters average the disturbance of a run, so VPRE ends a
+   run of makes 0.2 to 0.5 mV high and returns over about 5 us (``vpre_offset_mv``).
+
+VPRE and VREF recovered in 433 and 441 ns at ss_cold
+   On the three-capacitor pattern a down make puts 2 Cq Vth into VREF, and the capacitor being
+   refilled ties VPRE to VREF through Cq, so the down run sets both figures. The tail is the
+   packet switches' own time constant (two transmission gates in series with Cq, about 100 ns
+   at ss, 1.62 V, -40 C) times the followers' 1/gm, not the decoupling. With twelve units on
+   each line the figures were 433 and 441 ns at ss_cold, and thirteen gave 411 and 423 ns.
+   Fourteen units, the VREF capacitor cut from 10 pF to 1.3 pF and no capacitor on VPRE give
+   389 and 393 ns at ss_cold, 312 and 316 ns at tt, and 270 and 274 ns at ff_hot. VREF now
+   rises 49, 25 and 74 mV at a down make and falls 56 mV at tt while the clamp dumps 8 uA.
+   The generator draws 39.0 uA from VDD at tt, of which 5 uA is the IB_TH sink through its
+   diode, so 34.0 uA is its own (31.6 uA before).
+
+Old threshold bench returned each packet to VREF
+   The first bench tied SUM to VREF, so the charge that the integrator takes into Cint came back
+   into VREF, and up and down makes loaded the references alike. SUM is now a copy of VREF
+   whose current goes to ground. The bench reads 421 fC drawn from VPRE by an up make and 842 fC
+   put into VREF by a down make at tt, which is Cq Vth and 2 Cq Vth.
+
+Bias lines loaded with gate area only
+   ``bias_settle`` loaded IB_OTA with 80 um2 of gate where the preamplifier has about 770 um2.
+   Each line now drives its real block: the preamplifier on the arms with its output at VREF,
+   the comparator, the threshold generator, and the integrator amplifier's bias input. The
+   worst line is still the DAC current: 22.8, 25.3 and 21.2 us.
+
+Comparator driven from an ideal source
+   ``comparator_delay`` now drives CDS through the 1 pF CDS capacitor from OUT, with the clamp
+   released at 100 ns and OUT behind 4.1 kohm, 1/gm of the integrator amplifier's output
+   device at tt. CDS follows OUT with a gain of 0.970 to 0.976, which the bench measures and
+   takes out of its steps. The delay at 10 mV is 26.4, 28.0 and 22.4 ns, and the kickback left
+   on CDS after a decision is under 0.4 mV. The range sweep stays on a directly driven copy,
+   since a capacitor carries no DC and OUT cannot take CDS to the rails.
