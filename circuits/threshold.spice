@@ -46,7 +46,7 @@ XMBL3 gate_lo gate_lo chain_ref chain_lo sky130_fd_pr__nfet_01v8 W=3 L=16 ad=0.8
 
 * Chain foot. The PTAT chain current in poly lifts the chain as the followers' Vsg falls
 * with temperature, which holds VREF near 0.9 V at every corner.
-XRFOOT chain_lo VSS VSS sky130_fd_pr__res_high_po W=0.35 L=95.42 $ about 100 kOhm, 0.26 V at 3 uA
+XRFOOT chain_lo VSS VSS sky130_fd_pr__res_high_po W=0.35 L=95.42 $ about 100 kOhm, 0.29 V at 3 uA
 
 * Followers, pfet_01v8_lvt with each well tied to its source, L = 4 for matching, 1 uA a unit.
 * The VTH_HI and VPRE units are half as wide as the VREF unit, so their Vsg is larger by about
@@ -128,9 +128,9 @@ XMFP13 drain_pre gate_pre VPRE VPRE sky130_fd_pr__pfet_01v8_lvt W=10 L=4 ad=2.9 
 * VREF follower gates hang on their own capacitors behind poly resistors. No DC flows in these
 * resistors, so they set no offset.
 XRPG chain_hi gate_pre VSS sky130_fd_pr__res_high_po W=0.35 L=400 $ about 400 kOhm, 5 us with XCPG
-XCPG gate_pre VSS sky130_fd_pr__cap_mim_m3_1 W=80 L=80 $ 13 pF, ten times the VPRE followers' gate
+XCPG gate_pre VSS sky130_fd_pr__cap_mim_m3_1 W=80 L=80 $ 13 pF, six times the VPRE followers' gate
 XRRG chain_ref gate_ref VSS sky130_fd_pr__res_high_po W=0.35 L=400 $ about 400 kOhm, 8 us with XCRG
-XCRG gate_ref VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100 $ 20 pF, ten times the VREF followers' gate
+XCRG gate_ref VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100 $ 20 pF, six times the VREF followers' gate
 
 * Drain resistors step the follower drains with their sources, so that the VTH_HI, VPRE and
 * VREF followers see about the same Vsd.
