@@ -14,7 +14,7 @@ set_load 0.01 [all_outputs]
 
 # Host side
 set host_inputs [get_ports {rst_n start tint[*]}]
-set host_outputs [get_ports {count[*] overflow busy done}]
+set host_outputs [get_ports {count[*] overload busy done}]
 set_input_delay -clock clk -max [expr {0.3 * $clk_period}] $host_inputs
 set_input_delay -clock clk -min 0.1 $host_inputs
 set_output_delay -clock clk -max [expr {0.3 * $clk_period}] $host_outputs
@@ -29,7 +29,7 @@ set_input_delay -clock clk -min 0.1 $channel_inputs
 
 # The packet phases, RST and CLAMP must settle within 20 ns of the clock edge, so the output
 # delay takes the rest of the period.
-set channel_outputs [get_ports {pre_a ups_a dns_a pre_b ups_b dns_b rst_int clamp}]
+set channel_outputs [get_ports {bs[*] br[*] tp[*] tr[*] rst_int clamp}]
 set_output_delay -clock clk -max [expr {$clk_period - 20.0}] $channel_outputs
 set_output_delay -clock clk -min 0.0 $channel_outputs
 

@@ -9,8 +9,8 @@ module model_tb;
   logic [15:0] tint;
   logic [8:0] trim = '0;
   real dr_pct = 0.0;
-  logic up, dn, rst_int, clamp, overflow, busy, done;
-  logic pre_a, ups_a, dns_a, pre_b, ups_b, dns_b;
+  logic up, dn, rst_int, clamp, overload, busy, done;
+  logic [2:0] bs, br, tp, tr;
   logic signed [15:0] count;
 
   always #(PERIOD / 2) clk = ~clk;
@@ -23,12 +23,10 @@ module model_tb;
       .clamp,
       .trim,
       .dr_pct,
-      .pre_a,
-      .ups_a,
-      .dns_a,
-      .pre_b,
-      .ups_b,
-      .dns_b,
+      .bs,
+      .br,
+      .tp,
+      .tr,
       .up,
       .dn
   );
@@ -75,7 +73,7 @@ module model_tb;
     @(posedge done);
     $display("window_end_ns = %0.3f", $realtime);
     $display("counter_count = %0d", count);
-    $display("counter_overflow = %0d", overflow);
+    $display("counter_overload = %0d", overload);
     $display("model bench complete");
     $finish;
   end

@@ -1,9 +1,12 @@
 // Window counter of the warbl channel
 //
 // A start holds RST and CLAMP high for RESET_CLOCKS clocks, drops RST, and drops CLAMP
-// CLAMP_CLOCKS later. The window then runs for exactly tint clocks from the clock CLAMP falls,
-// counting packet events up and down, and ends with RST and CLAMP high again and done set. The
-// count saturates at +-32,767, and overflow is set when an event would have taken it further.
+// CLAMP_CLOCKS later. The window then runs for exactly tint clocks from the clock CLAMP falls
+// (a tint of 0 runs one clock, as 1 does), counting packet events up and down, and ends with RST
+// and CLAMP high again and done set. The count saturates at +-32,767. Overload is set for the
+// window when an event would have taken the count further or when the sequencer flags overload
+// at a clock of the window; with makes five clocks apart the count itself reaches at most
+// 13,107, so in the channel the flag comes from the sequencer.
 
 module counter #(
     parameter int RESET_CLOCKS = 20,
@@ -15,10 +18,11 @@ module counter #(
     input  logic        [15:0] tint,
     input  logic               ev_up,
     input  logic               ev_dn,
+    input  logic               sequencer_overload,
     output logic               rst_int,
     output logic               clamp,
     output logic signed [15:0] count,
-    output logic               overflow,
+    output logic               overload,
     output logic               busy,
     output logic               done
 );
@@ -53,7 +57,7 @@ module counter #(
       rst_int <= 1'b1;
       clamp <= 1'b1;
       count <= '0;
-      overflow <= 1'b0;
+      overload <= 1'b0;
       busy <= 1'b0;
       done <= 1'b0;
     end else begin
@@ -64,7 +68,7 @@ module counter #(
           phase_timer <= PHASE_BITS'(RESET_CLOCKS - 1);
           window_timer <= tint == 0 ? 16'd0 : tint - 1'b1;
           count <= '0;
-          overflow <= 1'b0;
+          overload <= 1'b0;
           busy <= 1'b1;
           done <= 1'b0;
         end
@@ -84,12 +88,13 @@ module counter #(
 
         WINDOW: begin
           if (step_up) begin
-            if (count == COUNT_MAX) overflow <= 1'b1;
+            if (count == COUNT_MAX) overload <= 1'b1;
             else count <= count + 1'b1;
           end else if (step_dn) begin
-            if (count == -COUNT_MAX) overflow <= 1'b1;
+            if (count == -COUNT_MAX) overload <= 1'b1;
             else count <= count - 1'b1;
           end
+          if (sequencer_overload) overload <= 1'b1;
 
           if (window_timer == 0) begin
             state <= IDLE;

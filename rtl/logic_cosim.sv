@@ -4,8 +4,8 @@
 module logic_cosim #(
     parameter int TINT = 1000
 ) (
-    input  logic [0:1] inputs,   // up, dn
-    output logic [0:9] outputs   // pre_a, ups_a, dns_a, pre_b, ups_b, dns_b, ev_up, ev_dn, rst, clamp
+    input  logic [0:1]  inputs,   // up, dn
+    output logic [0:15] outputs   // bs, br, tp, tr of X, of Y and of Z, ev_up, ev_dn, rst, clamp
 );
 
   logic clk = 1'b0;
@@ -19,8 +19,9 @@ module logic_cosim #(
     @(negedge clk) start = 1'b0;
   end
 
+  logic [2:0] bs, br, tp, tr;
   logic signed [15:0] count;
-  logic overflow, busy, done;
+  logic overload, busy, done;
 
   warbl_logic core (
       .clk,
@@ -29,26 +30,27 @@ module logic_cosim #(
       .tint(16'(TINT)),
       .up(inputs[0]),
       .dn(inputs[1]),
-      .pre_a(outputs[0]),
-      .ups_a(outputs[1]),
-      .dns_a(outputs[2]),
-      .pre_b(outputs[3]),
-      .ups_b(outputs[4]),
-      .dns_b(outputs[5]),
-      .rst_int(outputs[8]),
-      .clamp(outputs[9]),
+      .bs,
+      .br,
+      .tp,
+      .tr,
+      .rst_int(outputs[14]),
+      .clamp(outputs[15]),
       .count,
-      .overflow,
+      .overload,
       .busy,
       .done
   );
 
-  assign outputs[6] = core.ev_up;
-  assign outputs[7] = core.ev_dn;
+  for (genvar k = 0; k < 3; k++) begin : phases
+    assign outputs[4*k:4*k+3] = {bs[k], br[k], tp[k], tr[k]};
+  end
+  assign outputs[12] = core.ev_up;
+  assign outputs[13] = core.ev_dn;
 
   always @(posedge done) begin
     $display("counter_count = %0d", count);
-    $display("counter_overflow = %0d", overflow);
+    $display("counter_overload = %0d", overload);
     $display("counter_window_end_ns = %0.1f", $realtime);
   end
 

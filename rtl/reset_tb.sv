@@ -8,9 +8,7 @@ module reset_tb;
   localparam int ROUNDS = 25;
   localparam int CLOCK_LIMIT = 20000;
 
-  // Output bits, in the order of outputs_of()
-  localparam logic [26:0] PHASE_BITS = 27'h7e0_0000;
-  localparam logic [26:0] PRECHARGE_BITS = 27'h600_0000;
+  localparam int BITS = 33;
 
   logic clk = 1'b0;
   always #(PERIOD / 2) clk = ~clk;
@@ -18,7 +16,8 @@ module reset_tb;
   // lanes of the logic, each with its own inputs, every one unknown at power-up
   logic [LANES-1:0] rst_n = 'x, start = 'x, up = 'x, dn = 'x;
   logic [16*LANES-1:0] tint = 'x;
-  logic [LANES-1:0] pre_a, ups_a, dns_a, pre_b, ups_b, dns_b, rst_int, clamp, overflow, busy, done;
+  logic [3*LANES-1:0] bs, br, tp, tr;
+  logic [LANES-1:0] rst_int, clamp, overload, busy, done;
   logic [16*LANES-1:0] count;
 
   warbl_logic dut[LANES-1:0] (
@@ -28,16 +27,14 @@ module reset_tb;
       .tint,
       .up,
       .dn,
-      .pre_a,
-      .ups_a,
-      .dns_a,
-      .pre_b,
-      .ups_b,
-      .dns_b,
+      .bs,
+      .br,
+      .tp,
+      .tr,
       .rst_int,
       .clamp,
       .count,
-      .overflow,
+      .overload,
       .busy,
       .done
   );
@@ -45,17 +42,17 @@ module reset_tb;
   int unknowns = 0, points = 0, reported = 0, lanes_done = 0;
   int seed;
 
-  function automatic logic [26:0] outputs_of(input int lane);
-    return {pre_a[lane], pre_b[lane], ups_a[lane], dns_a[lane], ups_b[lane], dns_b[lane], rst_int[lane],
-            clamp[lane], count[16*lane+:16], overflow[lane], busy[lane], done[lane]};
+  function automatic logic [BITS-1:0] outputs_of(input int lane);
+    return {bs[3*lane+:3], br[3*lane+:3], tp[3*lane+:3], tr[3*lane+:3], rst_int[lane], clamp[lane],
+            count[16*lane+:16], overload[lane], busy[lane], done[lane]};
   endfunction
 
-  // X and Z bits of one lane, less those allowed at this point
-  task automatic tally(input int lane, input logic [26:0] allowed, input string point);
-    logic [26:0] bits;
+  // X and Z bits of one lane
+  task automatic tally(input int lane, input string point);
+    logic [BITS-1:0] bits;
     int found = 0;
     bits = outputs_of(lane);
-    for (int k = 0; k < 27; k++) if (!allowed[k] && (bits[k] === 1'bx || bits[k] === 1'bz)) found++;
+    for (int k = 0; k < BITS; k++) if (bits[k] === 1'bx || bits[k] === 1'bz) found++;
     points++;
     if (found > 0) begin
       unknowns += found;
@@ -75,11 +72,8 @@ module reset_tb;
   endtask
 
   // Reset checks
-  // The counter resets asynchronously, so its outputs must be known as soon as rst_n falls. The
-  // sequencer's phase flops have no asynchronous reset, so that a reset during a packet keeps the
-  // break: the first clock opens every switch and the second precharges. After a power-up with
-  // the phases unknown, PRE_A and PRE_B (taken from "no capacitor on SUM") are therefore known
-  // only from the second clock, and every other phase from the first.
+  // Every flop of the logic is cleared asynchronously, so every output must be known as soon as
+  // rst_n falls and on every clock while it is held, whatever the inputs do.
   task automatic run_lane(input int lane);
     for (int round = 0; round < ROUNDS; round++) begin
       int mode, held;
@@ -98,11 +92,11 @@ module reset_tb;
       #($urandom_range(1, 97) + 0.5);
       rst_n[lane] = 1'b0;
       drive(lane, mode);
-      #1 tally(lane, PHASE_BITS, "as rst_n falls");
+      #1 tally(lane, "as rst_n falls");
 
       for (int edge_number = 1; edge_number <= held; edge_number++) begin
         @(posedge clk);
-        #1 tally(lane, edge_number == 1 ? PRECHARGE_BITS : '0, $sformatf("after clock %0d of reset", edge_number));
+        #1 tally(lane, $sformatf("after clock %0d of reset", edge_number));
         if (mode != 0 && edge_number < held) begin
           #($urandom_range(1, 97));
           drive(lane, mode);

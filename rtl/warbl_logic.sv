@@ -7,38 +7,34 @@ module warbl_logic (
     input  logic        [15:0] tint,
     input  logic               up,
     input  logic               dn,
-    output logic               pre_a,
-    output logic               ups_a,
-    output logic               dns_a,
-    output logic               pre_b,
-    output logic               ups_b,
-    output logic               dns_b,
+    output logic        [2:0]  bs,
+    output logic        [2:0]  br,
+    output logic        [2:0]  tp,
+    output logic        [2:0]  tr,
     output logic               rst_int,
     output logic               clamp,
     output logic signed [15:0] count,
-    output logic               overflow,
+    output logic               overload,
     output logic               busy,
     output logic               done
 );
 
-  logic ev_up, ev_dn;
+  logic ev_up, ev_dn, sequencer_overload;
 
-  // A logic reset also resets the sequencer, so both capacitors go to precharge.
-  wire sequencer_rst = rst_int || !rst_n;
-
+  // The counter's RST clears the sequencer, so the reset roles are held between windows.
   sequencer sequencer (
       .clk,
-      .rst(sequencer_rst),
+      .rst_n,
+      .clear(rst_int),
       .up,
       .dn,
-      .pre_a,
-      .ups_a,
-      .dns_a,
-      .pre_b,
-      .ups_b,
-      .dns_b,
+      .bs,
+      .br,
+      .tp,
+      .tr,
       .ev_up,
-      .ev_dn
+      .ev_dn,
+      .overload(sequencer_overload)
   );
 
   counter counter (
@@ -48,10 +44,11 @@ module warbl_logic (
       .tint,
       .ev_up,
       .ev_dn,
+      .sequencer_overload,
       .rst_int,
       .clamp,
       .count,
-      .overflow,
+      .overload,
       .busy,
       .done
   );
