@@ -34,5 +34,8 @@ set_output_delay -clock clk -max [expr {$clk_period - 20.0}] $channel_outputs
 set_output_delay -clock clk -min 0.0 $channel_outputs
 
 # On-chip variation
-set_timing_derate -early 0.95
-set_timing_derate -late 1.05
+# The derates are 5.01 % rather than 5 %. The timer adds delays in single precision, and the
+# derate read back from one path's arrivals came out at 4.99998 % with 1.05. The flow writes
+# its SDC with four decimals, so a smaller step would be lost.
+set_timing_derate -early 0.9499
+set_timing_derate -late 1.0501
