@@ -24,7 +24,7 @@ Block diagram
                └─ IB_TH  ──► threshold ── VREF, VTH_HI, VTH_LO, VPRE
    comparator ── UP, DN ──► sequencer ── PRE_A UPS_A DNS_A PRE_B UPS_B DNS_B ──► integrator
                                └─ packet events ──► counter ── RST, CLAMP ──► integrator
-                                                      └─ COUNT[15:0], OVERFLOW, DONE
+                                                      └─ COUNT[15:0], OVERLOAD, DONE
 
 Pins
 ----
@@ -72,7 +72,8 @@ Logic (``rtl/warbl_logic.sv``, sequencer and counter, 10 MHz):
      - 10 MHz clock
    * - rst_n
      - input
-     - asynchronous reset, active low; both packet capacitors go to precharge
+     - asynchronous reset, active low; every packet switch opens at once, and the reset roles are
+       made on the third clock after release
    * - start
      - input
      - starts one window on the clock that sees it high
@@ -82,18 +83,20 @@ Logic (``rtl/warbl_logic.sv``, sequencer and counter, 10 MHz):
    * - up, dn
      - input
      - from the channel's UP and DN, synchronised inside
-   * - pre_a ... dns_b
+   * - bs[2:0], br[2:0], tp[2:0], tr[2:0]
      - output
-     - packet phases to the channel
+     - packet phases to the channel, index 0, 1, 2 for capacitors X, Y, Z: plate B to SUM or VREF,
+       plate T to VPRE or VREF; RST holds X on SUM with T at VREF, Y full and Z empty
    * - rst_int, clamp
      - output
      - RST and CLAMP of the channel
    * - count[15:0]
      - output
      - signed count of the last window, saturating at +-32,767
-   * - overflow
+   * - overload
      - output
-     - the count saturated in the last window
+     - in the last window the comparator asked for a make while the hold-off held it (input
+       beyond full scale), or the count saturated
    * - busy, done
      - output
      - window running; window finished, count valid until the next start
@@ -126,8 +129,12 @@ Real-number model
 (``model/model_tb.sv``), so the sequencer's latency and hold-off in the model are exactly the
 RTL's (3.995 clocks from a comparator edge to a make, measured by the ``sequencer`` bench). The
 input current is Gm (V_INP - V_INN) less the preamplifier's offset, with V_INP and V_INN set by
-Icom, the arms and the DAC. OUT ramps by that current over Cint, each make moves it back by
-Q / Cint with Q = Q0 + Cq (SUM - VREF), and the window comparator adds its delay and hysteresis.
+Icom, the arms and the DAC. OUT ramps by that current over Cint. Each of the three packet
+capacitors keeps the charge that its plates were last driven to, and a capacitor moved onto SUM
+moves OUT by the change of its charge over Cint: Cq (Vth - e) for an up make and Cq (Vth + e) for
+a down make, where e is SUM - VREF. e has a static part that gives up and down packets the
+bench's two charges and a part that grows with the integrated current. The window comparator adds
+its delay and hysteresis.
 The model bench takes every figure from this corner's block benches, run on the same netlists:
 
 .. list-table::

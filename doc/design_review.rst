@@ -76,15 +76,18 @@ This table keeps each finding, what the plan changed, and where the project now 
    * - R11
      - A saturated input at the longest Tint wraps the 16-bit count.
      - medium
-     - The counter saturates at +-32,767 with an overflow flag.
+     - The counter saturates at +-32,767 and sets its overload flag.
      - ``logic`` bench (``logic_bench``, ``logic_checks``): the counter alone with an event on every
        clock over Tint = 65,535 saturates with the flag, and the planted logic fault (a wrapping
        count) fails it
    * - R12
      - After power-up or a reset during a transfer, the first packet of a window is empty.
      - low
-     - RST holds both capacitors in precharge and the sequencer idle.
-     - ``sequencer`` bench (RST during a packet); ``startup`` row
+     - RST holds the sequencer idle in its reset roles (X on SUM with T at VREF, Y full, Z
+       empty), so every window starts with the same charge on each capacitor.
+     - ``sequencer`` bench (clear and reset during a packet); ``logic`` bench (charges of the
+       model's capacitors in RST, and a window after one that ended in a packet counts as after
+       a clean one); ``startup`` row
    * - R13
      - The preamplifier offset does not scale with Icom, and the span margin fell to 0.11 % cold.
      - medium
@@ -150,4 +153,25 @@ runs on copies of the preamplifier.
      - The hold-off counts from the accepted event: makes at least five clocks apart, latency at
        most four clocks.
      - ``sequencer`` bench rows; ``overload`` rows
-
+   * - R24
+     - The phase flops had no asynchronous reset, so the reset test let the switch phases be
+       unknown, and with the clock stopped in reset two switches of one capacitor could be closed.
+     - high
+     - Every flop of the sequencer is cleared asynchronously by rst_n, so every switch opens at
+       once; the reset test fails on any unknown output bit.
+     - ``logic`` bench (``logic_reset``, no exemption)
+   * - R26
+     - The supply row counted the analog channel but not the sequencer and counter at 10 MHz.
+     - medium
+     - The logic's current comes from its gate netlist on the kit's cells in ngspice, through a
+       window with packet events at the rate of +0.05 %.
+     - ``benches/logic_supply.py``, added to the ``supply`` row
+   * - R36
+     - Makes five clocks apart cap a count at 13,107, so the overflow flag could never be set and an
+       overloaded channel read a plausible count.
+     - low
+     - The sequencer sets overload when the comparator asks for a make in the hold-off's last
+       clock, the first whose request was sampled after the make; the counter keeps it for the
+       window.
+     - ``sequencer`` bench (integrator loop at 0.5 to 2 times full scale); ``logic`` bench (model
+       at 0.9 and 1.1 times full scale and at +-5 %)

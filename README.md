@@ -24,15 +24,21 @@ whatever time a packet takes.
                                                    └─ EV_UP, EV_DN packet events ──► counter
 ```
 
-The packet phases come from a clocked sequencer in SystemVerilog (`rtl/sequencer.sv`). UP and DN
-pass two synchroniser flops; the clock after an accepted event opens every switch of both packet
-capacitors, and the next one puts the precharged capacitor onto SUM with the event's orientation
-and sends the other to precharge. Makes are at least five clocks apart (2 MHz at most), and a make
-comes at most four clocks after a comparator edge. In the channel benches ngspice co-simulates the
-sequencer with Icarus through `d_cosim`, and its outputs reach the channel through kit buffers.
+The packet phases come from a clocked sequencer in SystemVerilog (`rtl/sequencer.sv`) that keeps
+three packet capacitors one empty, one full and one on SUM. UP and DN pass two synchroniser flops;
+the clock after an accepted event opens every switch of the incoming capacitor (the empty one for
+an up event, the full one for a down event) and of the one on SUM, and the next one puts the
+incoming capacitor onto SUM and precharges the outgoing one into the state just used. Makes are at
+least five clocks apart (2 MHz at most), and a make comes at most four clocks after a comparator
+edge. A comparator that asks for a make while the hold-off holds it sets an overload flag. In the
+channel benches ngspice co-simulates the sequencer with Icarus through `d_cosim`, and its outputs
+reach the channel through kit buffers.
 
 The window counter (`rtl/counter.sv`) runs the CDS sequence and counts packet events up and down
-over a programmable Tint, saturating at +-32,767 with an overflow flag. The conversion bench
+over a programmable Tint, saturating at +-32,767, with an overload flag for the window. Its RST
+also holds the sequencer's reset roles, so every window starts with the same charge on each
+capacitor. The logic's supply current comes from its gate netlist on the kit's cells in ngspice
+(`benches/logic_supply.py`, netlist from Yosys by `make rtl`). The conversion bench
 co-simulates it with the sequencer, so the counter drives RST and CLAMP there and prints its own
 count beside the spike-interval count. A real-number model of the analog part
 (`model/channel_model.sv`) runs with the same RTL in the loop and takes Gm, the packet charge and
@@ -147,9 +153,9 @@ OpenROAD alone, and `make picture` redraws `doc/core_layout.png` from the GDS.
 | circuits/ | one block a file: bias, preamp, integrator, integrator_amp, comparator, threshold, and channel, which joins them |
 | rtl/ | the packet sequencer and the window counter (`warbl_logic.sv` joins them), their self-checking testbenches, the reset test and the co-simulation wrappers |
 | model/ | the real-number model of the channel's analog part (`channel_model.sv`) and its testbench with the logic in the loop |
-| flow/ | the OpenROAD flow's configuration and constraints for the logic, and its timing script |
+| flow/ | the OpenROAD flow's configuration and constraints for the logic, its timing script, and `gate_netlist.py`, which writes the logic's gate netlist as kit-cell instances for ngspice |
 | layout/ | `core.tcl`, the Magic script that draws the preamplifier and the integrator, and `render.py`, which makes the picture |
-| benches/ | ngspice testbenches of the blocks and the core, `channel.py` (the whole channel), `model.py`, `logic.py`, `flow.py`, `sequencer.py`, `packet_charge.py`, `linearity.py` and `crossings.py` |
+| benches/ | ngspice testbenches of the blocks and the core, `channel.py` (the whole channel), `model.py`, `logic.py`, `logic_supply.py`, `flow.py`, `sequencer.py`, `packet_charge.py`, `linearity.py` and `crossings.py` |
 | warbl/ | packet events, counts per 1 ms, span, ratio, residual, balance span, drift and packet charge arithmetic, the model's figures, and the crossings table's reader |
 | tests/ | pytest tests of that code, and `faults/`, the planted faults |
 | signoff/ | `warbl.toml` (the channel), `core.toml` (the drawn core alone), the locked `warbl.limits.toml`, and `pending` |
