@@ -76,15 +76,18 @@ This table keeps each finding, what the plan changed, and where the project now 
    * - R11
      - A saturated input at the longest Tint wraps the 16-bit count.
      - medium
-     - The counter saturates at +-32,767 with an overflow flag.
+     - The counter saturates at +-32,767 and sets its overload flag.
      - ``logic`` bench (``logic_bench``, ``logic_checks``): the counter alone with an event on every
        clock over Tint = 65,535 saturates with the flag, and the planted logic fault (a wrapping
        count) fails it
    * - R12
      - After power-up or a reset during a transfer, the first packet of a window is empty.
      - low
-     - RST holds both capacitors in precharge and the sequencer idle.
-     - ``sequencer`` bench (RST during a packet); ``startup`` row
+     - RST holds the sequencer idle in its reset roles (X on SUM with T at VREF, Y full, Z
+       empty), so every window starts with the same charge on each capacitor.
+     - ``sequencer`` bench (clear and reset during a packet); ``logic`` bench (charges of the
+       model's capacitors in RST, and a window after one that ended in a packet counts as after
+       a clean one); ``startup`` row
    * - R13
      - The preamplifier offset does not scale with Icom, and the span margin fell to 0.11 % cold.
      - medium
@@ -253,3 +256,12 @@ model, the flow and the planted faults, and transient runs of the whole channel 
      - low
      - Noted in the design notes. It moves gain, not symmetry.
      - ``core_sensitivity``
+   * - R36
+     - Makes five clocks apart cap a count at 13,107, so the overflow flag could never be set and an
+       overloaded channel read a plausible count.
+     - low
+     - The sequencer sets overload when the comparator asks for a make in the hold-off's last
+       clock, the first whose request was sampled after the make; the counter keeps it for the
+       window.
+     - ``sequencer`` bench (integrator loop at 0.5 to 2 times full scale); ``logic`` bench (model
+       at 0.9 and 1.1 times full scale and at +-5 %)
