@@ -14,14 +14,14 @@ bicn 0 inn I = 100u*(temper+273.15)/300.15
 rsensor inp 0 5000
 rdummy inn 0 5000
 
-* reset for 2 us, CLAMP released 0.2 us after RST, packet capacitor A on SUM, B precharging
+* reset for 2 us, CLAMP released 0.2 us after RST; X on SUM with T at VREF, Y full, Z empty
 vrst rst_s 0 pwl(0 {vdd} 2u {vdd} 2.002u 0)
 rrst rst_s rst 100
 vclamp clamp_s 0 pwl(0 {vdd} 2.2u {vdd} 2.202u 0)
 rclamp clamp_s clamp 100
 
 xpre vdd 0 inp inn ib iout preamp
-xint vdd 0 ibi iout vref vpre rst clamp low high low high low low out cds integrator
+xint vdd 0 ibi iout vref vpre rst clamp high low low high low high high low low high low high out cds integrator
 ccmp cds 0 30f
 
 .control

@@ -1,85 +1,121 @@
-warbl integrator loop gain, integrating and in reset
+warbl integrator loop gain in each switch state, with the preamplifier and comparator as its loads
+.include $HEADER
+.include $NETLIST
 vdd vdd 0 {vdd}
-bib ib 0 I = 5u*(temper+273.15)/300.15
+
 * references at this corner's level: the threshold generator on a supply of its own, copied
 * without its noise or load
 bibth ibth 0 I = 5u*(temper+273.15)/300.15
 vdd_ref vdd_ref 0 {vdd}
 xref vdd_ref 0 ibth vref_gen vth_hi_gen vth_lo_gen vpre_gen threshold
 evref vref 0 vref_gen 0 1
-xamp vdd 0 ib vref inm out integrator_amp
-vinj inm x dc 0 ac 1
+evpre vpre 0 vpre_gen 0 1
+evth_hi vth_hi 0 vth_hi_gen 0 1
+evth_lo vth_lo 0 vth_lo_gen 0 1
 
-* The amplifier is a subcircuit of the integrator cell, which is only loaded when the deck
-* places that cell, so an idle integrator sits on its own supply beside the opened loop.
-vdd_idle vdd_idle 0 {vdd}
-bib_idle ib_idle 0 I = 5u*(temper+273.15)/300.15
-vlow low 0 0
-xidle vdd_idle 0 ib_idle vref vref vref low low low low low low low low out_idle cds_idle integrator
+* preamplifier at its operating point, arms at their PTAT level
+bib ib 0 I = 10u*(temper+273.15)/300.15
+barm arm 0 V = 0.51*(temper+273.15)/300.15
+rp arm inp 5k
+rn arm inn 5k
+xpre vdd 0 inp inn ib iout preamp
 
-* integrating: Cint to SUM, one packet capacitor from SUM to VREF, the CDS capacitor into the comparator load
-xcint1 x out sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5
-xcint2 x out sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5
-xcint3 x out sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5
-xcint4 x out sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5
-rq x q 1m
-xcq1 q vref sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5
-xcq2 q vref sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5
-xcq3 q vref sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5
-xcq4 q vref sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5
-xccds cds out sky130_fd_pr__cap_mim_m3_1 W=22 L=22
-ccmp cds 0 30f
-csum x 0 100f
-cout out 0 60f
+* integrator and the comparator on its CDS node
+bibi ibi 0 I = 5u*(temper+273.15)/300.15
+bibc ibc 0 I = 5u*(temper+273.15)/300.15
+xint vdd 0 ibi iout vref vpre rst clamp bs_x br_x tp_x tr_x bs_y br_y tp_y tr_y bs_z br_z tp_z tr_z out cds integrator
+xcmp vdd 0 ibc cds vth_hi vth_lo up dn comparator
 
-* Reset switch, open while integrating. 1 Gohm sets the operating point; with 1 Tohm the
-* AC analysis settled on a solution with the amplifier out of its high-gain region.
-rsw x out 1g
+* switch phases, set for each state below
+vrst rst 0 dc 0
+vclamp clamp 0 dc 0
+vbs_x bs_x 0 dc 0
+vbr_x br_x 0 dc 0
+vtp_x tp_x 0 dc 0
+vtr_x tr_x 0 dc 0
+vbs_y bs_y 0 dc 0
+vbr_y br_y 0 dc 0
+vtp_y tp_y 0 dc 0
+vtr_y tr_y 0 dc 0
+vbs_z bs_z 0 dc 0
+vbr_z br_z 0 dc 0
+vtp_z tp_z 0 dc 0
+vtr_z tr_z 0 dc 0
+
+* Loop broken at the gates of the amplifier's inverting input (AZ_GATE, split from AZ by the
+* bench script). Both injections of the double-injection method sit at the break.
+vz xint.az_gate xint.az dc 0 ac 1
+iz 0 xint.az_gate dc 0 ac 0
+
+* Operating point only: AZ follows OUT through 100 Gohm, and a servo with its loop gain under
+* 1e-4 from 1 Hz up holds SUM at VREF against the preamplifier's offset current.
+rdc xint.az out 100g
+gs1 0 servo vref xint.sum 1u
+cservo servo 0 1
+gs2 0 iout servo 0 1u
+rcds cds vref 1t
 
 .control
-ac dec 40 1k 1g
-let loop = v(x) / v(inm)
-let mag = abs(loop)
-let phase = cph(loop) * 180 / pi
-meas ac f_int when mag=1 fall=1
-meas ac ph_int find phase at=f_int
-let pm_int = ph_int
-if pm_int lt 0
-  let pm_int = pm_int + 360
-end
-if pm_int gt 180
-  let pm_int = pm_int - 180
-end
-let ugf_int = f_int / 1e6
-echo "ugf_int_mhz = $&ugf_int"
-echo "pm_int_deg = $&pm_int"
-set pm_int = $&pm_int
 
-* reset: the lvt transmission gate is about 5 kohm, the CDS node is clamped, and both
-* packet capacitors are away precharging
-alter rsw = 5k
-alter rq = 1t
-alter ccmp = 1n
-ac dec 40 1k 1g
-let loop = v(x) / v(inm)
-let mag = abs(loop)
-let phase = cph(loop) * 180 / pi
-meas ac f_rst when mag=1 fall=1
-meas ac ph_rst find phase at=f_rst
-let pm_rst = ph_rst
-if pm_rst lt 0
-  let pm_rst = pm_rst + 360
+* Phase levels of each state, in the order rst clamp, then bs br tp tr of X, Y and Z:
+* X, Y or Z on SUM after an up make with the other two full and empty, the break with X and Z
+* open and Y full, and the auto-zero in reset.
+setplot const
+let supply = @vdd[dc]
+compose levels values 0 0 1 0 1 0 0 1 1 0 0 1 0 1 0 0 0 1 1 0 1 0 1 0 0 1 0 1 0 0 0 1 1 0 0 1 0 1 1 0 1 0 0 0 0 0 0 0 0 1 1 0 0 0 0 0 1 1 1 0 0 1 0 1 1 0 0 1 0 1
+set state_index = 0
+set worst_pm = 360
+set worst_dip = 360
+
+foreach state int_x int_y int_z break reset
+  set phase_index = 0
+  foreach source vrst vclamp vbs_x vbr_x vtp_x vtr_x vbs_y vbr_y vtp_y vtr_y vbs_z vbr_z vtp_z vtr_z
+    let level = const.levels[$state_index * 14 + $phase_index] * const.supply
+    alter $source dc = $&level
+    let next = $phase_index + 1
+    set phase_index = $&next
+  end
+
+  * the servo has nothing to hold in reset, where SUM is switched to VREF
+  if $state_index eq 4
+    alter @gs2[gain] = 0
+  end
+
+  * voltage injection, then current injection
+  op
+  alter @vz[acmag] = 1
+  alter @iz[acmag] = 0
+  ac dec 40 100 1g
+  let tv = -v(xint.az) / v(xint.az_gate)
+  set voltage_plot = $curplot
+  alter @vz[acmag] = 0
+  alter @iz[acmag] = 1
+  ac dec 40 100 1g
+  let ti = i(vz) / (1 - i(vz))
+  let tv = {$voltage_plot}.tv
+  let t = (tv * ti - 1) / (tv + ti + 2)
+
+  * margin at the last crossover, and the lowest margin below it
+  let mag = abs(t)
+  let margin = 180 + cph(t) * 180 / pi
+  meas ac fc when mag=1 fall=last
+  meas ac pm find margin at=fc
+  meas ac dip min margin from=100 to=fc
+  let fc_mhz = fc / 1e6
+  echo "pm_{$state}_deg = $&pm"
+  echo "fc_{$state}_mhz = $&fc_mhz"
+  echo "dip_{$state}_deg = $&dip"
+  if pm lt $worst_pm
+    set worst_pm = $&pm
+  end
+  if dip lt $worst_dip
+    set worst_dip = $&dip
+  end
+  let next = $state_index + 1
+  set state_index = $&next
 end
-if pm_rst gt 180
-  let pm_rst = pm_rst - 180
-end
-let ugf_rst = f_rst / 1e6
-echo "ugf_rst_mhz = $&ugf_rst"
-echo "pm_rst_deg = $&pm_rst"
-let pm = pm_rst
-if $pm_int lt pm_rst
-  let pm = $pm_int
-end
-echo "pm_deg = $&pm"
+
+echo "pm_deg = $worst_pm"
+echo "dip_deg = $worst_dip"
 .endc
 .end

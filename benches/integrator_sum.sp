@@ -1,4 +1,4 @@
-warbl integrator SUM error while integrating the 0.1 % current
+warbl integrator SUM error while integrating the 0.1 % current, after a reset and clamp
 vdd vdd 0 {vdd}
 bib ib 0 I = 5u*(temper+273.15)/300.15
 * references at this corner's level: the threshold generator on a supply of its own, copied
@@ -9,64 +9,64 @@ xref vdd_ref 0 ibth vref_gen vth_hi_gen vth_lo_gen vpre_gen threshold
 evref vref 0 vref_gen 0 1
 evpre vpre 0 vpre_gen 0 1
 vlow low 0 0
+vhigh high 0 {vdd}
 
-* 0.1 % of the arm is 0.5 mV at the preamplifier, 0.245 uA into SUM at Gm = 0.49 mS
-iin 0 iout dc 0
+* The 0.1 % current is 0.5 mV at the preamplifier, 0.245 uA into SUM at tt, and follows the
+* preamplifier's Gm to 0.207 uA at ss_cold and 0.278 uA at ff_hot.
+bin 0 iout I = v(sign) * 0.245u * (1 + 0.00235 * (temper - 27))
+vsign sign 0 dc 1
 rin iout 0 1g
 cin iout 0 100f
 
-* reset for 2 us, CLAMP released 0.2 us after RST, packet capacitor A on SUM, B precharging
-vrst rst_s 0 pulse(1.8 0 2u 2n 2n 1 2)
-rrst rst_s rst 100
-vclamp clamp_s 0 pulse(1.8 0 2.2u 2n 2n 1 2)
-rclamp clamp_s clamp 100
-vhigh high 0 {vdd}
-xint vdd 0 ib iout vref vpre rst clamp low high low high low low out cds integrator
+* A first window with 3 uA of the other sign drives OUT to its limit, so that the reset after it
+* has to settle the amplifier and Caz. RST from 1.5 to 3.5 us, CLAMP released 0.2 us later.
+bdist 0 iout I = -v(sign) * 3u * v(window)
+vwindow window 0 pwl(0 0 0.5u 0 0.501u 1 1.5u 1 1.501u 0)
+vrst rst_s 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0 1.5u 0 1.501u {vdd} 3.5u {vdd} 3.501u 0)
+vclamp clamp_s 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0 1.5u 0 1.501u {vdd} 3.7u {vdd} 3.701u 0)
+xbrst rst_s 0 0 vdd vdd rst sky130_fd_sc_hd__buf_2
+xbclamp clamp_s 0 0 vdd vdd clamp sky130_fd_sc_hd__buf_2
+
+* reset roles: X on SUM with T at VREF, Y full, Z empty
+xint vdd 0 ib iout vref vpre rst clamp high low low high low high high low low high low high out cds integrator
 ccmp cds 0 30f
 
 .control
 option klu
-let icases = vector(4)
-let icases[0] = 0.245e-6
-let icases[1] = -0.245e-6
-let icases[2] = 3e-6
-let icases[3] = -3e-6
-let k = 0
-while k lt 4
-  let ival = icases[k]
-  alter iin dc = $&ival
-  tran 5n 4.4u
+foreach case 1 -1 0
+  alter vsign dc = $case
+  tran 2n 5.5u
   let err = (v(xint.sum) - v(vref)) * 1000
-  if k lt 2
-    meas tran err_mv avg err from=3.4u to=3.9u
-    meas tran out_v find v(out) at=3.9u
-    meas tran sum_v find v(xint.sum) at=3.9u
-    if k = 0
-      echo "sum_err_pos_mv = $&err_mv"
-      echo "out_pos_v = $&out_v"
-      echo "sum_pos_v = $&sum_v"
-    else
-      echo "sum_err_neg_mv = $&err_mv"
-      echo "out_neg_v = $&out_v"
-      echo "sum_neg_v = $&sum_v"
-    end
-    set err$&k = $&err_mv
-  else
-    meas tran out_end find v(out) at=4.4u
-    if k = 2
-      echo "out_low_v = $&out_end"
-    else
-      echo "out_high_v = $&out_end"
-    end
+  meas tran err_mv avg err from=4.9u to=5.4u
+  meas tran out_min min v(out) from=0.5u to=1.5u
+  meas tran out_max max v(out) from=0.5u to=1.5u
+  meas tran rst_err avg err from=3.3u to=3.45u
+  meas tran az_err avg err from=3.6u to=3.69u
+  if $case gt 0
+    set err_pos = $&err_mv
+    set out_high = $&out_max
+    echo "sum_err_pos_mv = $&err_mv"
+  end
+  if $case lt 0
+    set err_neg = $&err_mv
+    set out_low = $&out_min
+    echo "sum_err_neg_mv = $&err_mv"
+  end
+  if $case eq 0
+    let step = az_err - rst_err
+    echo "sum_err_zero_mv = $&err_mv"
+    echo "az_step_mv = $&step"
   end
   destroy all
-  let k = k + 1
 end
-* the packet carries Cq*(SUM - VREF), so the worse sign is the figure
-let worst = abs($err0)
-if abs($err1) gt worst
-  let worst = abs($err1)
+
+* the packet carries Cq*(VPRE - SUM), so the worse sign is the figure
+let worst = abs($err_pos)
+if abs($err_neg) gt worst
+  let worst = abs($err_neg)
 end
 echo "sum_err_mv = $&worst"
+echo "out_low_v = $out_low"
+echo "out_high_v = $out_high"
 .endc
 .end

@@ -16,17 +16,17 @@ rn cm inn 5k
 vlow low 0 0
 vhigh high 0 {vdd}
 xpre vdd 0 inp inn ib iout preamp
-xint vdd 0 ibi iout vref vpre low low low high low high low low out cds integrator
+* integrating with X on SUM after an up make, Y full and Z empty
+xint vdd 0 ibi iout vref vpre low low high low high low low high high low low high low high out cds integrator
 ccmp cds 0 30f
 
-* DC servo for the operating point only. It holds OUT at VREF against the preamplifier's
-* offset current, and its loop gain is below 1e-4 from 10 Hz up.
-gs1 0 servo out vref 1u
+* Operating point only. A noiseless 1 Gohm from AZ to OUT stands in for the auto-zero, and a
+* DC servo holds SUM at VREF against the preamplifier's offset current; the servo's loop gain is
+* below 1e-4 from 10 Hz up.
+gaz xint.az out xint.az out 1n
+gs1 0 servo vref xint.sum 1u
 cservo servo 0 1
 gs2 0 iout servo 0 1u
-
-* the servo also admits a solution with SUM below ground, so start the search at VREF
-.nodeset v(xint.sum)=0.85 v(iout)=0.85 v(servo)=0
 
 .control
 op

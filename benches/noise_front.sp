@@ -10,8 +10,9 @@ evpre vpre 0 vpre_gen 0 1
 vlow low 0 0
 vhigh high 0 {vdd}
 
-* Front end with the bias block driving the arms (code 0), for the datasheet only. A DC servo
-* holds OUT at VREF for the operating point, with a loop gain below 1e-4 from 10 Hz up.
+* Front end with the bias block driving the arms (code 0), for the datasheet only. For the
+* operating point a noiseless 1 Gohm from AZ to OUT stands in for the auto-zero and a DC servo
+* holds SUM at VREF, with a loop gain below 1e-4 from 10 Hz up.
 riptat iptat_f 0 10meg
 biptat 0 iptat_f I = 10u*(temper+273.15)/300.15
 xbias vdd 0 iptat_f low low low low low low low low low inp_f inn_f ib_ota_f ib_int_f ib_cmp_f ib_th_f bias
@@ -21,15 +22,13 @@ vin_f arm_s 0 dc 0 ac 1
 rsensor inp_f arm_s 5k
 rdummy inn_f 0 5k
 xpre_f vdd 0 inp_f inn_f ib_ota_f iout_f preamp
-xint_f vdd 0 ib_int_f iout_f vref vpre low low low high low high low low out_f cds_f integrator
+xint_f vdd 0 ib_int_f iout_f vref vpre low low high low high low low high high low low high low high out_f cds_f integrator
 ccmp_f cds_f 0 30f
-gs1_f 0 servo_f out_f vref 1u
+gaz_f xint_f.az out_f xint_f.az out_f 1n
+gs1_f 0 servo_f vref xint_f.sum 1u
 cservo_f servo_f 0 1
 gs2_f 0 iout_f servo_f 0 1u
 
-
-* the servo also admits a solution with SUM below ground, so start the search at VREF
-.nodeset v(xint_f.sum)=0.85 v(iout_f)=0.85 v(servo_f)=0
 
 .control
 op
