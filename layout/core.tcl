@@ -81,6 +81,7 @@ proc generated {top name model args} {
     select cell $name
     delete
     load $child
+    if {[string match *cap_mim* $model]} { strip_bottom_contact }
     save $child
     load $top
     set generated_cells($key) $child
@@ -287,73 +288,6 @@ proc via4 {x y} {
     rect metal5 [expr {$x - 160}] [expr {$y - 160}] [expr {$x + 160}] [expr {$y + 160}]
 }
 
-# Unit MIM capacitors in a grid, one letter a unit (rows listed bottom first). Each letter maps
-# to its top and bottom net. Every row carries one metal5 strap a net, and each unit reaches
-# its two straps through via4, on the top plate and on the bottom plate's metal4 strip.
-proc cap_array {top x0 y0 w l rows nets} {
-    set child [generated $top cap_probe sky130_fd_pr__cap_mim_m3_1 w $w l $l]
-    set plate {1e9 1e9 -1e9 -1e9}
-    foreach r [layer_rects $child metal3] {
-        lassign $r x1 y1 x2 y2
-        lassign $plate px1 py1 px2 py2
-        set plate [list [expr {min($px1, $x1)}] [expr {min($py1, $y1)}] [expr {max($px2, $x2)}] [expr {max($py2, $y2)}]]
-    }
-    lassign $plate px1 py1 px2 py2
-    set strip_x [lindex [lindex [layer_rects $child via3] 0] 0]
-    set plate_left [lindex [lsort -integer -index 0 [layer_rects $child metal4]] 0 0]
-    set pitch_x [expr {$px2 - $px1 + [u 4.0]}]
-    set pitch_y [expr {$py2 - $py1 + [u 2.6]}]
-
-    set straps {}
-    set row_index 0
-    foreach row $rows {
-        set cy [expr {$y0 + $row_index * $pitch_y}]
-        set row_nets {}
-        foreach letter $row {
-            foreach net [dict get $nets $letter] {
-                if {[lsearch $row_nets $net] < 0} { lappend row_nets $net }
-            }
-        }
-        set k 0
-        array unset strap_y
-        foreach net $row_nets {
-            set strap_y($net) [expr {$cy + $py1 + [u 2.0] + $k * [u 3.2]}]
-            incr k
-        }
-        set column 0
-        foreach letter $row {
-            set cx [expr {$x0 + $column * $pitch_x}]
-            getcell $child child 0 0 parent $cx $cy
-            lassign [dict get $nets $letter] top_net bottom_net
-            set tx [expr {$cx + $px1 - 200}]
-            rect metal4 [expr {$tx - 150}] [expr {$strap_y($top_net) - 150}] [expr {$cx + $plate_left + 100}] [expr {$strap_y($top_net) + 150}]
-            via4 $tx $strap_y($top_net)
-            set px [expr {$cx + $strip_x + 170}]
-            rect metal4 [expr {$cx + $strip_x - 16}] [expr {$strap_y($bottom_net) - 150}] [expr {$px + 150}] [expr {$strap_y($bottom_net) + 150}]
-            via4 $px $strap_y($bottom_net)
-            incr column
-        }
-        foreach net $row_nets {
-            lappend straps [list $net $strap_y($net) [expr {$x0 + $px1 - 400}] [expr {$x0 + ($column - 1) * $pitch_x + $px2 + [u 1.0]}]]
-        }
-        incr row_index
-    }
-    return $straps
-}
-
-# Metal5 straps of a capacitor array run right to their nets' spines
-proc connect_straps {straps} {
-    global spine_x0 spine_order spine_span
-    foreach strap $straps {
-        lassign $strap net y x1 x2
-        if {[lsearch $spine_order $net] < 0} { lappend spine_order $net }
-        set sx [expr {$spine_x0 + [lsearch $spine_order $net] * [u 2.0]}]
-        hwire metal5 $y $x1 $sx 320
-        via4 $sx $y
-        lappend spine_span($net) $y
-    }
-}
-
 # A high-sheet poly resistor from the generator, snaked in segments, its lower left at the
 # cursor x and its lower edge at y. Both ends leave on metal2 vias above their contacts.
 proc res {top name width l segments x y first second} {
@@ -410,81 +344,327 @@ proc row {top x y devices} {
     return [list $x $highest]
 }
 
+# Integrator routing. Columns stand in three groups: the switch phases on the left of the rows
+# (L), the amplifier's inner nets and AZ just right of the amplifier (M), and the rest on the
+# right (R). No phase track then runs beside or across a column of SUM, AZ or CDS, and the
+# amplifier's nodes keep short tracks. "-" in a group leaves a column's place empty.
+set left_x0 0
+set left_order {}
+set mid_x0 0
+set mid_order {}
+
+proc column_xs {net} {
+    global spine_x0 spine_order left_x0 left_order mid_x0 mid_order
+    set xs {}
+    foreach k [lsearch -all -exact $left_order $net] { lappend xs [expr {$left_x0 - $k * [u 2.0]}] }
+    foreach k [lsearch -all -exact $mid_order $net] { lappend xs [expr {$mid_x0 + $k * [u 2.0]}] }
+    foreach k [lsearch -all -exact $spine_order $net] { lappend xs [expr {$spine_x0 + $k * [u 2.0]}] }
+    return $xs
+}
+
+# Tracks of one row in the order given, lowest first ("-" leaves a track empty). Each track runs
+# over the row's exits and its net's columns. A net left out of the order is put above the others,
+# and one with no column gets a track over its own exits only; LVS then has to find the slip.
+proc route_tracks {track_y0 order} {
+    global exits spine_span
+    foreach net [lsort [array names exits]] {
+        if {[lsearch -exact $order $net] < 0} {
+            puts stderr "layout: net $net has no place in the track order"
+            lappend order $net
+        }
+    }
+    set k 0
+    foreach net $order {
+        set ty [expr {$track_y0 + $k * [u 0.8]}]
+        incr k
+        if {$net eq "-"} continue
+        if {![info exists exits($net)]} { error "track for $net, which has no exit in this row" }
+        set columns [column_xs $net]
+        set xs {}
+        foreach exit $exits($net) {
+            lassign $exit x y
+            foreach cx $columns {
+                if {abs($x - $cx) < [u 1.0]} { error "exit of $net at x = [expr {$x / 200.0}] um meets its column" }
+            }
+            vwire metal2 $x $y $ty 60
+            via2 $x $ty
+            lappend xs $x
+        }
+        set x1 [tcl::mathfunc::min {*}$xs {*}$columns]
+        set x2 [tcl::mathfunc::max {*}$xs {*}$columns]
+        if {$x1 == [tcl::mathfunc::min {*}$xs]} { set x1 [expr {$x1 - [u 0.6]}] }
+        if {$x2 == [tcl::mathfunc::max {*}$xs]} { set x2 [expr {$x2 + [u 0.6]}] }
+        hwire metal3 $ty $x1 $x2 80
+        foreach cx $columns { via3 $cx $ty }
+        if {[llength $columns]} { lappend spine_span($net) $ty }
+    }
+    array unset exits
+    array set exits {}
+    return [expr {$track_y0 + $k * [u 0.8]}]
+}
+
+# Columns on metal4, each net's first one labelled as a port or an inner net
+proc draw_columns {ports inner} {
+    global spine_order left_order mid_order spine_span
+    set labelled {}
+    foreach net [concat $left_order $mid_order $spine_order] {
+        if {$net eq "-" || [lsearch $labelled $net] >= 0} continue
+        lappend labelled $net
+        if {![info exists spine_span($net)]} { error "column of $net has nothing to join" }
+        set y1 [tcl::mathfunc::min {*}$spine_span($net)]
+        set y2 [tcl::mathfunc::max {*}$spine_span($net)]
+        set first 1
+        foreach sx [column_xs $net] {
+            vwire metal4 $sx $y1 [expr {$y2 + [u 1.0]}] 80
+            if {!$first} continue
+            set first 0
+            box [expr {$sx - 40}] [expr {$y2 + [u 0.5]}] [expr {$sx + 40}] [expr {$y2 + [u 0.9]}]
+            if {[lsearch $ports $net] >= 0} {
+                label $net c metal4
+                port make [expr {[lsearch $ports $net] + 1}]
+            } elseif {[lsearch $inner $net] >= 0} {
+                label $net c metal4
+            }
+        }
+    }
+}
+
+# Unit MIM capacitors in a grid, one letter a unit (rows listed bottom first), each letter mapped
+# to its top and bottom net. Top plates reach metal5 straps over their row through via4 in the gap
+# on their left. Bottom plates reach metal2 tracks under their row through a metal3 tab and via2
+# in the gap on their right. Plate B of a packet capacitor and SUM are top plates, so over the
+# array only they and VSS run on metal5, and under it only the driven plates run on metal2.
+proc cap_block {top x0 y0 w l rows nets} {
+    set child [generated $top cap_probe sky130_fd_pr__cap_mim_m3_1 w $w l $l]
+    set plate {1e9 1e9 -1e9 -1e9}
+    foreach r [layer_rects $child metal3] {
+        lassign $r x1 y1 x2 y2
+        lassign $plate px1 py1 px2 py2
+        set plate [list [expr {min($px1, $x1)}] [expr {min($py1, $y1)}] [expr {max($px2, $x2)}] [expr {max($py2, $y2)}]]
+    }
+    lassign $plate px1 py1 px2 py2
+    set plate_left [lindex [lsort -integer -index 0 [layer_rects $child metal4]] 0 0]
+    set pitch_x [expr {$px2 - $px1 + [u 4.0]}]
+    set pitch_y [expr {$py2 - $py1 + [u 2.6]}]
+
+    set links {}
+    set row_index 0
+    foreach row $rows {
+        set cy [expr {$y0 + $row_index * $pitch_y}]
+        set tops {}
+        set bottoms {}
+        foreach letter $row {
+            lassign [dict get $nets $letter] top_net bottom_net
+            if {[lsearch $tops $top_net] < 0} { lappend tops $top_net }
+            if {[lsearch $bottoms $bottom_net] < 0} { lappend bottoms $bottom_net }
+        }
+        array unset strap_y
+        array unset track_y
+        set k 0
+        foreach net $tops { set strap_y($net) [expr {$cy + $py1 + [u 7.0] + $k * [u 3.2]}]; incr k }
+        set k 0
+        foreach net $bottoms { set track_y($net) [expr {$cy + $py1 + [u 1.0] + $k * [u 0.8]}]; incr k }
+        set column 0
+        foreach letter $row {
+            set cx [expr {$x0 + $column * $pitch_x}]
+            getcell $child child 0 0 parent $cx $cy
+            lassign [dict get $nets $letter] top_net bottom_net
+            set tx [expr {$cx + $px1 - 200}]
+            rect metal4 [expr {$tx - 150}] [expr {$strap_y($top_net) - 150}] [expr {$cx + $plate_left + 100}] [expr {$strap_y($top_net) + 150}]
+            via4 $tx $strap_y($top_net)
+            set bx [expr {$cx + $px2 + [u 0.9]}]
+            rect metal3 [expr {$cx + $px2 - 40}] [expr {$track_y($bottom_net) - 60}] [expr {$bx + 60}] [expr {$track_y($bottom_net) + 60}]
+            via2 $bx $track_y($bottom_net)
+            incr column
+        }
+        set right [expr {$x0 + ($column - 1) * $pitch_x + $px2 + [u 2.0]}]
+        foreach net $tops { lappend links [list $net metal5 $strap_y($net) [expr {$x0 + $px1 - [u 2.0]}] $right] }
+        foreach net $bottoms { lappend links [list $net metal2 $track_y($net) [expr {$x0 + $px1}] $right] }
+        incr row_index
+    }
+    return $links
+}
+
+# The generator joins a MIM's bottom plate to a metal4 strip along the cell's right edge, which
+# every metal5 strap over a row of units would cross. The strip and its via3 are taken out of the
+# loaded cell, and the plate is reached on metal3 instead.
+proc strip_bottom_contact {} {
+    select top cell
+    lassign [select bbox] x1 y1 x2 y2
+    box $x1 $y1 $x2 $y2
+    select area via3
+    lassign [select bbox] cx1 cy1 cx2 cy2
+    select clear
+    box [expr {$cx1 - 16}] $y1 [expr {$cx2 + 16}] $y2
+    erase via3
+    erase metal4
+    paint metal3
+}
+
+# Straps and tracks of the capacitor blocks run right to their nets' columns
+proc connect_links {links} {
+    global spine_span
+    foreach link $links {
+        lassign $link net layer y x1 x2
+        set columns [column_xs $net]
+        if {![llength $columns]} { error "net $net has no column" }
+        if {$layer eq "metal5"} {
+            hwire metal5 $y $x1 [tcl::mathfunc::max {*}$columns] 320
+            foreach cx $columns { via4 $cx $y }
+        } else {
+            hwire metal2 $y $x1 [expr {[tcl::mathfunc::max {*}$columns] - [u 1.0]}] 60
+            foreach cx $columns {
+                via2 [expr {$cx - [u 1.0]}] $y
+                hwire metal3 $y [expr {$cx - [u 1.0]}] $cx 80
+                via3 $cx $y
+            }
+        }
+        lappend spine_span($net) $y
+    }
+}
+
 # Integrator
 proc draw_integrator {} {
+    global left_x0 left_order mid_x0 mid_order spine_order
     load integrator -force
-    reset_routing [u 230]
+    reset_routing [u 222]
+    set left_x0 [u -3]
+    set mid_x0 [u 150]
 
-    # packet and integrating capacitors, interleaved about one centre, dummies around them
+    # Right columns, left to right. SUM and CDS sit between static neighbours.
+    set spine_order {VSS SUM VREF XB YB ZB IOUT CDS VDD OUT XT YT ZT VPRE}
+
+    # Middle columns: AZ well apart from its neighbours, node A between empty places
+    set mid_order {AZ - - NB VC TAIL P1 P2 DA - A - CZ IB}
+
+    # Left columns, right to left: every switch phase and its local driver's outputs
+    set left_order {RST RST_B CLAMP CLAMP_B}
+    foreach c {X Y Z} { lappend left_order BS_$c BS_${c}_B BR_$c BR_${c}_B }
+    foreach c {X Y Z} { lappend left_order TP_$c TP_${c}_B TP_${c}_D TR_$c TR_${c}_B TR_${c}_D }
+
+    # Cint (A), the packet capacitors X, Y and Z, and SUM's capacitor to VREF (E), each unit
+    # paired with one mirrored through the centre, inside a ring of dummies
     set rows {
-        {D D D D D D D D}
-        {D A B C C B A D}
-        {D C B A A B C D}
-        {D D D D D D D D}
+        {D D D D D D D}
+        {D X Z A E Y D}
+        {D E X A Y Z D}
+        {D Z Y A X E D}
+        {D Y E A Z X D}
+        {D D D D D D D}
     }
-    set nets {A {SUM OUT} B {QA1 QA2} C {QB1 QB2} D {VSS VSS}}
-    connect_straps [cap_array integrator [u 12] [u 14] 22.5 22.5 $rows $nets]
+    set nets {A {SUM OUT} X {XB XT} Y {YB YT} Z {ZB ZT} E {SUM VREF} D {VSS VSS}}
+    connect_links [cap_block integrator [u 12] [u 14] 22.5 22.5 $rows $nets]
+    set y [u 170]
 
-    # switch and driver NMOS
-    set y [u 128]
+    # B and SUM switches. SUM is every switch's right terminal, so no phase track passes its exits.
     set nmos {}
-    foreach {name a b en} {
-        s_sum IOUT SUM CLAMP_B  s_dump IOUT VREF CLAMP  s_rst SUM OUT RST  s_clamp CDS VREF CLAMP
-        s_a1h QA1 VPRE PRE_A  s_a2r QA2 VREF PRE_A  s_a2u QA2 VREF UPS_A  s_a1s QA1 SUM UPS_A
-        s_a2s QA2 SUM DNS_A  s_a1r QA1 VREF DNS_A
-        s_b1h QB1 VPRE PRE_B  s_b2r QB2 VREF PRE_B  s_b2u QB2 VREF UPS_B  s_b1s QB1 SUM UPS_B
-        s_b2s QB2 SUM DNS_B  s_b1r QB1 VREF DNS_B
-    } {
-        lappend nmos [list n_$name nfet_01v8_lvt 1 0.15 1 $a $en $b VSS]
+    set pmos {}
+    foreach c {X Y Z} {
+        lappend nmos [list n_${c}br nfet_01v8_lvt 1 0.15 1 VREF BR_$c ${c}B VSS]
+        lappend pmos [list p_${c}br pfet_01v8_lvt 2 0.35 1 VREF BR_${c}_B ${c}B VDD]
     }
-    foreach input {RST CLAMP PRE_A UPS_A DNS_A PRE_B UPS_B DNS_B} {
-        lappend nmos [list n_d_$input nfet_01v8 0.65 0.15 1 ${input}_B $input VSS VSS]
+    lappend nmos {n_rst nfet_01v8_lvt 1 0.15 1 SUM RST VREF VSS} {n_sum nfet_01v8_lvt 1 0.15 1 SUM CLAMP_B IOUT VSS}
+    lappend pmos {p_rst pfet_01v8_lvt 2 0.35 1 SUM RST_B VREF VDD} {p_sum pfet_01v8_lvt 2 0.35 1 SUM CLAMP IOUT VDD}
+    foreach c {X Y Z} {
+        lappend nmos [list n_${c}bs nfet_01v8_lvt 1 0.15 1 SUM BS_$c ${c}B VSS]
+        lappend pmos [list p_${c}bs pfet_01v8_lvt 2 0.35 1 SUM BS_${c}_B ${c}B VDD]
     }
     lassign [row integrator 0 $y $nmos] right top_via
-    set y [expr {[route_row [expr {$top_via + [u 0.8]}]] + [u 2.0]}]
-
-    # switch and driver PMOS
-    set pmos {}
-    foreach {name a b enb} {
-        s_sum IOUT SUM CLAMP  s_dump IOUT VREF CLAMP_B  s_rst SUM OUT RST_B  s_clamp CDS VREF CLAMP_B
-        s_a1h QA1 VPRE PRE_A_B  s_a2r QA2 VREF PRE_A_B  s_a2u QA2 VREF UPS_A_B  s_a1s QA1 SUM UPS_A_B
-        s_a2s QA2 SUM DNS_A_B  s_a1r QA1 VREF DNS_A_B
-        s_b1h QB1 VPRE PRE_B_B  s_b2r QB2 VREF PRE_B_B  s_b2u QB2 VREF UPS_B_B  s_b1s QB1 SUM UPS_B_B
-        s_b2s QB2 SUM DNS_B_B  s_b1r QB1 VREF DNS_B_B
-    } {
-        lappend pmos [list p_$name pfet_01v8_lvt 2 0.35 1 $a $enb $b VDD]
-    }
-    foreach input {RST CLAMP PRE_A UPS_A DNS_A PRE_B UPS_B DNS_B} {
-        lappend pmos [list p_d_$input pfet_01v8 1.3 0.15 1 ${input}_B $input VDD VDD]
-    }
+    set y [expr {[route_tracks [expr {$top_via + [u 0.8]}] \
+        {SUM VREF XB YB ZB IOUT VSS RST CLAMP_B BR_X BR_Y BR_Z BS_X BS_Y BS_Z}] + [u 2.0]}]
     lassign [row integrator 0 $y $pmos] right top_via
-    set y [expr {[route_row [expr {$top_via + [u 0.8]}]] + [u 2.0]}]
+    set y [expr {[route_tracks [expr {$top_via + [u 0.8]}] \
+        {SUM VREF XB YB ZB IOUT VDD RST_B CLAMP BR_X_B BR_Y_B BR_Z_B BS_X_B BS_Y_B BS_Z_B}] + [u 2.0]}]
 
-    # amplifier NMOS
+    # T switches, the input dump and the CDS clamp, CDS the rightmost exit
+    set nmos {}
+    set pmos {}
+    foreach c {X Y Z} {
+        lappend nmos [list n_${c}tp nfet_01v8_lvt 1 0.15 1 VPRE TP_${c}_D ${c}T VSS] [list n_${c}tr nfet_01v8_lvt 1 0.15 1 VREF TR_${c}_D ${c}T VSS]
+        lappend pmos [list p_${c}tp pfet_01v8_lvt 2 0.35 1 VPRE TP_${c}_B ${c}T VDD] [list p_${c}tr pfet_01v8_lvt 2 0.35 1 VREF TR_${c}_B ${c}T VDD]
+    }
+    lappend nmos {n_dump nfet_01v8_lvt 1 0.15 1 VREF CLAMP IOUT VSS} {n_clamp nfet_01v8_lvt 1 0.15 1 CDS CLAMP VREF VSS}
+    lappend pmos {p_dump pfet_01v8_lvt 2 0.35 1 VREF CLAMP_B IOUT VDD} {p_clamp pfet_01v8_lvt 2 0.35 1 CDS CLAMP_B VREF VDD}
+    lassign [row integrator 0 $y $nmos] right top_via
+    set y [expr {[route_tracks [expr {$top_via + [u 0.8]}] \
+        {CDS VREF XT YT ZT VPRE IOUT VSS TP_X_D TR_X_D TP_Y_D TR_Y_D TP_Z_D TR_Z_D CLAMP}] + [u 2.0]}]
+    lassign [row integrator 0 $y $pmos] right top_via
+    set y [expr {[route_tracks [expr {$top_via + [u 0.8]}] \
+        {CDS VREF XT YT ZT VPRE IOUT VDD TP_X_B TR_X_B TP_Y_B TR_Y_B TP_Z_B TR_Z_B CLAMP_B}] + [u 2.0]}]
+
+    # switch drivers, the T side through a long-channel lag stage
+    set nmos {}
+    set pmos {}
+    set phases {}
+    foreach input {RST CLAMP BS_X BR_X BS_Y BR_Y BS_Z BR_Z} {
+        lappend nmos [list n_d_$input nfet_01v8 0.65 0.15 1 ${input}_B $input VSS VSS]
+        lappend pmos [list p_d_$input pfet_01v8 1.3 0.15 1 ${input}_B $input VDD VDD]
+        lappend phases $input ${input}_B
+    }
+    foreach c {X Y Z} {
+        foreach k {TP TR} {
+            set input ${k}_$c
+            lappend nmos [list n_l_$input nfet_01v8 0.42 1 1 ${input}_B $input VSS VSS] [list n_d_$input nfet_01v8 0.65 0.15 1 ${input}_D ${input}_B VSS VSS]
+            lappend pmos [list p_l_$input pfet_01v8 0.84 1 1 ${input}_B $input VDD VDD] [list p_d_$input pfet_01v8 1.3 0.15 1 ${input}_D ${input}_B VDD VDD]
+            lappend phases $input ${input}_B ${input}_D
+        }
+    }
+    lassign [row integrator 0 $y $nmos] right top_via
+    set y [expr {[route_tracks [expr {$top_via + [u 0.8]}] [concat VSS $phases]] + [u 2.0]}]
+    lassign [row integrator 0 $y $pmos] right top_via
+    set y [expr {[route_tracks [expr {$top_via + [u 0.8]}] [concat VDD $phases]] + [u 2.0]}]
+
+    # amplifier NMOS: references, tail, second-stage sink, and the auto-zero switch with its dummy
     lassign [row integrator 0 $y {
-        {a_mb2 nfet_01v8 4 2 1 NB NB VSS VSS}
-        {a_mt nfet_01v8 4 2 4 TAIL NB VSS VSS}
-        {a_m1 nfet_01v8_lvt 10 1 4 A VREF TAIL VSS}
-        {a_m2 nfet_01v8_lvt 10 1 4 DA SUM TAIL VSS}
-        {a_m7 nfet_01v8 6 2 4 OUT NB VSS VSS}
-        {a_rz res 0.69 19.3 1 A CZ}
+        {a_mb2 nfet_01v8 2 4 1 NB NB VSS VSS}
+        {a_mt nfet_01v8 5 4 4 TAIL NB VSS VSS}
+        {a_m7 nfet_01v8 5 4 4 OUT NB VSS VSS}
+        {a_mb4 nfet_01v8 1 2 1 VC VC TAIL VSS}
+        {n_az nfet_01v8_lvt 0.84 0.15 1 AZ RST OUT VSS}
+        {n_daz nfet_01v8_lvt 0.46 0.15 1 AZ RST_B AZ VSS}
     }] right top_via
-    set y [expr {[route_row [expr {$top_via + [u 0.8]}]] + [u 2.0]}]
+    set y [expr {[route_tracks [expr {$top_via + [u 0.8]}] {AZ VSS OUT - NB TAIL VC - RST RST_B}] + [u 2.0]}]
 
-    # amplifier PMOS
+    # input pair, a common centroid between dummies
+    lassign [row integrator 0 $y {
+        {a_dl nfet_01v8_lvt 8 1 1 TAIL TAIL TAIL VSS}
+        {a_m1a nfet_01v8_lvt 8 1 1 P1 VREF TAIL VSS}
+        {a_m2a nfet_01v8_lvt 8 1 1 P2 AZ TAIL VSS}
+        {a_m2b nfet_01v8_lvt 8 1 1 P2 AZ TAIL VSS}
+        {a_m1b nfet_01v8_lvt 8 1 1 P1 VREF TAIL VSS}
+        {a_dr nfet_01v8_lvt 8 1 1 TAIL TAIL TAIL VSS}
+    }] right top_via
+    set y [expr {[route_tracks [expr {$top_via + [u 0.8]}] {AZ VSS VREF TAIL P1 P2}] + [u 2.0]}]
+
+    # cascodes and the shunt resistor
+    lassign [row integrator 0 $y {
+        {a_mc1 nfet_01v8_lvt 8 1 1 A VC P1 VSS}
+        {a_mc2 nfet_01v8_lvt 8 1 1 DA VC P2 VSS}
+        {a_rz res 0.35 27 5 A CZ}
+    }] right top_via
+    set y [expr {[route_tracks [expr {$top_via + [u 0.8]}] {VSS P1 P2 VC DA - A - CZ}] + [u 2.0]}]
+
+    # amplifier PMOS and the auto-zero switch's PMOS with its dummy
     lassign [row integrator 0 $y {
         {a_mb0 pfet_01v8_lvt 8 2 1 IB IB VDD VDD}
-        {a_mb1 pfet_01v8_lvt 8 2 1 NB IB VDD VDD}
-        {a_mp2 pfet_01v8_lvt 4 1 1 DA DA VDD VDD}
-        {a_mp1 pfet_01v8_lvt 4 1 1 A DA VDD VDD}
-        {a_m6 pfet_01v8_lvt 7.5 1 2 OUT A VDD VDD}
+        {a_mb1 pfet_01v8_lvt 2 2 1 NB IB VDD VDD}
+        {a_mb3 pfet_01v8_lvt 2 2 1 VC IB VDD VDD}
+        {a_mp2 pfet_01v8_lvt 5 2 1 DA DA VDD VDD}
+        {a_mp1 pfet_01v8_lvt 5 2 1 A DA VDD VDD}
+        {a_m6 pfet_01v8_lvt 4 1 2 OUT A VDD VDD}
+        {p_az pfet_01v8_lvt 0.84 0.35 1 AZ RST_B OUT VDD}
+        {p_daz pfet_01v8_lvt 0.42 0.35 1 AZ RST AZ VDD}
     }] right top_via
-    set y [expr {[route_row [expr {$top_via + [u 0.8]}]] + [u 3.0]}]
+    set y [expr {[route_tracks [expr {$top_via + [u 0.8]}] {AZ VDD OUT - IB NB VC DA - A - RST_B RST}] + [u 3.0]}]
 
-    # compensation and CDS capacitors
-    connect_straps [cap_array integrator [u 12] [expr {$y + [u 14]}] 22 22 {{F G}} {F {CZ OUT} G {CDS OUT}}]
+    # Caz, the shunt capacitor and the CDS capacitor
+    set y [expr {$y + [u 14]}]
+    connect_links [cap_block integrator [u 12] $y 22.5 22.5 {{Q Q Q}} {Q {AZ SUM}}]
+    connect_links [cap_block integrator [u 12] [expr {$y + [u 27]}] 22.5 22.5 {{S S}} {S {CZ VDD}}]
+    connect_links [cap_block integrator [u 12] [expr {$y + [u 54]}] 22 22 {{C}} {C {CDS OUT}}]
 
-    draw_spines {VDD VSS IB IOUT VREF VPRE RST CLAMP PRE_A UPS_A DNS_A PRE_B UPS_B DNS_B OUT CDS} {SUM QA1 QA2 QB1 QB2}
+    draw_columns {VDD VSS IB IOUT VREF VPRE RST CLAMP BS_X BR_X TP_X TR_X BS_Y BR_Y TP_Y TR_Y BS_Z BR_Z TP_Z TR_Z OUT CDS} \
+        {SUM AZ XB YB ZB XT YT ZT}
     save integrator
     gds write integrator.gds
 }
