@@ -219,9 +219,10 @@ xdut vdd 0 iptat inp inn trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 r
             self.add(f"alter vt{k} dc = $&level")
 
     def error_probe(self, name):
-        """Current into SUM, seen across the closed reset switch: positive when INP is high."""
+        """Current into SUM, seen across the closed switch from SUM to VREF: positive when INP is
+        high. The amplifier's offset sits on Caz, so it does not enter this difference."""
         self.add("op")
-        self.add(f"let {name} = v(xdut.out) - v(xdut.xint.sum)")
+        self.add(f"let {name} = v(xdut.vref) - v(xdut.xint.sum)")
         self.add(f"set {name} = $&{name}")
 
     def input(self, dr_pct):
