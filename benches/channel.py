@@ -25,7 +25,7 @@ LOGIC = ROOT / "build/logic_cosim"
 COUNTER_END = 0.4e-6  # the counter's window closes this long after the sources' CLAMP would
 COUNTER_WINDOW = 100e-6  # Tint of the co-simulation wrapper, 1,000 clocks
 PHASES = [f"{switch}_{capacitor}" for capacitor in "xyz" for switch in ("bs", "br", "tp", "tr")]
-SAVED = ["v(ev_up)", "v(ev_dn)", "v(up)", "v(dn)", "v(xdut.out)", "v(xdut.xint.sum)", "v(inp)", "v(inn)", "i(vdd)"]
+SAVED = ["v(ev_up)", "v(ev_dn)", "v(up)", "v(dn)", "v(xdut.out)", "v(xdut.xint.sum)", "v(xdut.vref)", "v(inp)", "v(inn)", "i(vdd)"]
 # XSPICE devices cut trtol to 1 unless xtrtol is set. At the default 7 and a 50 ns step a 100 us
 # run takes half the time and gives the same counts. At 100 ns it lost a comparator edge.
 SPICEINIT = """set num_threads=1
