@@ -302,6 +302,58 @@ Counter-driven RST and CLAMP stopped the trim search
    the counter drives RST and CLAMP. At tt the counter counts 54 and -56 in its 100 us windows
    at +-0.1 %, against a spike-interval span of 1,115 counts per 1 ms.
 
+Third round: sequencer for three packet capacitors, and the logic's supply
+--------------------------------------------------------------------------
+
+Clear during the reset release
+   The sequencer bench first expected the reset roles on the second clock of every clear. A clear
+   that rose while rst_n was being released got them a clock later, because the sequencer waits
+   for its release flops and then makes the roles on the third clock after rst_n rises, whatever
+   clear does. Both orders leave every switch open until the roles are made, so the bench now
+   expects the later clock when a clear starts within three clocks of the release.
+
+Counter bench 50 % slower with the capacitor model
+   Keeping the charge of each packet capacitor made the model work out its input current, SUM
+   and three charges at every 1 ns step, and the counter bench went from 118 to 175 s. The model
+   now works them out again only when a switch, RST, CLAMP or the input moves, and the bench takes
+   104 s.
+
+Yosys mapped plain gates onto isolation cells
+   Without a don't-use list ABC took sky130_fd_sc_hd__lpflow_inputiso1p_1 and lpflow_isobufsrc_1
+   as cheap AND gates. The gate netlist is now mapped with the lpflow and probe cells left out, as
+   the OpenROAD platform does, and holds 490 cells (78 flops).
+
+Counter stepped twice on some clocks in ngspice
+   With trapezoidal integration and a 20 ns largest step the gate netlist's phase timer went
+   13, 11, 9 and 6, 3 on single clocks, so RST fell four clocks early and the window ran two
+   clocks long; the same netlist in Icarus with the kit's Verilog models counted every clock, and
+   every combinational cell gave its Liberty function at DC in ngspice. Gear fixed the timer over
+   the first 1.5 us but still lost one of three comparator pulses in a whole window.
+   Breakpoints through the 2 ns after each clock edge fixed the timer, but the window timer then
+   went 1, 2, 1, 2 instead of reaching 0. With breakpoints every 20 ps across that edge it
+   counted right, so the steps were too long while the flops switched: their inner nodes hold
+   about 2 fC, under ngspice's default charge tolerance (chgtol) of 10 fC, so the step control
+   never saw them move. With chgtol = 1e-15 the window closes on time, at 1.5 times the run time.
+
+Mean supply current hung on the integration method
+   Over the same 0.6 us the average of the sampled supply current gave 9.83 uA under Gear and
+   10.74 uA under trapezoidal steps, since a trapezoidal sum of sharp current spikes is not the
+   charge that Gear moved. The bench now feeds a copy of the supply current into a 1 nF
+   capacitor, which the simulator integrates with its own method: 10.56 and 10.43 uA. Relaxing
+   reltol to 3e-3 cut the time by a third but moved the figure by 5 %, so the default stays.
+
+Flow's derate read back under 5 %
+   With the new sequencer the flow's worst late path at the fast corner read back a derate of
+   4.99998 %, against the row's 5 %, because the timer sums delays in single precision. The
+   constraints now apply 5.01 % early and late; 5.001 % was rounded back to 5 % when the flow
+   wrote its SDC with four decimals.
+
+Gate netlist slow in ngspice
+   The kit's cells give 26,000 equations for 490 cells, and each clock edge takes about 25 time
+   points of six Newton iterations whatever the largest step, so the cost goes with the number
+   of clocks. The run covers the counter's 22 reset clocks and one whole packet interval, 75
+   clocks in all, and takes 590 s at tt on one thread. It reads 9.97 uA.
+
 Layout
 ------
 
