@@ -556,7 +556,18 @@ def supply(env):
         deck.add('echo "idd_ua = $&core_ua"')
 
     log = deck.transient("p050", code, 0.05, 50e-6, after=average)
-    figure("idd_ua", echoed(log, "idd_ua")[-1])
+    analog = echoed(log, "idd_ua")[-1]
+    figure("analog_ua", analog)
+
+    # the sequencer and counter on their own supply, from the gate netlist at 10 MHz
+    import logic_supply
+
+    try:
+        logic = logic_supply.logic_ua(env["SIGNOFF_HEADER"], pathlib.Path(env["SIGNOFF_DIR"]) / "logic")
+    except logic_supply.SupplyError as error:
+        raise SystemExit(f"channel bench: logic supply: {error}") from error
+    figure("logic_ua", logic)
+    figure("idd_ua", analog + logic)
 
 
 def overload(env):
