@@ -151,7 +151,7 @@ def main():
         figure(f"fig_{name}", value)
 
     # transistors
-    _, counts, _ = channel.run_cases(env, "sensitivity", {"p050": SENSITIVITY_PCT, "m050": -SENSITIVITY_PCT},
+    _, counts = channel.run_cases(env, "sensitivity", {"p050": SENSITIVITY_PCT, "m050": -SENSITIVITY_PCT},
                                   LENGTH_US * 1e-6)
     transistors = measure.sensitivity(counts["p050"], counts["m050"], SENSITIVITY_PCT)
     figure("sens_transistors", transistors)
