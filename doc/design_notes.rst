@@ -302,6 +302,28 @@ Counter-driven RST and CLAMP stopped the trim search
    the counter drives RST and CLAMP. At tt the counter counts 54 and -56 in its 100 us windows
    at +-0.1 %, against a spike-interval span of 1,115 counts per 1 ms.
 
+Layout
+------
+
+Generated cells saved on a coarser grid
+   Magic saves a generated cell on a 10 nm grid, without its magscale line, when every coordinate
+   allows, and the layout script read such a device at half its size. The shape reader now scales
+   by the magscale line.
+
+Snaked resistors came out short in LVS
+   Extraction takes about 2.6 widths off a snake's drawn length at each bend, so a five-segment
+   105 um resistor extracted at 101.4 um. The script lengthens the segments by that amount; a
+   three-segment snake still came out 3.9 % short, so every snake has five segments.
+
+Resistor widths without a generator
+   The generator draws high-sheet poly at 0.35, 0.69, 1.41, 2.85 and 5.73 um only. The W = 1
+   resistors of the preamplifier's cascode bias and the Miller zero are W = 0.69 with the same
+   number of squares.
+
+Latch-up distance from a single tap
+   One tap a device left the far diffusion of the 25 um fingers more than 15 um away. Each device
+   now has tap strips under it and over its gate contacts, joined on local interconnect.
+
 Third round: sequencer for three packet capacitors, and the logic's supply
 --------------------------------------------------------------------------
 
@@ -353,28 +375,6 @@ Gate netlist slow in ngspice
    points of six Newton iterations whatever the largest step, so the cost goes with the number
    of clocks. The run covers the counter's 22 reset clocks and one whole packet interval, 75
    clocks in all, and takes 590 s at tt on one thread. It reads 9.97 uA.
-
-Layout
-------
-
-Generated cells saved on a coarser grid
-   Magic saves a generated cell on a 10 nm grid, without its magscale line, when every coordinate
-   allows, and the layout script read such a device at half its size. The shape reader now scales
-   by the magscale line.
-
-Snaked resistors came out short in LVS
-   Extraction takes about 2.6 widths off a snake's drawn length at each bend, so a five-segment
-   105 um resistor extracted at 101.4 um. The script lengthens the segments by that amount; a
-   three-segment snake still came out 3.9 % short, so every snake has five segments.
-
-Resistor widths without a generator
-   The generator draws high-sheet poly at 0.35, 0.69, 1.41, 2.85 and 5.73 um only. The W = 1
-   resistors of the preamplifier's cascode bias and the Miller zero are W = 0.69 with the same
-   number of squares.
-
-Latch-up distance from a single tap
-   One tap a device left the far diffusion of the 25 um fingers more than 15 um away. Each device
-   now has tap strips under it and over its gate contacts, joined on local interconnect.
 
 Third round: threshold generator over mismatch, block benches with their next stages
 ------------------------------------------------------------------------------------
@@ -445,3 +445,69 @@ Comparator driven from an ideal source
    takes out of its steps. The delay at 10 mV is 26.4, 28.0 and 22.4 ns, and the kickback left
    on CDS after a decision is under 0.4 mV. The range sweep stays on a directly driven copy,
    since a capacitor carries no DC and OUT cannot take CDS to the rails.
+
+Third round: exact-packet integrator and its layout
+---------------------------------------------------
+
+Figures in this part are from ``signoff sim`` runs on the extracted integrator (the drawn core)
+with the other blocks as schematics, unless they say otherwise.
+
+Up and down packets took their charge differently
+   The two ping-pong capacitors moved one plate onto SUM for an up make and to VREF for a down
+   make, so that plate's 235 fF to nodes that do not follow it was discharged into SUM by up
+   makes only (460 against 437 fC at tt). The integrator now keeps three capacitors empty, full
+   and on SUM. Plate B alone touches SUM and moves by the amplifier's offset, plate T is always
+   driven by VPRE or VREF, and both signs take their charge from the one VPRE - VREF. The T
+   drivers lag the B drivers by a long-channel stage of about 0.5 ns, so at a break plate B
+   has left SUM before T's switch charge arrives. ``packet_charge`` at tt now reads 443.7 fC up
+   and 446.8 fC down; the difference left comes from the references (threshold section).
+
+Amplifier offset gave each sign its own packet
+   A packet carries Cq (Vth -+ Vos). The amplifier now stores its offset during RST on Caz
+   (three MIM units, 3.1 pF) in series with its inverting input: RST ties SUM to VREF and the
+   input node AZ to OUT. Both switches open on RST's one edge, because opening AZ first leaves
+   the amplifier open-loop with SUM held, and opening SUM first puts SUM's switch charge on Caz.
+   An NMOS switch alone does not conduct near VREF at ss, 1.62 V, -40 C, so the AZ switch is a
+   small transmission gate with dummies. A half-size NMOS dummy left a residual at tt and ff_hot,
+   so the NMOS dummy is 0.46 um against the switch's 0.84 um. The SUM error with 10 mismatch
+   samples is 0.088, 0.069 and 0.123 mV at tt, ss_cold and ff_hot (``integrator_sum``, limit
+   0.15 mV), of which the offset left at zero current is at most 0.049 mV.
+
+Ramp error of the Miller amplifier
+   The two-stage Miller amplifier read +0.486 and -0.174 mV at +-0.245 uA (extracted, tt): a
+   0.156 mV offset and +-0.33 mV that follows the current. With Miller compensation the first
+   stage supplies Cc dOUT/dt, so the ramp error is the slope over the loop's crossover, and the
+   second pole sets a floor near 0.26 mV at a 30 uA second stage. The amplifier now has a
+   cascoded first stage at 6 uA a side with shunt compensation at its output (25 kohm and
+   2.1 pF to VDD, zero near 3 MHz) and no capacitor across the second stage, so a ramp needs only
+   a static step at the second stage's gate. It takes about 30 uA in all against 55 uA before,
+   and the channel's analog supply fell from 291 to 270 uA at tt.
+
+Crossover moved with the capacitors on SUM
+   With shunt compensation the crossover follows beta over the load, which changes about five
+   times between the break (no packet capacitor on SUM), the integrating states and RST (unity
+   feedback with Cint as load). A fixed 4.1 pF from SUM to VREF keeps it within a factor of two,
+   and carries no charge because SUM follows VREF. Phase margin is now at least 53, 54 and 52
+   degrees at tt, ss_cold and ff_hot over the three integrating states, the break and RST
+   (``integrator_loop``, loop opened at the amplifier's input inside the extracted cell, with
+   the preamplifier's real output on IOUT). The lowest phase between the node's own pole and the
+   zero stays 18.6 degrees above -180 (``dip_deg``), so the loop is not conditionally stable.
+
+The window started half a packet off
+   In the first drawn core the CLAMP line ran beside the CDS node for 43 fF, against 0.45 fF to
+   CLAMP_B, and CLAMP's fall kicked CDS - VREF by -0.48 Vth at tt (the conversion bench's run at
+   zero input). The redrawn integrator routes CDS between static columns and takes every phase
+   line to the left of the switch rows, and its step at CLAMP's fall is 0.004 Vth at every
+   corner (``clamp_step_vth``, conversion bench).
+
+SUM beside switching lines
+   ``route_row`` ordered the metal3 tracks alphabetically, which put SUM between RST_B and UPS_A
+   (34 and 31 fF). The track and column orders are now set by hand. In the extraction SUM's
+   largest couplings are to VREF, VSS, OUT, AZ and the B plates; every phase line is under 1 fF
+   from SUM (RST 0.72 fF) and each T plate is 1.3 fF from it.
+
+Extracted MIM capacitors read about 4.4 % high
+   Magic's extraction of a 22.5 um MIM unit gives the device and a further 45 fF from top to
+   bottom plate, likely counted twice. Extracted Cq and Cint therefore read about 4.4 % high. It
+   moves gain, not the match between capacitors or between signs; ``core_sensitivity`` compares
+   the extracted core's slope with its limits.
