@@ -480,7 +480,7 @@ Ramp error of the Miller amplifier
    second pole sets a floor near 0.26 mV at a 30 uA second stage. The amplifier now has a
    cascoded first stage at 6 uA a side with shunt compensation at its output (25 kohm and
    2.1 pF to VDD, zero near 3 MHz) and no capacitor across the second stage, so a ramp needs only
-   a static step at the second stage's gate. It takes about 30 uA in all against 55 uA before,
+   a static step at the second stage's gate. It takes about 36 uA against 55 uA before,
    and the channel's analog supply fell from 291 to 270 uA at tt.
 
 Crossover moved with the capacitors on SUM
