@@ -48,18 +48,48 @@ XMBL3 gate_lo gate_lo chain_ref chain_lo sky130_fd_pr__nfet_01v8 W=3 L=16 ad=0.8
 * with temperature, which holds VREF near 0.9 V at every corner.
 XRFOOT chain_lo VSS VSS sky130_fd_pr__res_high_po W=0.35 L=95.42 $ about 100 kOhm, 0.29 V at 3 uA
 
-* Followers, pfet_01v8_lvt with each well tied to its source, L = 4 for matching, 1 uA a unit.
-* The VTH_HI and VPRE units are half as wide as the VREF unit, so their Vsg is larger by about
-* 55 mV. That step falls a little slower than PTAT with temperature and bends the other way
-* from the module, which leaves Vth within 0.35 % of PTAT. VTH_LO's unit is twice as wide.
+* Followers, pfet_01v8_lvt with each well tied to its source, L = 4 for matching, 1 uA a unit,
+* every one a repeated instance so that each draws its own mismatch. The VTH_HI and VPRE units
+* are half as wide as the VREF unit, so their Vsg is larger by about 55 mV. That step falls a
+* little slower than PTAT with temperature and bends the other way from the module, which leaves
+* Vth within 0.35 % of PTAT. VTH_LO's unit is twice as wide.
+*
+* VREF and VPRE are super source followers: each follower unit's current is fixed by an nfet
+* sink unit at its drain, and a shunt nfet on the output, driven from the drains, takes what the
+* source units give beyond that. A packet that pushes or pulls the output moves the shunt's
+* current instead of the followers' Vsg, so the packet voltage VPRE - VREF does not depend on
+* the packet rate. The shunt can give back at most its own standing current, which sets the
+* number of source units.
 
-* VTH_HI, 2 uA for the comparator gates
+* sink bias: four source units into four nfet diode units, 1 uA each
+
+XMPN0 nbias IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit for the sink bias
+XMPN1 nbias IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit for the sink bias
+XMPN2 nbias IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit for the sink bias
+XMPN3 nbias IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit for the sink bias
+XMNB0 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode unit, the sink unit; four average the sinks' reference
+XMNB1 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode unit, the sink unit; four average the sinks' reference
+XMNB2 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode unit, the sink unit; four average the sinks' reference
+XMNB3 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode unit, the sink unit; four average the sinks' reference
+
+* VTH_HI, 6 uA for the comparator gates; six followers at the VPRE unit's density, each
+* repeated, hold Vth's offset over mismatch within the PTAT row's budget
 XMPFH0 VTH_HI IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
 XMPFH1 VTH_HI IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMPFH2 VTH_HI IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMPFH3 VTH_HI IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMPFH4 VTH_HI IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMPFH5 VTH_HI IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
 XMFH0 drain_hi chain_hi VTH_HI VTH_HI sky130_fd_pr__pfet_01v8_lvt W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower unit, twice the VREF density
 XMFH1 drain_hi chain_hi VTH_HI VTH_HI sky130_fd_pr__pfet_01v8_lvt W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower unit, twice the VREF density
+XMFH2 drain_hi chain_hi VTH_HI VTH_HI sky130_fd_pr__pfet_01v8_lvt W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower unit, twice the VREF density
+XMFH3 drain_hi chain_hi VTH_HI VTH_HI sky130_fd_pr__pfet_01v8_lvt W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower unit, twice the VREF density
+XMFH4 drain_hi chain_hi VTH_HI VTH_HI sky130_fd_pr__pfet_01v8_lvt W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower unit, twice the VREF density
+XMFH5 drain_hi chain_hi VTH_HI VTH_HI sky130_fd_pr__pfet_01v8_lvt W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower unit, twice the VREF density
+XMDH drain_hi drain_hi VSS VSS sky130_fd_pr__nfet_01v8_lvt W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ diode at the VPRE shunt's density, so the VTH_HI and VPRE followers see the same Vsd
 
-* VREF, 14 uA, sources the 8 uA clamp dump and recovers from a down make within 400 ns
+* VREF: 14 follower units on 14 sinks; 24 source units leave the shunt 10 uA, which covers the
+* 8 uA clamp dump
 XMPFR0 VREF IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
 XMPFR1 VREF IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
 XMPFR2 VREF IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
@@ -74,27 +104,56 @@ XMPFR10 VREF IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 
 XMPFR11 VREF IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
 XMPFR12 VREF IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
 XMPFR13 VREF IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
-XMFR0 drain_ref gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower unit
-XMFR1 drain_ref gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower unit
-XMFR2 drain_ref gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower unit
-XMFR3 drain_ref gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower unit
-XMFR4 drain_ref gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower unit
-XMFR5 drain_ref gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower unit
-XMFR6 drain_ref gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower unit
-XMFR7 drain_ref gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower unit
-XMFR8 drain_ref gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower unit
-XMFR9 drain_ref gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower unit
-XMFR10 drain_ref gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower unit
-XMFR11 drain_ref gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower unit
-XMFR12 drain_ref gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower unit
-XMFR13 drain_ref gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower unit
+XMPFR14 VREF IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMPFR15 VREF IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMPFR16 VREF IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMPFR17 VREF IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMPFR18 VREF IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMPFR19 VREF IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMPFR20 VREF IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMPFR21 VREF IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMPFR22 VREF IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMPFR23 VREF IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMFR0 x_ref gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower unit
+XMFR1 x_ref gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower unit
+XMFR2 x_ref gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower unit
+XMFR3 x_ref gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower unit
+XMFR4 x_ref gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower unit
+XMFR5 x_ref gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower unit
+XMFR6 x_ref gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower unit
+XMFR7 x_ref gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower unit
+XMFR8 x_ref gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower unit
+XMFR9 x_ref gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower unit
+XMFR10 x_ref gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower unit
+XMFR11 x_ref gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower unit
+XMFR12 x_ref gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower unit
+XMFR13 x_ref gate_ref VREF VREF sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower unit
+XMSR0 x_ref nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, sets the follower unit's 1 uA
+XMSR1 x_ref nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, sets the follower unit's 1 uA
+XMSR2 x_ref nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, sets the follower unit's 1 uA
+XMSR3 x_ref nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, sets the follower unit's 1 uA
+XMSR4 x_ref nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, sets the follower unit's 1 uA
+XMSR5 x_ref nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, sets the follower unit's 1 uA
+XMSR6 x_ref nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, sets the follower unit's 1 uA
+XMSR7 x_ref nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, sets the follower unit's 1 uA
+XMSR8 x_ref nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, sets the follower unit's 1 uA
+XMSR9 x_ref nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, sets the follower unit's 1 uA
+XMSR10 x_ref nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, sets the follower unit's 1 uA
+XMSR11 x_ref nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, sets the follower unit's 1 uA
+XMSR12 x_ref nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, sets the follower unit's 1 uA
+XMSR13 x_ref nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, sets the follower unit's 1 uA
+XMNR VREF x_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ shunt, 10 uA in weak inversion
+XCXR x_ref zero_ref sky130_fd_pr__cap_mim_m3_1 W=45 L=45 $ 4 pF, the loop's dominant pole
+XRZR zero_ref VSS VSS sky130_fd_pr__res_high_po W=0.35 L=7 $ 7 kOhm, a zero near the output's pole with a packet capacitor on VREF
 
 * VTH_LO, 1 uA for a comparator gate
 XMPFL0 VTH_LO IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
-XMFL0 VSS chain_lo VTH_LO VTH_LO sky130_fd_pr__pfet_01v8_lvt W=40 L=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ follower unit, half the VREF density
+XMFL0 drain_lo chain_lo VTH_LO VTH_LO sky130_fd_pr__pfet_01v8_lvt W=40 L=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ follower unit, half the VREF density
+XMDL drain_lo drain_lo VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode at the shunts' density, so that VTH_LO's follower sees the VREF follower's Vsd
 
-* VPRE, apart from the comparator's VTH_HI
-XMPFP0 VPRE IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit, fourteen bring VPRE back within 400 ns of a make at ss_cold
+* VPRE, apart from the comparator's VTH_HI: 14 follower units on 14 sinks; 28 source units leave
+* the shunt 14 uA, which returns VPRE within 400 ns of an up make at ss_cold
+XMPFP0 VPRE IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
 XMPFP1 VPRE IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
 XMPFP2 VPRE IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
 XMPFP3 VPRE IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
@@ -108,20 +167,51 @@ XMPFP10 VPRE IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 
 XMPFP11 VPRE IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
 XMPFP12 VPRE IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
 XMPFP13 VPRE IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
-XMFP0 drain_pre gate_pre VPRE VPRE sky130_fd_pr__pfet_01v8_lvt W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower unit, the VTH_HI unit
-XMFP1 drain_pre gate_pre VPRE VPRE sky130_fd_pr__pfet_01v8_lvt W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower unit, the VTH_HI unit
-XMFP2 drain_pre gate_pre VPRE VPRE sky130_fd_pr__pfet_01v8_lvt W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower unit, the VTH_HI unit
-XMFP3 drain_pre gate_pre VPRE VPRE sky130_fd_pr__pfet_01v8_lvt W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower unit, the VTH_HI unit
-XMFP4 drain_pre gate_pre VPRE VPRE sky130_fd_pr__pfet_01v8_lvt W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower unit, the VTH_HI unit
-XMFP5 drain_pre gate_pre VPRE VPRE sky130_fd_pr__pfet_01v8_lvt W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower unit, the VTH_HI unit
-XMFP6 drain_pre gate_pre VPRE VPRE sky130_fd_pr__pfet_01v8_lvt W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower unit, the VTH_HI unit
-XMFP7 drain_pre gate_pre VPRE VPRE sky130_fd_pr__pfet_01v8_lvt W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower unit, the VTH_HI unit
-XMFP8 drain_pre gate_pre VPRE VPRE sky130_fd_pr__pfet_01v8_lvt W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower unit, the VTH_HI unit
-XMFP9 drain_pre gate_pre VPRE VPRE sky130_fd_pr__pfet_01v8_lvt W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower unit, the VTH_HI unit
-XMFP10 drain_pre gate_pre VPRE VPRE sky130_fd_pr__pfet_01v8_lvt W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower unit, the VTH_HI unit
-XMFP11 drain_pre gate_pre VPRE VPRE sky130_fd_pr__pfet_01v8_lvt W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower unit, the VTH_HI unit
-XMFP12 drain_pre gate_pre VPRE VPRE sky130_fd_pr__pfet_01v8_lvt W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower unit, the VTH_HI unit
-XMFP13 drain_pre gate_pre VPRE VPRE sky130_fd_pr__pfet_01v8_lvt W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower unit, the VTH_HI unit
+XMPFP14 VPRE IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMPFP15 VPRE IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMPFP16 VPRE IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMPFP17 VPRE IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMPFP18 VPRE IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMPFP19 VPRE IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMPFP20 VPRE IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMPFP21 VPRE IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMPFP22 VPRE IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMPFP23 VPRE IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMPFP24 VPRE IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMPFP25 VPRE IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMPFP26 VPRE IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMPFP27 VPRE IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+XMFP0 x_pre gate_pre VPRE VPRE sky130_fd_pr__pfet_01v8_lvt W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower unit, the VTH_HI unit
+XMFP1 x_pre gate_pre VPRE VPRE sky130_fd_pr__pfet_01v8_lvt W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower unit, the VTH_HI unit
+XMFP2 x_pre gate_pre VPRE VPRE sky130_fd_pr__pfet_01v8_lvt W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower unit, the VTH_HI unit
+XMFP3 x_pre gate_pre VPRE VPRE sky130_fd_pr__pfet_01v8_lvt W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower unit, the VTH_HI unit
+XMFP4 x_pre gate_pre VPRE VPRE sky130_fd_pr__pfet_01v8_lvt W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower unit, the VTH_HI unit
+XMFP5 x_pre gate_pre VPRE VPRE sky130_fd_pr__pfet_01v8_lvt W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower unit, the VTH_HI unit
+XMFP6 x_pre gate_pre VPRE VPRE sky130_fd_pr__pfet_01v8_lvt W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower unit, the VTH_HI unit
+XMFP7 x_pre gate_pre VPRE VPRE sky130_fd_pr__pfet_01v8_lvt W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower unit, the VTH_HI unit
+XMFP8 x_pre gate_pre VPRE VPRE sky130_fd_pr__pfet_01v8_lvt W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower unit, the VTH_HI unit
+XMFP9 x_pre gate_pre VPRE VPRE sky130_fd_pr__pfet_01v8_lvt W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower unit, the VTH_HI unit
+XMFP10 x_pre gate_pre VPRE VPRE sky130_fd_pr__pfet_01v8_lvt W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower unit, the VTH_HI unit
+XMFP11 x_pre gate_pre VPRE VPRE sky130_fd_pr__pfet_01v8_lvt W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower unit, the VTH_HI unit
+XMFP12 x_pre gate_pre VPRE VPRE sky130_fd_pr__pfet_01v8_lvt W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower unit, the VTH_HI unit
+XMFP13 x_pre gate_pre VPRE VPRE sky130_fd_pr__pfet_01v8_lvt W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower unit, the VTH_HI unit
+XMSP0 x_pre nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, sets the follower unit's 1 uA
+XMSP1 x_pre nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, sets the follower unit's 1 uA
+XMSP2 x_pre nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, sets the follower unit's 1 uA
+XMSP3 x_pre nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, sets the follower unit's 1 uA
+XMSP4 x_pre nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, sets the follower unit's 1 uA
+XMSP5 x_pre nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, sets the follower unit's 1 uA
+XMSP6 x_pre nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, sets the follower unit's 1 uA
+XMSP7 x_pre nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, sets the follower unit's 1 uA
+XMSP8 x_pre nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, sets the follower unit's 1 uA
+XMSP9 x_pre nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, sets the follower unit's 1 uA
+XMSP10 x_pre nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, sets the follower unit's 1 uA
+XMSP11 x_pre nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, sets the follower unit's 1 uA
+XMSP12 x_pre nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, sets the follower unit's 1 uA
+XMSP13 x_pre nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, sets the follower unit's 1 uA
+XMNP VPRE x_pre VSS VSS sky130_fd_pr__nfet_01v8_lvt W=56 L=0.5 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ shunt, 14 uA in weak inversion
+XCXP x_pre zero_pre sky130_fd_pr__cap_mim_m3_1 W=45 L=45 $ 4 pF, the loop's dominant pole
+XRZP zero_pre VSS VSS sky130_fd_pr__res_high_po W=0.35 L=7 $ 7 kOhm, a zero near the output's pole with a packet capacitor on VPRE
 
 * Gate filters. Each packet moves VPRE and VREF by tens of mV, and the large followers' gate
 * capacitance would carry that into the chain and move VTH_HI by up to 10 mV. The VPRE and
@@ -132,14 +222,8 @@ XCPG gate_pre VSS sky130_fd_pr__cap_mim_m3_1 W=80 L=80 $ 13 pF, six times the VP
 XRRG chain_ref gate_ref VSS sky130_fd_pr__res_high_po W=0.35 L=400 $ about 400 kOhm, 8 us with XCRG
 XCRG gate_ref VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100 $ 20 pF, six times the VREF followers' gate
 
-* Drain resistors step the follower drains with their sources, so that the VTH_HI, VPRE and
-* VREF followers see about the same Vsd.
-XRDH drain_hi VSS VSS sky130_fd_pr__res_high_po W=0.35 L=107 $ 110 kOhm, 0.22 V at 2 uA
-XRDR drain_ref VSS VSS sky130_fd_pr__res_high_po W=0.35 L=7.5 $ 0.11 V at 14 uA
-XRDP drain_pre VSS VSS sky130_fd_pr__res_high_po W=0.35 L=15.4 $ 16 kOhm, drain_pre near drain_hi
-
 * decoupling
-XCREF VREF VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25 $ 1.3 pF; more only slows the VREF follower after a down make
+XCREF VREF VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25 $ 1.3 pF; more would lower the output pole of the VREF follower loop
 XCHI VTH_HI VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ 2 pF filters the comparator threshold
 XCCHAIN chain_hi VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ 2 pF holds chain_hi against the VTH_HI follower's gate
 
