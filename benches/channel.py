@@ -23,6 +23,8 @@ STEP = 50e-9  # largest time step; the step bench runs it against half of it
 SEQUENCER = ROOT / "build/sequencer_cosim"
 LOGIC = ROOT / "build/logic_cosim"
 COUNTER_END = 0.4e-6  # the counter's window closes this long after the sources' CLAMP would
+REACH_BOUND_PCT = 5.0  # the DAC's reach is searched within +-5 % of arm imbalance
+REACH_STEPS = 13  # bisection to 5 % / 2**13, 0.0006 %
 COUNTER_WINDOW = 100e-6  # Tint of the co-simulation wrapper, 1,000 clocks
 PHASES = [f"{switch}_{capacitor}" for capacitor in "xyz" for switch in ("bs", "br", "tp", "tr")]
 SAVED = ["v(ev_up)", "v(ev_dn)", "v(up)", "v(dn)", "v(xdut.out)", "v(xdut.xint.sum)", "v(xdut.vref)", "v(inp)", "v(inn)", "i(vdd)"]
@@ -224,6 +226,27 @@ xdut vdd 0 iptat inp inn trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 r
         self.add("op")
         self.add(f"let {name} = v(xdut.vref) - v(xdut.xint.sum)")
         self.add(f"set {name} = $&{name}")
+
+    def balance_reach(self, name, low_pct, high_pct):
+        """Arm imbalance (sensor over dummy, less one, in %) that the present code balances, by
+        bisection between low_pct and high_pct on the sign of the error probe, which rises with
+        the sensor. The probe at both ends is echoed, so that the bench can see the range hold
+        the crossing."""
+        for end, pct in (("low", low_pct), ("high", high_pct)):
+            self.add(f"alter rsens = {R_DUMMY * (1 + pct / 100):.6f}")
+            self.error_probe(f"{name}_{end}_error")
+            self.add(f'echo "{name}_{end}_error = ${name}_{end}_error"')
+        self.add(f"set {name}_low = {low_pct}")
+        self.add(f"set {name}_high = {high_pct}")
+        for _ in range(REACH_STEPS):
+            self.add(f"let mid = (${name}_low + ${name}_high) / 2")
+            self.add(f"set {name}_mid = $&mid")
+            self.add(f"let r = {R_DUMMY} * (1 + ${name}_mid / 100)")
+            self.add("alter rsens = $&r")
+            self.error_probe("e")
+            self.add(f"if $e gt 0\n  set {name}_high = ${name}_mid\nelse\n  set {name}_low = ${name}_mid\nend")
+        self.add(f"let reach = (${name}_low + ${name}_high) / 2")
+        self.add(f'echo "{name} = $&reach"')
 
     def input(self, dr_pct):
         self.add(f"alter rsens = {R_SENSOR * (1 + dr_pct / 100):.6f}")
@@ -491,24 +514,34 @@ def sensitivity(env):
 
 
 def balance(env):
-    """Span of the DAC from DC points, then the residual at the best code."""
+    """Span of the DAC from the sensor change that codes -255 and +255 null, then the residual at
+    the best code.
+
+    The probe is the current into SUM across the closed reset switch. With the arms far from
+    balance that switch carries tens of mV and its resistance bends the reading, so the span is
+    not extrapolated from large errors: each end is found where the probe changes sign, by
+    bisection on the sensor arm, which needs only the probe's sign."""
 
     def span_points(deck):
         deck.static_mode()
-        deck.input(0)
-        for label, code in (("zero", 0), ("plus", 255), ("minus", -255)):
+        for name, code, low, high in (("reach_positive", -255, 0.0, REACH_BOUND_PCT),
+                                      ("reach_negative", 255, -REACH_BOUND_PCT, 0.0)):
             deck.set_code(code)
-            deck.error_probe(f"bal_{label}")
-            deck.add(f'echo "bal_{label} = $bal_{label}"')
-        deck.set_code(0)
-        deck.input(0.1)
-        deck.error_probe("bal_slope")
-        deck.add('echo "bal_slope = $bal_slope"')
+            deck.balance_reach(name, low, high)
 
     log, counts = run_cases(env, "balance", {"p025": 0.025, "m025": -0.025}, 50e-6, extra=span_points)
-    points = {label: echoed(log, f"bal_{label}")[-1] for label in ("zero", "plus", "minus", "slope")}
-    arms_pct = (R_SENSOR / R_DUMMY - 1) * 100
-    figure("span_pct", measure.balance_span(points, arms_pct, 0.1))
+    reach = {}
+    for name in ("reach_positive", "reach_negative"):
+        for end in ("low", "high"):
+            value = echoed(log, f"{name}_{end}_error")[-1]
+            if (value > 0) != (end == "high"):
+                raise SystemExit(f"channel bench: the probe keeps one sign over {name}'s search range")
+        reach[name] = echoed(log, name)[-1]
+        figure(f"{name}_pct", reach[name])
+    try:
+        figure("span_pct", measure.balance_span(reach["reach_positive"], reach["reach_negative"]))
+    except ValueError as error:
+        raise SystemExit(f"channel bench: {error}") from error
     figure("residual_counts", measure.residual(counts["p025"], counts["m025"]))
 
 
@@ -543,29 +576,35 @@ def retrim(env):
 
 
 def supply(env):
-    deck = Deck(env, "supply")
-    code, _ = deck.trim()
-    figure("trim_code", code)
+    """Analog current at +0.05 % after the trim, and the logic's from its gate netlist at 10 MHz,
+    on a supply of its own. The two are independent runs, so the logic's runs beside the analog."""
+    import concurrent.futures
 
-    def average(deck):
-        deck.add(f"meas tran idd avg i(vdd) from={T_CLAMP} to={T_CLAMP + 50e-6}")
-        deck.add(f"meas tran vp avg v(inp) from={T_CLAMP} to={T_CLAMP + 50e-6}")
-        deck.add(f"meas tran vn avg v(inn) from={T_CLAMP} to={T_CLAMP + 50e-6}")
-        deck.add(f"let core = -idd - vp / {R_SENSOR * 1.0005:.4f} - vn / {R_DUMMY}")
-        deck.add("let core_ua = core * 1e6")
-        deck.add('echo "idd_ua = $&core_ua"')
-
-    log = deck.transient("p050", code, 0.05, 50e-6, after=average)
-    analog = echoed(log, "idd_ua")[-1]
-    figure("analog_ua", analog)
-
-    # the sequencer and counter on their own supply, from the gate netlist at 10 MHz
     import logic_supply
 
-    try:
-        logic = logic_supply.logic_ua(env["SIGNOFF_HEADER"], pathlib.Path(env["SIGNOFF_DIR"]) / "logic")
-    except logic_supply.SupplyError as error:
-        raise SystemExit(f"channel bench: logic supply: {error}") from error
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        logic_run = pool.submit(logic_supply.logic_ua, env["SIGNOFF_HEADER"], pathlib.Path(env["SIGNOFF_DIR"]) / "logic")
+
+        deck = Deck(env, "supply")
+        code, _ = deck.trim()
+        figure("trim_code", code)
+
+        def average(deck):
+            deck.add(f"meas tran idd avg i(vdd) from={T_CLAMP} to={T_CLAMP + 50e-6}")
+            deck.add(f"meas tran vp avg v(inp) from={T_CLAMP} to={T_CLAMP + 50e-6}")
+            deck.add(f"meas tran vn avg v(inn) from={T_CLAMP} to={T_CLAMP + 50e-6}")
+            deck.add(f"let core = -idd - vp / {R_SENSOR * 1.0005:.4f} - vn / {R_DUMMY}")
+            deck.add("let core_ua = core * 1e6")
+            deck.add('echo "idd_ua = $&core_ua"')
+
+        log = deck.transient("p050", code, 0.05, 50e-6, after=average)
+        analog = echoed(log, "idd_ua")[-1]
+        figure("analog_ua", analog)
+
+        try:
+            logic = logic_run.result()
+        except logic_supply.SupplyError as error:
+            raise SystemExit(f"channel bench: logic supply: {error}") from error
     figure("logic_ua", logic)
     figure("idd_ua", analog + logic)
 

@@ -198,22 +198,19 @@ def test_ready_window_rejects_missing_intervals():
 
 
 def test_balance_span_takes_the_smaller_sign():
-    # 1 mV per % of input; codes +-255 move the error by -+2.8 mV about a 2 % arm imbalance
-    points = {"zero": 2.0e-3, "plus": 4.8e-3, "minus": -0.8e-3, "slope": 2.1e-3}
-    span = measure.balance_span(points, 2.0, 0.1)
-    # code -255 balances +2.8 %, code +255 balances -2.8 %
-    assert span == pytest.approx(2.8)
-    skewed = {"zero": 2.0e-3, "plus": 4.6e-3, "minus": -0.8e-3, "slope": 2.1e-3}
-    assert measure.balance_span(skewed, 2.0, 0.1) == pytest.approx(2.6)
-    mirrored = {"zero": 2.0e-3, "plus": 4.8e-3, "minus": -0.6e-3, "slope": 2.1e-3}
-    assert measure.balance_span(mirrored, 2.0, 0.1) == pytest.approx(2.6)
+    # code -255 balances +2.8 %, code +255 balances -2.6 %: the span is the smaller, in both orders
+    assert measure.balance_span(2.8, -2.6) == pytest.approx(2.6)
+    assert measure.balance_span(2.6, -2.8) == pytest.approx(2.6)
+    assert measure.balance_span(1.4, -2.8) == pytest.approx(1.4)
 
 
-def test_balance_span_rejects_bad_points():
+def test_balance_span_rejects_bad_reaches():
     with pytest.raises(ValueError):
-        measure.balance_span({"zero": 1.0, "plus": 2.0, "minus": 0.0}, 2.0, 0.1)
+        measure.balance_span(-2.6, 2.8)  # swapped signs
     with pytest.raises(ValueError):
-        measure.balance_span({"zero": 2e-3, "plus": 4.8e-3, "minus": -0.8e-3, "slope": 1.9e-3}, 2.0, 0.1)
+        measure.balance_span(2.6, float("nan"))
+    with pytest.raises(ValueError):
+        measure.balance_span(None, -2.6)
 
 
 def test_read_wrdata_columns(tmp_path):

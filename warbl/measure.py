@@ -228,21 +228,15 @@ def windows_ready(window_starts, intervals, tolerance=0.01):
     return ready
 
 
-def balance_span(points, arms_pct, step_pct):
-    """Smaller of the two signs' balancing range in % dR/R, from DC error points.
-
-    points holds the error at code 0, +255 and -255 with the bench arms (zero, plus, minus) and
-    at code 0 with the sensor raised by step_pct (slope). The error is linear in the input, so
-    code c balances an arm imbalance of arms_pct - error(c) / slope.
-    """
-    for key in ("zero", "plus", "minus", "slope"):
-        if key not in points or not math.isfinite(points[key]):
-            raise ValueError(f"missing or non-finite point '{key}'")
-    slope = (points["slope"] - points["zero"]) / step_pct
-    if slope <= 0:
-        raise ValueError("the error does not rise with the input")
-    reach_positive = arms_pct - points["minus"] / slope
-    reach_negative = arms_pct - points["plus"] / slope
+def balance_span(reach_positive, reach_negative):
+    """Smaller of the two signs' balancing range in % dR/R: reach_positive is the arm imbalance
+    that the most negative code balances (above zero), reach_negative the one that the most
+    positive code balances (below zero)."""
+    for value in (reach_positive, reach_negative):
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"reach {value!r} is not a finite number")
+    if reach_positive <= 0 or reach_negative >= 0:
+        raise ValueError(f"reaches {reach_positive} and {reach_negative} do not lie on either side of zero")
     return min(reach_positive, -reach_negative)
 
 
