@@ -446,6 +446,43 @@ Comparator driven from an ideal source
    on CDS after a decision is under 0.4 mV. The range sweep stays on a directly driven copy,
    since a capacitor carries no DC and OUT cannot take CDS to the rails.
 
+The packet voltage moved with the packet rate
+   With plain followers each make moved VPRE or VREF by tens of mV, and a follower recovers
+   faster from one sign of step than from the other. The gate filters behind the followers
+   average what each step couples through the followers' gate capacitance, so the filtered
+   gates, and with them VPRE - VREF, moved with the rate of makes. ``packet_charge`` on the
+   extracted integrator spread 1.22 and 2.02 % at tt and ss_cold over both signs (the last CI
+   run before this change). VREF and VPRE are now super
+   source followers: an nfet sink unit fixes each follower unit's 1 uA at its drain, and an nfet
+   shunt on the output, driven from the drains, takes what the source units give beyond that
+   (10 uA on VREF, 14 uA on VPRE). A make moves the shunt's current, not the followers' Vsg, so
+   both lines return to the same level whatever the rate. The spread is now 0.46 and 0.37 % at
+   tt and ss_cold, with 440.3 fC up and 438.8 fC down at tt (``signoff sim ... packet_charge``).
+
+The super source followers rang with a packet capacitor on their line
+   The follower and shunt loop has one pole at the follower drains and one at the output, where
+   a packet capacitor adds 4.4 pF during a make. With 0.2 pF at the drains the loop oscillated
+   after the first down make (VREF swung by 120 mV); with 4 pF it rang at about 4 MHz and
+   VPRE - VREF was still 0.53 % off 400 ns after the last make at tt. A 7 kohm poly resistor in
+   series with the 4 pF puts a zero near the output's pole. VPRE - VREF is now within 0.08, 0.30
+   and 0.07 % of its level 400 ns after the last make of a run and within 0.01 % after 500 ns at
+   tt, ss_cold and ff_hot (nominal ``threshold_vth`` runs). VPRE recovers in 182, 165 and 322 ns
+   and VTH_HI moves by at most 0.11 mV.
+
+VTH_LO left PTAT when the VREF follower's drain moved
+   The VREF follower's drain now sits at the shunt's Vgs, about 0.47 V, where it sat at 0.11 V
+   on a resistor, while VTH_LO's follower drained to VSS. Their Vsd differed by about 0.3 V and
+   moved with temperature, and VREF - VTH_LO came 1.10 and 1.24 % from PTAT at tt and ss_cold.
+   An nfet diode at the shunts' current density on VTH_LO's drain gives both followers the same
+   Vsd: 0.39, 0.36 and 0.64 %. VTH_HI's followers drain into a diode at the VPRE shunt's density
+   for the same reason, so Vth holds 0.23, 0.23 and 0.32 % from PTAT (nominal) and 0.46 to
+   0.55 % worst of 10 samples at each corner.
+
+The generator's current
+   The generator now draws 70.9, 55.0 and 84.7 uA at tt, ss_cold and ff_hot (39.0 uA at tt
+   before), of which 5 uA is the IB_TH sink through its diode. VTH_HI carries six units where it
+   carried two, so that its followers average their mismatch as VPRE's fourteen do.
+
 Third round: exact-packet integrator and its layout
 ---------------------------------------------------
 
@@ -511,3 +548,14 @@ Extracted MIM capacitors read about 4.4 % high
    bottom plate, likely counted twice. Extracted Cq and Cint therefore read about 4.4 % high. It
    moves gain, not the match between capacitors or between signs; ``core_sensitivity`` compares
    the extracted core's slope with its limits.
+
+The balance span was extrapolated through a bending probe
+   The trim search reads the current into SUM as the voltage across the closed SUM-to-VREF
+   switch, free of the amplifier's offset. The balance bench used to extrapolate the span from
+   that probe at codes 0, +255 and -255 with the bench's arms, where the probe reaches 120 mV and
+   the switch's resistance bends it. In the CI run of the previous commit one ss_cold sample read
+   1.62 % (2 of 30 samples under 2.2). The span's ends are now found where the probe changes
+   sign at codes -255 and +255, by bisection on the sensor arm within +-5 %, which needs only the
+   probe's sign; the bench fails if the probe keeps one sign over the range. Ten ss_cold samples
+   with the same seeds, on the super-source-follower generator, read 2.65 to 2.99 % where the
+   extrapolation read 1.62 to 2.85 % (``signoff sim ... balance --corner ss_cold --samples 10``).
