@@ -28,9 +28,9 @@ BENCHES = [
     ("preamp", "preamp_op", ["offset_ua", "pair_vsd_mv", "tail_v", "drain1_v"]),
     ("preamp", "preamp_devices", ["pair_gm_id", "sat_margin_mv"]),
     ("integrator", "integrator_sum", ["sum_err_mv", "out_low_v", "out_high_v"]),
-    ("integrator", "integrator_loop", ["pm_int_deg", "pm_rst_deg"]),
+    ("integrator", "integrator_loop", ["pm_deg", "dip_deg"]),
     ("comparator", "comparator_delay", ["delay_up_ns", "delay_dn_ns", "rail_errors"]),
-    ("threshold", "threshold_vth", ["vth_hi_mv", "ptat_err_pct", "vth_hi_step_mv", "vpre_recovery_ns", "vref_v"]),
+    ("threshold", "threshold_vth", ["vth_hi_mv", "vpre_vref_mv", "ptat_err_pct", "vth_hi_step_mv", "vpre_recovery_ns", "vref_v"]),
 ]
 
 def run(bench, corner):
@@ -51,9 +51,12 @@ def main():
     limited = crossings.row_corners(tomllib.loads((ROOT / "signoff/warbl.toml").read_text()))
     table = {}
     for (block, bench, shown, corner), text in zip(jobs, outputs):
-        log = ROOT / "build/crossings" / f"{bench}.{corner}" / "spec" / bench / corner / "run.log"
-        if not log.exists():
-            raise SystemExit(f"crossings: {bench} at {corner} left no {log.relative_to(ROOT)}")
+        # a deck bench leaves run.log, a command bench command.log
+        folder = ROOT / "build/crossings" / f"{bench}.{corner}" / "spec" / bench / corner
+        logs = [folder / name for name in ("run.log", "command.log") if (folder / name).exists()]
+        if len(logs) != 1:
+            raise SystemExit(f"crossings: {bench} at {corner} left {len(logs)} logs in {folder.relative_to(ROOT)}")
+        log = logs[0]
         try:
             found = crossings.echoed(log.read_text(), shown)
         except ValueError as error:

@@ -11,7 +11,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from channel import kit_cell  # noqa: E402
+from channel import SPICEINIT, kit_cell  # noqa: E402
 from warbl import measure  # noqa: E402
 
 # Current levels of the deck: start and end of each in s, and the sign of its packets
@@ -32,6 +32,8 @@ def simulate(folder):
     deck = deck.replace("$ROOT", str(ROOT))
     (folder / "packet_charge.sp").write_text(deck)
     (folder / "buffer.spice").write_text(kit_cell("sky130_fd_sc_hd__buf_2") + "\n")
+    # the channel benches' options: one thread, and XSPICE's trtol left at ngspice's 7
+    (folder / ".spiceinit").write_text(SPICEINIT)
     result = subprocess.run(["ngspice", "-b", "packet_charge.sp"], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / "packet_charge.log").write_text(log)

@@ -216,10 +216,12 @@ XRZP zero_pre VSS VSS sky130_fd_pr__res_high_po W=0.35 L=7 $ 7 kOhm, a zero near
 * Gate filters. Each packet moves VPRE and VREF by tens of mV, and the large followers' gate
 * capacitance would carry that into the chain and move VTH_HI by up to 10 mV. The VPRE and
 * VREF follower gates hang on their own capacitors behind poly resistors. No DC flows in these
-* resistors, so they set no offset.
-XRPG chain_hi gate_pre VSS sky130_fd_pr__res_high_po W=0.35 L=400 $ about 400 kOhm, 5 us with XCPG
+* resistors, so they set no offset. The super source followers bring VPRE and VREF back within
+* 400 ns, so the filters need only outlast a make; at 400 kOhm they held the packet voltage
+* 7 % off 37.5 us after the supply ramp.
+XRPG chain_hi gate_pre VSS sky130_fd_pr__res_high_po W=0.35 L=50 $ about 50 kOhm, 0.7 us with XCPG, so that the gate settles within 25 us of the supply
 XCPG gate_pre VSS sky130_fd_pr__cap_mim_m3_1 W=80 L=80 $ 13 pF, six times the VPRE followers' gate
-XRRG chain_ref gate_ref VSS sky130_fd_pr__res_high_po W=0.35 L=400 $ about 400 kOhm, 8 us with XCRG
+XRRG chain_ref gate_ref VSS sky130_fd_pr__res_high_po W=0.35 L=50 $ about 50 kOhm, 1 us with XCRG
 XCRG gate_ref VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100 $ 20 pF, six times the VREF followers' gate
 
 * decoupling
