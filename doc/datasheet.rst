@@ -18,11 +18,13 @@ Block diagram
    IPTAT ──► bias ──Icom (+dI if TRIM[8]=0)──► INP ──┬── sensor arm
    TRIM[8:0] ─►│ ──Icom (+dI if TRIM[8]=1)──► INN ──┼── dummy arm
                │                                     ▼
-               ├─ IB_OTA ──► preamp ── IOUT ──► integrator: steering (SUM or VREF dump), two-stage
-               ├─ IB_INT ──► integrator         amplifier with Cint, reset switch, CDS capacitor and
-               ├─ IB_CMP ──► comparator         clamp, packet capacitors CqA and CqB used in turn
-               └─ IB_TH  ──► threshold ── VREF, VTH_HI, VTH_LO, VPRE
-   comparator ── UP, DN ──► sequencer ── PRE_A UPS_A DNS_A PRE_B UPS_B DNS_B ──► integrator
+               ├─ IB_OTA ──► preamp ── IOUT ──► integrator: steering (SUM or VREF dump), amplifier
+               ├─ IB_INT ──► integrator         with its offset stored on Caz, Cint, reset switch,
+               ├─ IB_CMP ──► comparator         CDS capacitor and clamp, packet capacitors X, Y, Z
+               │                                (one empty, one full, one on SUM)
+               └─ IB_TH  ──► threshold ── VREF, VTH_HI, VTH_LO, VPRE (super source followers on
+                                          VREF and VPRE)
+   comparator ── UP, DN ──► sequencer ── BS, BR, TP, TR of X, Y and Z ──► integrator
                                └─ packet events ──► counter ── RST, CLAMP ──► integrator
                                                       └─ COUNT[15:0], OVERLOAD, DONE
 
@@ -52,9 +54,10 @@ Analog channel (``circuits/channel.spice``):
    * - RST, CLAMP
      - input
      - integrator reset and CDS clamp, active high, from the counter
-   * - PRE_A, UPS_A, DNS_A, PRE_B, UPS_B, DNS_B
+   * - BS_X, BR_X, TP_X, TR_X and the same for Y and Z
      - input
-     - packet switch phases from the sequencer
+     - packet switch phases from the sequencer, active high: plate B to SUM (BS) or VREF (BR),
+       plate T to VPRE (TP) or VREF (TR)
    * - UP, DN
      - output
      - window comparator decisions, to the sequencer
@@ -72,14 +75,16 @@ Logic (``rtl/warbl_logic.sv``, sequencer and counter, 10 MHz):
      - 10 MHz clock
    * - rst_n
      - input
-     - asynchronous reset, active low; every packet switch opens at once, and the reset roles are
-       made on the third clock after release
+     - reset, active low, asserted at any time: every flop clears at once and every packet switch
+       opens. Its release is synchronous to clk (host timing below); the reset roles are made on
+       the third clock after it
    * - start
      - input
-     - starts one window on the clock that sees it high
+     - starts one window on the clock that sees it high; synchronous to clk
    * - tint[15:0]
      - input
-     - window length in clocks, 1 to 65,535
+     - window length in clocks, 1 to 65,535; 0 runs one clock, as 1 does. Synchronous to clk and
+       read at start
    * - up, dn
      - input
      - from the channel's UP and DN, synchronised inside
@@ -101,22 +106,39 @@ Logic (``rtl/warbl_logic.sv``, sequencer and counter, 10 MHz):
      - output
      - window running; window finished, count valid until the next start
 
+Host timing
+-----------
+
+The logic is timed with the host's inputs start, tint and the release of rst_n in the clock's own
+domain: each changes between 0.1 ns and 30 ns after a rising edge of clk, and count, overload,
+busy and done are valid 30 ns before the next rising edge (``flow/constraint.sdc``; the flow's
+setup and hold rows hold the slow and fast library corners with a 5 % derate). rst_n may fall at
+any time. UP and DN are the comparator's asynchronous decisions and pass two synchroniser flops.
+
 Operation
 ---------
 
-A window starts with RST and CLAMP high for 2 us. The amplifier sits in unity gain at VREF, the
-CDS node is clamped to VREF, the preamplifier's current goes to a dump at VREF, and both packet
-capacitors precharge to VPRE - VREF. RST falls first and CLAMP 0.2 us later, so the reset
-switch's charge and the amplifier's offset are held on the CDS capacitor. When CLAMP falls the
-current moves onto SUM and the counter counts for tint clocks.
+A window starts with RST and CLAMP high for 2 us. RST ties SUM to VREF and the amplifier's
+inverting input to OUT, so the amplifier's offset is stored on Caz in series with that input and
+SUM sits at VREF while integrating. The CDS node is clamped to VREF, the preamplifier's current
+goes to a dump at VREF, and the sequencer holds X on SUM with its T plate at VREF, Y full (T at
+VPRE, B at VREF) and Z empty (both plates at VREF). RST falls first and CLAMP 0.2 us later, so
+the reset switch's charge is held on the CDS capacitor. When CLAMP falls the current moves onto
+SUM and the counter counts for tint clocks.
 
 A positive dR/R raises INP, the preamplifier sinks current from SUM and OUT rises. When the CDS
-node crosses VTH_HI the sequencer takes UP through two synchroniser flops, opens every packet
-switch for one clock, then puts the precharged capacitor onto SUM with the orientation that
-removes Cq Vth and sends the other one to precharge. Each make is one count. Makes are at least
-five clocks apart, so the highest rate is 2 MHz (13,107 counts in the longest window), and a make
-comes at most four clocks after the comparator's edge. A negative input works the same way
-through VTH_LO and DN.
+node crosses VTH_HI the sequencer takes UP through two synchroniser flops and opens every switch
+of the empty capacitor and of the one on SUM for one clock. On the next clock the empty capacitor
+goes onto SUM with its T plate at VPRE, which takes Cq (VPRE - VREF) from SUM's side, and the
+capacitor that left SUM is emptied. A negative input works the same way through VTH_LO and DN:
+the full capacitor goes onto SUM with its T plate at VREF and returns Cq (VPRE - VREF), and the
+one that left SUM is filled. Plate B alone touches SUM and moves only by SUM - VREF; plate T is
+always driven by VPRE or VREF; and both signs take their charge from the one VPRE - VREF, so an
+up and a down packet carry the same charge. Each make is one count. Makes are at least five
+clocks apart, so the highest rate is 2 MHz (13,107 counts in the longest window), and a make
+comes at most four clocks after the comparator's edge. When the comparator asks for a make while
+the hold-off still holds the last one, the input is beyond full scale and overload is set for the
+window.
 
 Before a series of windows, the balancing code is set once so that the DC current into SUM is
 smallest with the sensor at rest. The DAC adds up to 2.8 % of Icom to one arm, which covers the
@@ -382,8 +404,9 @@ Crossings
 
 Each block's shortest bench also runs at the crossings of the ranges, outside CI
 (``make crossings``): slow and cold, fast and hot at 1.62 V, slow and hot at 1.62 V, and
-passives against transistors. The table is in ``doc/crossings.rst``. Every block works at every
-crossing. The SUM error misses its row at the two fast and hot crossings (0.64 and 0.71 mV).
+passives against transistors. The table is in ``doc/crossings.rst``. Every block meets its rows
+at every crossing: the SUM error is at most 0.096 mV (fast and hot at 1.62 V, limit 0.15 mV) and
+the loop's phase margin at least 52 degrees.
 
 Changes from the 0.35 um reference design
 ------------------------------------------
@@ -416,9 +439,15 @@ Changes from the 0.35 um reference design
      - Sized from the measured Gm for 6,000 counts per % at Vth = 0.1 V.
    * - Packet capacitor
      - Cint, one reset path
-     - CqA = CqB = Cint, used in turn
+     - three capacitors X, Y and Z of four 1.03 pF MIM units each, kept one empty, one full and
+       one on SUM
      - Each capacitor stays on SUM for a whole spike interval, so a packet settles whatever the
-       rate, and the other precharges meanwhile.
+       rate. Plate B alone touches SUM and both signs take their charge from the one
+       VPRE - VREF, so up and down packets carry the same charge.
+   * - Integrator amplifier offset
+     - not stated
+     - stored during RST on Caz, in series with the amplifier's inverting input
+     - A packet carries Cq (Vth -+ Vos): the offset would give each sign its own packet.
    * - Vth
      - 312 mV
      - 100 mV at 27 C, PTAT
@@ -426,12 +455,14 @@ Changes from the 0.35 um reference design
        smaller Icom and Gm need a smaller Cq Vth for the same sensitivity.
    * - Threshold module
      - floating PTAT module
-     - nfet_01v8 in its own p-well, body tied to source, W = 3, L = 8 units near 1 uA
+     - nfet_01v8 in its own p-well, body tied to source, W = 3, L = 16 units near 1 uA
      - The kit's lvt PMOS module sat 17 % from PTAT; the nfet module is within 0.97 %.
    * - Precharge reference
      - the threshold line
-     - its own 15 uA follower (VPRE)
-     - A precharge moved the comparator's threshold by 36 mV when both shared a line.
+     - its own super source follower (VPRE), fourteen 1 uA follower units and a 14 uA shunt;
+       VREF the same with a 10 uA shunt
+     - A precharge moved the comparator's threshold by 36 mV when both shared a line, and with
+       plain followers the packet voltage moved with the packet rate.
    * - Balancing
      - capacitive gate tuning, C1 = 9 pF, C2 = 0.5 pF, 9 bits
      - current DAC of sign and 8 bits onto INP or INN, full scale 2.8 % of Icom

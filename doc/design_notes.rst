@@ -478,6 +478,17 @@ VTH_LO left PTAT when the VREF follower's drain moved
    for the same reason, so Vth holds 0.23, 0.23 and 0.32 % from PTAT (nominal) and 0.46 to
    0.55 % worst of 10 samples at each corner.
 
+The gate filters held the packet voltage after the supply ramp
+   With the super source followers the whole channel first read its start-up at 50 us at tt and
+   ss_cold, the limit itself (the first whole run of this generator): the spike interval still
+   moved by 1.2 % from 37.5 to 50 us. The generator alone from a 10 us supply ramp showed why:
+   the 400 kohm gate filters, charged from zero, left VPRE - VREF 7.2 % off at 37.5 us. The
+   super source followers return VPRE and VREF within 400 ns of a make, so the filters need only
+   outlast a make, and at 50 kohm (0.7 and 1 us) VPRE - VREF is 0.15 % off at 25 us and 0.012 %
+   at 37.5 us. VTH_HI now moves by at most 0.30, 0.10 and 0.66 mV at a make at tt, ss_cold and
+   ff_hot (0.18, 0.06 and 0.39 mV at 100 kohm; limit 2 mV), and the channel's start-up is 25 us
+   at tt and ss_cold (``signoff sim ... startup``).
+
 The generator's current
    The generator now draws 70.9, 55.0 and 84.7 uA at tt, ss_cold and ff_hot (39.0 uA at tt
    before), of which 5 uA is the IB_TH sink through its diode. VTH_HI carries six units where it
@@ -559,3 +570,53 @@ The balance span was extrapolated through a bending probe
    probe's sign; the bench fails if the probe keeps one sign over the range. Ten ss_cold samples
    with the same seeds, on the super-source-follower generator, read 2.65 to 2.99 % where the
    extrapolation read 1.62 to 2.85 % (``signoff sim ... balance --corner ss_cold --samples 10``).
+
+The packet charge deck ran with XSPICE's tight time-step control
+   ngspice cuts trtol to 1 when a deck holds XSPICE devices, unless xtrtol is set, and the
+   packet charge deck did not set it where the channel benches do. At xtrtol 7 a run takes 122 s
+   against 235 s at tt, and each level's charge moves by at most 0.35 %; the spread over both
+   signs reads 0.42, 0.53 and 0.45 % at tt, ss_cold and ff_hot against 0.46, 0.37 and 0.40 % at
+   trtol 1 (``signoff sim ... packet_charge`` on the same netlists). The deck now takes the
+   channel benches' options, since the model bench and the fault run it too and CI's time is
+   bounded.
+
+The model's figures with the starved-VPRE fault
+   ``tests/faults/circuit_vpre_follower_starved.patch`` leaves the VPRE follower's shunt 1 uA, so
+   VPRE comes back slowly after an up make and a packet's charge grows with the packet rate. The
+   model bench, run at tt on a patched copy (``signoff sim ... model --corner tt``), against the
+   model bench of ``make linearity`` at tt on the design as built:
+
+   =====================================================  ===============  ===============
+   Figure the model takes or gives                        As built         Fault applied
+   =====================================================  ===============  ===============
+   Up packet charge at zero current, fC                   440.1            432.7
+   Down packet charge at zero current, fC                 440.1            433.9
+   SUM error over the current, up and down, mV per uA     0.33, 0.23       5.80, 4.17
+   Packet charge spread over both signs, %                0.28             3.10
+   Model against transistors, sensitivity, %              0.06             0.40
+   Model's integral nonlinearity, % of full scale         0.066            0.152
+   =====================================================  ===============  ===============
+
+   The packet charge row fails (its ``[[fault]]`` entry), and so does the precharge recovery row.
+   The model still agrees with the transistors, because it takes the faulty charges from the same
+   netlist; its nonlinearity more than doubles but stays inside the stretch limit of 0.3 %.
+
+The DAC's share of Icom moves with temperature
+   ``make retrim`` trims 10 mismatch samples once at 27 C (tt) and counts them at -40 and 85 C
+   with that code: the residual is 549 to 1,171 counts per 1 ms at -40 C and 254 to 669 at
+   85 C, median 850 over both ends, where the review's estimate from the preamplifier's offset
+   alone was 85 median and 465 worst. The cause is systematic: the DAC's LSB is 0.01198, 0.01114
+   and 0.01071 % of Icom at -40, 27 and 85 C (``bias_dac`` at tt), because its unit cells and
+   the Icom mirror sit at different inversion levels, so the code that cancels the bench's 2 %
+   arm mismatch at 27 C (-179) is 12 codes too large at -40 C and 7 too small at 85 C. The
+   ``drift`` bench, which trims at each temperature, finds -167, -179 and -186 at tt and the
+   same steps at the other corners. Every row is met, since each trims at its own temperature;
+   the datasheet gives the residual and tells the host to search the code again at its
+   temperature. A DAC whose share of Icom holds over temperature is not built.
+
+The rate beyond full scale falls once OUT reaches the rail
+   At ff_hot with code +255 and the 2 % arms (``overload`` bench) makes come every 500 ns for
+   the first 12 us, and then every 700 ns: once OUT sits at the rail the amplifier no longer
+   holds SUM, the preamplifier's output leaves its compliance and its current falls. The 20 us
+   run counts 1,762 per 1 ms against the row's 1,000, the sign stays right, and overload is set
+   for the window. At tt and ss_cold every run holds 2,000.

@@ -180,7 +180,8 @@ model, the flow and the planted faults, and transient runs of the whole channel 
      - high
      - Three packet capacitors kept empty, full and on SUM. Plate B alone touches SUM and moves
        by the amplifier's offset only, plate T is always driven by VPRE or VREF. Track order on
-       SUM, CDS and the plates chosen by hand.
+       SUM, CDS and the plates chosen by hand. VPRE and VREF are super source followers, so the
+       packet voltage does not move with the packet rate.
      - ``packet_charge`` row over both signs on the extracted integrator; ``sign_symmetry`` row
        from the conversion bench; ``inl_stretch``
    * - R21

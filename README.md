@@ -16,11 +16,11 @@ whatever time a packet takes.
  IPTAT ──► bias ──Icom (+dI if TRIM[8]=0)──► INP ──┬── sensor 5.1 kohm (testbench)
  TRIM[8:0] ─►│ ──Icom (+dI if TRIM[8]=1)──► INN ──┼── dummy 5.0 kohm (testbench)
              │                                     ▼
-             ├─ IB_OTA ──► preamp ── IOUT ──► integrator: steering (SUM or VREF dump), two-stage
-             ├─ IB_INT ──► integrator         amplifier with Cint, reset switch, CDS capacitor and
-             ├─ IB_CMP ──► comparator         clamp, packet capacitors CqA and CqB used in turn
-             └─ IB_TH  ──► threshold ── VREF, VTH_HI, VTH_LO, VPRE (precharge)
- comparator ── UP, DN ──► sequencer (rtl/, 10 MHz) ── PRE_A UPS_A DNS_A PRE_B UPS_B DNS_B ──► integrator
+             ├─ IB_OTA ──► preamp ── IOUT ──► integrator: steering (SUM or VREF dump), amplifier with
+             ├─ IB_INT ──► integrator         its offset stored on Caz, Cint, reset switch, CDS capacitor
+             ├─ IB_CMP ──► comparator         and clamp, packet capacitors X, Y, Z (empty, full, on SUM)
+             └─ IB_TH  ──► threshold ── VREF, VTH_HI, VTH_LO, VPRE (super source followers on VREF, VPRE)
+ comparator ── UP, DN ──► sequencer (rtl/, 10 MHz) ── BS, BR, TP, TR of X, Y, Z ──► integrator
                                                    └─ EV_UP, EV_DN packet events ──► counter
 ```
 
@@ -30,7 +30,10 @@ the clock after an accepted event opens every switch of the incoming capacitor (
 an up event, the full one for a down event) and of the one on SUM, and the next one puts the
 incoming capacitor onto SUM and precharges the outgoing one into the state just used. Makes are at
 least five clocks apart (2 MHz at most), and a make comes at most four clocks after a comparator
-edge. A comparator that asks for a make while the hold-off holds it sets an overload flag. In the
+edge. Plate B of a packet capacitor alone touches SUM, plate T is always driven by VPRE or VREF,
+and both signs take their charge from the one VPRE - VREF; the integrator amplifier's offset is
+stored during RST on a capacitor in series with its inverting input, so SUM sits at VREF. An up
+and a down packet therefore carry the same charge. A comparator that asks for a make while the hold-off holds it sets an overload flag. In the
 channel benches ngspice co-simulates the sequencer with Icarus through `d_cosim`, and its outputs
 reach the channel through kit buffers.
 
@@ -46,9 +49,10 @@ its other figures from the block benches at each corner. The datasheet is
 [doc/datasheet.rst](doc/datasheet.rst).
 
 The preamplifier and the integrator are drawn (`layout/core.tcl`, Magic and the kit's device
-generators): the input pair is a common-centroid quad of three-finger halves between dummies, and
-Cint, CqA and CqB are four unit MIM capacitors each, interleaved about one centre inside a ring of
-dummies.
+generators): the preamplifier's input pair is a common-centroid quad of three-finger halves
+between dummies; Cint and the packet capacitors X, Y and Z are four unit MIM capacitors each,
+interleaved about one centre inside a ring of dummies; and the tracks on SUM, CDS and the packet
+plates are ordered by hand, so that SUM and CDS run beside static nets only.
 
 ![Drawn core: preamplifier (left) and integrator](doc/core_layout.png)
 
@@ -142,7 +146,8 @@ then `signoff run` on every configuration in `signoff/`, then the pending list):
 
 Outside CI, `make crossings` runs every block's shortest bench at the crossings and rewrites
 `doc/crossings.rst`, `make linearity` runs the model's full transfer curve and long windows at
-each corner and rewrites `doc/linearity.rst`, `make plots` redraws the datasheet's plots from the
+each corner and rewrites `doc/linearity.rst`, `make retrim` trims 10 mismatch samples once at
+27 C and counts them at -40 and 85 C, and rewrites `doc/retrim.rst`, `make plots` redraws the datasheet's plots from the
 last `make test` and `make linearity` (it needs matplotlib), `make flow` runs the logic through
 OpenROAD alone, and `make picture` redraws `doc/core_layout.png` from the GDS.
 
@@ -155,11 +160,11 @@ OpenROAD alone, and `make picture` redraws `doc/core_layout.png` from the GDS.
 | model/ | the real-number model of the channel's analog part (`channel_model.sv`) and its testbench with the logic in the loop |
 | flow/ | the OpenROAD flow's configuration and constraints for the logic, its timing script, and `gate_netlist.py`, which writes the logic's gate netlist as kit-cell instances for ngspice |
 | layout/ | `core.tcl`, the Magic script that draws the preamplifier and the integrator, and `render.py`, which makes the picture |
-| benches/ | ngspice testbenches of the blocks and the core, `channel.py` (the whole channel), `model.py`, `logic.py`, `logic_supply.py`, `flow.py`, `sequencer.py`, `packet_charge.py`, `linearity.py` and `crossings.py` |
-| warbl/ | packet events, counts per 1 ms, span, ratio, residual, balance span, drift and packet charge arithmetic, the model's figures, and the crossings table's reader |
+| benches/ | ngspice testbenches of the blocks and the core, `channel.py` (the whole channel), `model.py`, `logic.py`, `logic_supply.py`, `flow.py`, `sequencer.py`, `packet_charge.py`, `preamp_devices.py`, `integrator_loop.py`, `linearity.py`, `retrim.py` with `retrim.toml`, and `crossings.py` |
+| warbl/ | packet events, counts per 1 ms, span, ratio, residual, balance span, sign gains, the step at CLAMP's fall, drift and packet charge arithmetic, the model's figures, and the crossings table's reader |
 | tests/ | pytest tests of that code, and `faults/`, the planted faults |
 | signoff/ | `warbl.toml` (the channel), `core.toml` (the drawn core alone), the locked `warbl.limits.toml`, and `pending` |
-| doc/ | the datasheet with its plots (`plots.py` makes them), the design review table, the design notes, the crossings and linearity tables and the core's picture |
+| doc/ | the datasheet with its plots (`plots.py` makes them), the design review table, the design notes, the crossings, linearity and retrim tables and the core's picture |
 
 ## Testing
 
