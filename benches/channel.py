@@ -24,7 +24,7 @@ SEQUENCER = ROOT / "build/sequencer_cosim"
 LOGIC = ROOT / "build/logic_cosim"
 COUNTER_END = 0.4e-6  # the counter's window closes this long after the sources' CLAMP would
 REACH_BOUND_PCT = 5.0  # the DAC's reach is searched within +-5 % of arm imbalance
-REACH_STEPS = 13  # bisection to 5 % / 2**13, 0.0006 %
+REACH_STEPS = 9  # bisection to 5 % / 2**9, 0.01 %
 COUNTER_WINDOW = 100e-6  # Tint of the co-simulation wrapper, 1,000 clocks
 PHASES = [f"{switch}_{capacitor}" for capacitor in "xyz" for switch in ("bs", "br", "tp", "tr")]
 SAVED = ["v(ev_up)", "v(ev_dn)", "v(up)", "v(dn)", "v(xdut.out)", "v(xdut.xint.sum)", "v(xdut.vref)", "v(inp)", "v(inn)", "i(vdd)"]
@@ -546,15 +546,17 @@ def balance(env):
 
 
 def drift(env):
+    """Sensitivity at -40, 27 and 85 C, each trimmed at its temperature, from 50 us runs at
+    +-0.05 % read on the comparator's edges, which the clock does not quantise."""
     deck = Deck(env, "drift")
     by_temp = {}
     for temp in (-40, 27, 85):
         name = "m40" if temp < 0 else str(temp)
         code, _ = deck.trim(temp=temp)
         figure(f"trim_code_{name}", code)
-        deck.transient(f"p050_{name}", code, 0.05, 100e-6, temp=temp)
-        deck.transient(f"m050_{name}", code, -0.05, 100e-6, temp=temp)
-        by_temp[temp] = measure.sensitivity(count(env, f"p050_{name}"), count(env, f"m050_{name}"), 0.05)
+        deck.transient(f"p050_{name}", code, 0.05, 50e-6, temp=temp)
+        deck.transient(f"m050_{name}", code, -0.05, 50e-6, temp=temp)
+        by_temp[temp] = measure.sensitivity(edge_count(env, f"p050_{name}"), edge_count(env, f"m050_{name}"), 0.05)
         figure(f"s_{name}", by_temp[temp])
     figure("drift_pct", measure.drift_pct(by_temp))
 
@@ -626,7 +628,7 @@ def overload(env):
 def startup(env):
     """Supply ramp, then windows at +0.1 %: start of the first window whose spike interval stays
     within 1 % of the last window's."""
-    starts = [RAMP + k * WINDOW for k in range(8)]
+    starts = [RAMP + k * WINDOW for k in range(6)]
     deck = Deck(env, "startup", supply_ramp=True, windows=starts)
     code, _ = deck.trim()
     figure("trim_code", code)

@@ -64,7 +64,7 @@ def main():
 
     rows = [
         ("Sensitivity over +-0.1 %, counts per % in 1 ms", lambda r: f"{r['sensitivity']:.0f}"),
-        ("Sensitivity on transistors (+-0.05 %, 100 us)", lambda r: f"{r['transistors']:.0f}"),
+        ("Sensitivity on transistors (+-0.05 %, 50 us)", lambda r: f"{r['transistors']:.0f}"),
         ("Model against transistors, %", lambda r: f"{r['agreement']:.2f}"),
         ("Integral nonlinearity over +-0.1 %, % of full scale", lambda r: f"{r['inl']:.3f}"),
         ("Counter, +0.1 % over Tint = 65,535 clocks", lambda r: f"{r['long'][0.1]:.0f}"),

@@ -18,7 +18,7 @@ from warbl import measure, model  # noqa: E402
 SOURCES = [ROOT / "model/model_tb.sv", ROOT / "model/channel_model.sv", ROOT / "rtl/warbl_logic.sv",
            ROOT / "rtl/sequencer.sv", ROOT / "rtl/counter.sv"]
 SENSITIVITY_PCT = 0.05
-LENGTH_US = 100.0
+LENGTH_US = 50.0  # transistor and model runs alike; the comparison needs no longer window
 LINEARITY_PCT = [-0.1, -0.075, -0.05, -0.025, 0.0, 0.025, 0.05, 0.075, 0.1]
 LINEARITY_US = 1000.0
 CLOCK_US = 0.1

@@ -620,3 +620,22 @@ The rate beyond full scale falls once OUT reaches the rail
    holds SUM, the preamplifier's output leaves its compliance and its current falls. The 20 us
    run counts 1,762 per 1 ms against the row's 1,000, the sign stays right, and overload is set
    for the window. At tt and ss_cold every run holds 2,000.
+
+CI's time over the limit
+   The first clean-clone CI run of the exact-packet channel took 1,848 s and 181 CPU-minutes
+   against 30 minutes and 160. The runs that repeat a measurement at more length than their rows
+   need are shorter now, each checked against the 100 us or 13-step figure at tt:
+
+   - ``drift`` reads each temperature's sensitivity from 50 us runs on the comparator's edges,
+     which the clock does not quantise, where it counted clocked events over 100 us: 2.39 %
+     against 2.31 % at tt (``signoff sim ... drift --corner tt``).
+   - The model bench compares model and transistors over 50 us: 0.007 % against 0.060 %.
+   - The balance span's bisection stops at 0.01 % (9 steps, 13 before): 2.778 and 2.710 %
+     against 2.776 and 2.712 % for two tt samples.
+   - ``startup`` runs six windows where it ran eight; the first settled window starts at 25 us
+     and the last two read the same interval to 0.01 %.
+   - ``threshold_packet_spread``, a stretch row, takes the PTAT row's 10 samples, not 30.
+
+   The logic's supply run stays as it is: at ngspice's default chgtol it ran 35 % faster but read
+   9.34 against 9.97 uA, a change of 6 % from the time-step control alone, so the tighter
+   setting is kept.

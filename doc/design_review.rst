@@ -236,7 +236,8 @@ model, the flow and the planted faults, and transient runs of the whole channel 
      - medium
      - The datasheet gives the residual after a trim at 27 C over 10 samples, and the code can
        be searched again at any temperature.
-     - ``make retrim``, recorded in the datasheet
+     - ``make retrim``, recorded in the datasheet. The residual it found is larger than the
+       estimate and systematic: the DAC's share of Icom moves with temperature (design notes)
    * - R29
      - Block benches loaded their blocks lightly: the integrator loop with 100 fF for the
        preamplifier, the bias lines with a fraction of their gate area, the comparator's input
@@ -250,7 +251,7 @@ model, the flow and the planted faults, and transient runs of the whole channel 
      - low
      - The noise bench prints the front end with the bias block at the trim code at every
        corner, for the datasheet.
-     - ``noise_front`` bench
+     - ``noise_front`` bench, run at every corner outside CI; its figures are in the datasheet
    * - R31
      - Magic's extraction adds about 45 fF from top to bottom plate of each MIM unit, so the
        extracted Cq and Cint read about 4.4 % high.
