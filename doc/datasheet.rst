@@ -2,7 +2,7 @@ warbl bridge-sensor readout channel
 ===================================
 
 warbl reads one piezo-resistive arm against a dummy arm and gives a signed count for a
-microcontroller: about 5,600 counts per % of dR/R in a 1 ms window at typical, on SKY130 at 1.62
+microcontroller: about 5,700 counts per % of dR/R in a 1 ms window at typical, on SKY130 at 1.62
 to 1.98 V and -40 to 85 C. Both arms carry the same PTAT current Icom, an OTA turns their
 difference into a current, and an integrator with a window comparator returns a fixed charge
 packet Cq Vth to its summing node at every crossing while the input keeps integrating. The count
@@ -140,8 +140,9 @@ comes at most four clocks after the comparator's edge. When the comparator asks 
 the hold-off still holds the last one, the input is beyond full scale and overload is set for the
 window.
 
-Before a series of windows, the balancing code is set once so that the DC current into SUM is
-smallest with the sensor at rest. The DAC adds up to 2.8 % of Icom to one arm, which covers the
+Before a series of windows, the balancing code is set so that the DC current into SUM is
+smallest with the sensor at rest, and set again when the temperature has moved (see the residual
+after a trim at 27 C below). The DAC adds up to 2.8 % of Icom to one arm, which covers the
 2 % arm mismatch of the test bench with the preamplifier's offset and Icom's mismatch.
 
 Real-number model
@@ -174,24 +175,24 @@ The model bench takes every figure from this corner's block benches, run on the 
      - 0.506
    * - Up packet charge at zero current Q0, fC
      - ``packet_charge`` (line through its four up levels)
-     - 459
-     - 403
-     - 492
+     - 440.1
+     - 378.7
+     - 469.9
    * - Down packet charge at zero current Q0, fC
      - ``packet_charge`` (line through its four down levels)
-     - 436
-     - 382
-     - 464
+     - 440.1
+     - 379.6
+     - 468.9
    * - SUM error over the integrated current, up and down, mV per uA
      - ``packet_charge`` (slopes of the same lines)
-     - 0.64, 0.47
-     - 0.41, -1.63
-     - 0.91, 1.69
+     - 0.33, 0.23
+     - 0.19, -0.07
+     - -0.35, 0.11
    * - Vth, mV
      - ``threshold_vth``
-     - 101.5
-     - 79.7
-     - 121.7
+     - 104.4
+     - 80.7
+     - 124.7
    * - Icom, uA
      - ``bias_dac``
      - 99.9
@@ -199,21 +200,18 @@ The model bench takes every figure from this corner's block benches, run on the 
      - 120.2
    * - Comparator delay, ns; hysteresis, mV
      - ``comparator_delay``
-     - 27.6; 3.1
-     - 28.3; 2.7
-     - 25.3; 1.8
+     - 28.2; 3.1
+     - 29.0; 2.6
+     - 25.8; 1.8
    * - Preamplifier offset, nA
      - ``preamp_op``
-     - 13
-     - 28
+     - 12
+     - 29
      - 58
 
-The model agrees with the transistors on sensitivity within 2.2 % at every corner. Because a
-down packet carries about 5 % less charge than an up packet on the drawn core, the transfer
-bends at zero input, and the model's integral nonlinearity of 1.3 % of full scale comes almost
-all from that bend. The transistors' linearity ratio (3.999 to 4.021) averages both signs, as the
-model's does (4.00); its spread rests on runs at +-0.025 % of about 14 packets, where a
-two-count change of the residual between runs moves it by 0.03.
+The model agrees with the transistors on sensitivity within 0.80 % at every corner. Up and
+down packets carry the same charge within 0.14 %, so the transfer has one slope through zero
+and the model's integral nonlinearity is under 0.1 % of full scale (``make linearity``).
 
 Electrical characteristics
 --------------------------
@@ -222,7 +220,8 @@ Minimum and maximum are over the three corners (tt at 1.8 V and 27 C, ss_cold at
 -40 C, ff_hot at 1.98 V and 85 C) and, where a row says so, over mismatch samples. Transistor
 figures are from one whole run of ``signoff run signoff/warbl.toml`` (``make test``, the run that
 the README's results table names), with the preamplifier and the integrator extracted from the
-drawn layout and the other blocks as schematics. Model figures are from ``make linearity``.
+drawn layout and the other blocks as schematics. Model figures are from that run's ``model``
+bench; ``doc/linearity.rst`` has the model's whole curve from ``make linearity``.
 
 .. list-table::
    :header-rows: 1
@@ -235,75 +234,117 @@ drawn layout and the other blocks as schematics. Model figures are from ``make l
      - Unit
      - Source
    * - Sensitivity, +-0.05 % over 100 us
-     - 4,775
-     - 5,577
-     - 6,455
+     - 5,007
+     - 5,729
+     - 6,623
      - counts per % in 1 ms
      - extracted core, ``sensitivity``
    * - Span C(+0.1 %) - C(-0.1 %)
-     - 958
-     - 1,116
-     - 1,288
+     - 1,002
+     - 1,145
+     - 1,324
      - counts per 1 ms
      - extracted core, ``conversion``
    * - Linearity ratio, span at +-0.1 % over span at +-0.025 %
-     - 3.999
-     - 4.013
-     - 4.021
+     - 3.9973
+     - 3.9973
+     - 4.0007
      -
      - extracted core, ``conversion``
+   * - Up gain over down gain, less 1
+     -
+     - 0.014
+     - 0.109
+     - %
+     - extracted core, ``conversion`` (comparator edges)
+   * - Up packet charge, mean over 0.7 to 6 us intervals
+     - 378.9
+     - 440.5
+     - 469.4
+     - fC
+     - extracted integrator, ``packet_charge``
+   * - Down packet charge, mean over 0.7 to 6 us intervals
+     - 379.5
+     - 440.4
+     - 469.0
+     - fC
+     - extracted integrator, ``packet_charge``
+   * - Packet charge spread over intervals and signs
+     -
+     - 0.28
+     - 0.45
+     - %
+     - extracted integrator, ``packet_charge``
+   * - Step of CDS - VREF at CLAMP's fall
+     -
+     - 0.0044
+     - 0.0044
+     - Vth
+     - extracted core, ``conversion``
    * - Integral nonlinearity over +-0.1 %, end-point line
-     - 1.26
-     - 1.26
-     - 1.39
+     -
+     - 0.066
+     - 0.076
      - % of full scale
-     - model, ``make linearity``
+     - model, ``model`` bench
    * - Model against transistors, sensitivity
-     - 0.73
-     - 1.10
-     - 2.19
+     -
+     - 0.01
+     - 0.80
      - %
      - model and extracted core, ``model``
    * - Sensitivity change from 27 C to -40 and 85 C
-     - 0.97
-     - 0.97
-     - 2.38
+     - 2.39
+     - 2.39
+     - 2.88
      - %
      - extracted core, ``drift``
-   * - Input noise, 10 Hz to 1 kHz
-     - 2.42
-     - 2.44
-     - 2.44
+   * - Input noise, 10 Hz to 1 kHz, preamplifier and integrator
+     - 2.25
+     - 2.26
+     - 2.26
      - uVrms
      - extracted core, ``noise`` (.noise)
+   * - Input noise, 10 Hz to 1 kHz, with the bias block at the trim code
+     - 2.40
+     - 2.46
+     - 2.48
+     - uVrms
+     - extracted core, ``noise_front`` (.noise; run outside CI at each corner)
    * - Balancing range, worst of 10 samples
-     - 2.51
-     - 2.58
+     - 2.50
+     - 2.54
      -
      - % dR/R
      - extracted core, ``balance``
    * - Residual at the best code, worst of 10 samples
      -
-     - 26.9
-     - 41.6
+     - 31.2
+     - 31.2
      - counts per 1 ms
      - extracted core, ``balance``
+   * - Residual at -40 and 85 C after one trim at 27 C, 10 samples at tt
+     -
+     - 850 (median)
+     - 1,171
+     - counts per 1 ms
+     - extracted core, ``make retrim`` (``doc/retrim.rst``)
    * - OTA CMRR, worst of 30 samples
-     - 84.1
-     - 98.3
+     - 84.7
+     - 96.9
      -
      - dB
      - extracted preamplifier, ``ota_cmrr``
-   * - Supply current
+   * - Supply current, analog and logic
      -
-     - 291
+     - 312.0
      -
      - uA
-     - extracted core, ``supply`` (tt only)
+     - extracted core, ``supply`` (tt only): 302.0 analog, 9.97 logic from its gate netlist at 10 MHz
    * - Start-up from the supply ramp to settled counts
      - 12.5
-     - 12.5
-     - 25
+     - 25.0
+     - 25.0
      - us
      - extracted core, ``startup``
    * - Highest packet rate
@@ -311,7 +352,7 @@ drawn layout and the other blocks as schematics. Model figures are from ``make l
      - 2
      -
      - MHz
-     - sequencer RTL; ``overload`` reads 2,000 counts per 1 ms at every corner
+     - sequencer RTL; ``overload`` reads 2,000 counts per 1 ms at tt and ss_cold, 1,762 at ff_hot
    * - Preamplifier Gm
      - 0.490
      - 0.495
@@ -319,23 +360,17 @@ drawn layout and the other blocks as schematics. Model figures are from ``make l
      - mS
      - extracted preamplifier, ``preamp_gm`` at the bias block's tail
    * - Threshold Vth at the corner's temperature
-     - 79.7
-     - 101.5
-     - 121.7
+     - 80.7
+     - 104.4
+     - 124.7
      - mV
      - schematic, ``threshold_vth``
-   * - Up packet charge Cq Vth at zero current
-     - 403
-     - 459
-     - 492
-     - fC
-     - extracted integrator, ``packet_charge``
-   * - Down packet charge at zero current
-     - 382
-     - 436
-     - 465
-     - fC
-     - extracted integrator, ``packet_charge``
+   * - Vth from PTAT, worst of 10 samples
+     -
+     - 0.46
+     - 0.55
+     - %
+     - schematic, ``threshold_vth``
    * - Icom per arm
      - 76.6
      - 99.9
@@ -355,26 +390,36 @@ drawn layout and the other blocks as schematics. Model figures are from ``make l
      - LSB
      - schematic, ``bias_dac``
    * - Comparator delay at 10 mV
-     - 22.6
-     - 26.2
-     - 27.3
+     - 22.4
+     - 26.4
+     - 28.0
      - ns
      - schematic, ``comparator_delay``
-   * - Integrator phase margin, integrating
-     - 62.5
-     - 68.9
-     - 76.0
+   * - SUM error integrating 0.1 %, worst of 10 samples
+     -
+     - 0.079
+     - 0.113
+     - mV
+     - extracted integrator, ``integrator_sum``
+   * - Integrator phase margin, worst state
+     - 51.6
+     - 53.4
+     - 54.4
      - degrees
-     - schematic amplifier, ``integrator_loop``
+     - extracted integrator, ``integrator_loop``
 
 The counter's own count of a 100 us window sits beside the spike-interval count in the
 ``conversion`` bench, and ``doc/linearity.rst`` has the model's counts over the longest window.
 
-The channel rows that are not met yet, with their best figures and the reason, are in
-``signoff/pending``: the preamplifier's Gm Ut/Ibias drift (2.09 to 2.52 % against 2 %), the
-SUM error at ff_hot (0.73 mV against 0.5 mV), and the packet charge, whose spread over both
-signs is 5.6 to 6.6 % against 1 % because down packets carry about 5 % less charge than up
-packets on the drawn core (within one sign it is 0.37 to 1.03 %).
+The one channel row that is not met, with its best figures and the reason, is in
+``signoff/pending``: the preamplifier's Gm Ut/Ibias drift (2.09 to 2.52 % against 2 %), while the
+channel's own sensitivity drift is within 2.88 %.
+
+Trimmed once at 27 C, a part keeps a residual of up to 1,171 counts per 1 ms at -40 C and 669 at
+85 C (``doc/retrim.rst``), because the DAC's share of Icom moves by +7.5 and -3.9 % from 27 C to
+-40 and 85 C. The microcontroller can search the code again at any temperature: the search sets
+TRIM, runs a window at a rest input for each step of a binary search on the sign of the count,
+and keeps the code whose count is nearest zero.
 
 Typical curves
 --------------
@@ -478,5 +523,5 @@ Changes from the 0.35 um reference design
      - Tint up to 65,535 clocks.
    * - Supply current
      - 1.5 mW for four channels at 1.25 V
-     - 291 uA a channel at 1.8 V
+     - 312 uA a channel at 1.8 V, logic included
      - Within the specification's 320 uA.

@@ -58,74 +58,81 @@ plates are ordered by hand, so that SUM and CDS run beside static nets only.
 
 ## Results
 
-Every row below comes from one whole run of `signoff run signoff/warbl.toml` on 8 cores (the run
-of this commit's CI, also made with `make test`). In the channel rows the preamplifier and the
-integrator are extracted from the drawn layout and the other blocks are schematics; block rows
-say which. Mismatch rows give the worst sample. Rows that are not met are listed, with their
-reasons, in `signoff/pending`.
+Every row below comes from one whole run of `.ci/run` on a clean clone of commit 08dc9c2
+(`make test`, so `signoff run` on every configuration, on 8 cores); this commit changes only
+documents. In the channel rows the preamplifier and the integrator are extracted from the drawn
+layout and the other blocks are schematics; block rows say which. Mismatch rows give the worst
+sample. Rows that are not met are listed, with their reasons, in `signoff/pending`: only
+preamp_gm_drift is.
 
-| Row | Limit | tt | ss_cold | ff_hot | Netlist |
-|---|---|---|---|---|---|
-| converts_typical, converts: C(+0.1 %) - C(-0.1 %), counts per 1 ms | 900 to 1,500 | 1,116 | 958 | 1,288 | channel, counter co-simulated |
-| linearity_ratio | 3.94 to 4.06 | 4.013 | 4.021 | 3.999 | channel |
-| sensitivity, counts per % dR/R | 4,500 to 7,500 | 5,577 | 4,775 | 6,455 | channel |
-| input_noise, 10 Hz to 1 kHz, uVrms (.noise estimate) | at most 5 | 2.44 | 2.42 | 2.43 | extracted |
-| balance_span, % dR/R, worst of 10 samples | at least 2.2 | 2.58 | 2.51 | 2.51 | channel |
-| balance_residual, counts per 1 ms, worst of 10 samples | at most 60 | 26.9 | 41.6 | 27.9 | channel |
-| ota_cmrr, dB, worst of 30 samples | at least 60 | 98.3 | 86.5 | 84.1 | extracted |
-| drift, % (drift_stretch: 1.5, printed) | at most 4 | 0.97 | 2.28 | 2.38 | channel |
-| supply_current, uA | at most 320 | 291 | | | channel |
-| integrator_stability, phase margin, deg | at least 45 | 68.9 | 76.0 | 62.5 | amplifier schematic |
-| startup, us | at most 50 | 12.5 | 25 | 12.5 | channel |
-| overload: sign errors, slowest rate in counts per 1 ms | 0, at least 1,000 | 0, 2,000 | 0, 2,000 | 0, 2,000 | channel |
-| step_count: change of a 100 us count at half the largest step, packets | at most 1 | 0 | | | channel |
-| DAC DNL over the balance codes, LSB, worst of 10 samples | at most 0.3 | 0.264 | | | schematic |
-| preamp offset, uA | at most 0.1 | 0.013 | 0.028 | 0.058 | extracted |
-| pair Vsd, mV | at least 150 | 325 | 380 | 270 | extracted |
-| pair gm/Id, /V | at least 17 at tt | 17.7 | | | schematic only, pending (tool) |
-| worst Vds - Vdsat in the preamplifier, mV | at least 100 | 124 | 119 | 110 | schematic only, pending (tool) |
-| Gm Ut/Ibias drift, % | at most 2 | 2.09 | 2.51 | 2.24 | extracted, pending |
-| SUM error integrating the 0.1 % current, mV | at most 0.5 | 0.49 | 0.38 | 0.73 | extracted, pending |
-| Vth PTAT error, % | at most 1 | 0.94 | 0.94 | 0.97 | schematic |
-| VTH_HI move at a precharge, mV; VPRE recovery, ns | at most 2; at most 400 | 0.53; 213 | 0.27; 285 | 0.88; 178 | schematic |
-| bias lines and DAC settled after the supply ramp, us | at most 45 | 22.8 | 25.5 | 21.8 | schematic |
-| comparator delay at 10 mV, ns; wrong outputs rail to rail | at most 40; 0 | 26.2; 0 | 27.3; 0 | 22.6; 0 | schematic |
-| sequencer: failures, latency, closest makes | 0, at most 4, at least 5 clocks | 0, 3.995, 5 | | | Icarus |
-| packet charge spread over 0.7 to 6 us intervals, up and down packets, % | at most 1 | 5.6 | 6.6 | 6.4 | integrator extracted, comparator and threshold schematic, pending |
-| model_agreement: model against transistors on sensitivity, % | at most 3 | 1.10 | 2.19 | 0.73 | model and channel |
-| inl_stretch: integral nonlinearity over +-0.1 %, % of full scale (printed) | at most 0.3 | 1.24 | 1.39 | 1.39 | model |
-| logic: failures, checks, unknown outputs after reset | 0, at least 1,000, 0 | 0, 3,474, 0 | | | Icarus |
-| flow: route violations, setup and hold slack in ns, derate % | 0, at least 0, at least 0, at least 5 | 0, 17.37, 0.120, 5 | | | OpenROAD |
+| Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
+|---|---|---|---|---|---|---|
+| converts_typical, converts: C(+0.1 %) - C(-0.1 %), counts per 1 ms | 900 to 1,500 | 1,145 | 1,002 | 1,324 | `conversion` | channel, counter co-simulated |
+| linearity_ratio | 3.94 to 4.06 | 3.9973 | 4.0007 | 4.0001 | `conversion` | channel |
+| sensitivity, counts per % dR/R | 4,500 to 7,500 | 5,729 | 5,007 | 6,623 | `sensitivity` | channel |
+| sign_symmetry: up gain over down gain less 1, % | at most 0.5 | 0.014 | 0.109 | 0.010 | `conversion` | channel |
+| clamp_step: CDS - VREF at CLAMP's fall, Vth | at most 0.05 | 0.0044 | 0.0040 | 0.0036 | `conversion` | channel |
+| packet_charge: spread over 0.7 to 6 us intervals, both signs, % | at most 1 | 0.28 | 0.44 | 0.45 | `packet_charge` | integrator extracted, comparator and threshold schematic |
+| input_noise, 10 Hz to 1 kHz, uVrms (.noise estimate) | at most 5 | 2.26 | 2.25 | 2.25 | `noise` | extracted |
+| balance_span, % dR/R, worst of 10 samples | at least 2.2 | 2.54 | 2.65 | 2.50 | `balance` | channel |
+| balance_residual, counts per 1 ms, worst of 10 samples | at most 60 | 31.2 | 30.3 | 30.5 | `balance` | channel |
+| ota_cmrr, dB, worst of 30 samples | at least 60 | 96.9 | 86.1 | 84.7 | `ota_cmrr` | extracted |
+| drift, % (drift_stretch: 1.5, printed) | at most 4 | 2.39 | 2.88 | 2.55 | `drift` | channel |
+| supply_current, uA: analog 302.0 and logic 9.97 | at most 320 | 312.0 | | | `supply` | channel; logic from its gate netlist |
+| integrator_stability, phase margin, deg | at least 45 | 53.4 | 54.4 | 51.6 | `integrator_loop` | extracted integrator on the extracted preamplifier |
+| startup, us | at most 50 | 25.0 | 25.0 | 12.5 | `startup` | channel |
+| overload: sign errors; slowest rate, counts per 1 ms | 0; at least 1,000 | 0; 2,000 | 0; 2,000 | 0; 1,762 | `overload` | channel |
+| step_count: change of a 100 us count at half the largest step, packets | at most 1 | 0 |  |  | `step` | channel |
+| model_agreement: model against transistors on sensitivity, % | at most 3 | 0.01 | 0.80 | 0.23 | `model` | model and channel |
+| inl_stretch: integral nonlinearity over +-0.1 %, % of full scale (printed) | at most 0.3 | 0.066 | 0.050 | 0.076 | `model` | model |
+| integrator_sum_error: SUM - VREF integrating 0.1 %, mV, worst of 10 samples | at most 0.15 | 0.079 | 0.064 | 0.113 | `integrator_sum` | extracted |
+| dac_dnl over the balance codes, LSB, worst of 10 samples | at most 0.3 | 0.264 |  |  | `bias_dac` | schematic |
+| preamp_offset, uA | at most 0.1 | 0.012 | 0.029 | 0.058 | `preamp_op` | extracted |
+| preamp_pair_vsd, mV | at least 150 | 325 | 380 | 270 | `preamp_op` | extracted |
+| preamp_pair_gm_id, /V | at least 17 at tt | 17.74 |  |  | `preamp_devices` | extracted, devices found by their terminals |
+| preamp_saturation: worst Vds - Vdsat, mV | at least 100 | 124.0 | 119.8 | 110.2 | `preamp_devices` | extracted, devices found by their terminals |
+| preamp_gm_drift: Gm Ut/Ibias, % | at most 2 | 2.09 | 2.52 | 2.24 | `preamp_gm` | extracted, pending |
+| threshold_ptat: Vth from PTAT, %, worst of 10 samples | at most 1 | 0.46 | 0.47 | 0.55 | `threshold_vth` | schematic |
+| threshold_precharge_step: VTH_HI move at a make, mV | at most 2 | 0.30 | 0.10 | 0.66 | `threshold_vth` | schematic |
+| threshold_precharge_recovery: VPRE, ns | at most 400 | 180 | 169 | 316 | `threshold_vth` | schematic |
+| bias_settle: bias lines and DAC after the supply ramp, us | at most 45 | 22.8 | 25.2 | 21.2 | `bias_settle` | schematic, real loads |
+| comparator_speed at 10 mV, ns (comparator_range: 0 wrong outputs) | at most 40 | 26.4 | 28.0 | 22.4 | `comparator_delay` | schematic, CDS driven through its capacitor |
+| sequencer: failures, checks, latency in clocks, closest makes in clocks | 0, at least 10,000, at most 4, at least 5 | 0, 1,892,240, 3.995, 5 | | | `sequencer` | Icarus |
+| logic: failures, checks, unknown outputs after reset | 0, at least 1,000, 0 | 0, 5,005, 0 | | | `logic` | Icarus |
+| flow: route violations, setup and hold slack in ns, derate % | 0, at least 0, at least 0, at least 5 | 0, 17.32, 0.125, 5.01 | | | `flow` | OpenROAD |
 
 The drawn core alone (`signoff run signoff/core.toml`) passes DRC, LVS and its row: the
 integration slope of the extracted preamplifier and integrator, as counts per % in 1 ms with
-0.1 V packets, reads 5,512, 4,876 and 6,311 at tt, ss_cold and ff_hot (4,500 to 7,500). Its
+0.1 V packets, reads 5,732, 5,049 and 6,593 at tt, ss_cold and ff_hot (4,500 to 7,500). Its
 layout fault (a packet switch drawn onto a stray net) fails LVS as it must.
 
-On the drawn core a down packet carries about 5 % less charge than an up packet (437 against
-460 fC at tt), because the moving plate's parasitic capacitance is discharged into SUM by an up
-packet only. The transfer therefore bends at zero input, by 1.3 % of full scale on the model,
-while sensitivity, span and the linearity ratio, which take both signs together, are not
-affected. The cause and the layout fix are in the design notes; the fix is not built.
+An up and a down packet carry the same charge: 440.5 and 440.4 fC at tt,
+378.9 and 379.5 fC at ss_cold and 469.4 and 469.0 fC at ff_hot (`packet_charge`, mean of each
+sign's four levels), and the conversion bench's gains for the two signs are 5,723 and 5,724,
+5,002 and 5,008, and 6,621 and 6,622 counts per %. The transfer no longer bends at zero: the
+model's nonlinearity over +-0.1 % is under 0.1 % of full scale (`doc/linearity.rst`).
 
-The step bench, run once more at ss_cold and ff_hot outside CI (`signoff sim signoff/warbl.toml
-step --corner C`, before the last change to the output mirror), changed no count either: 0
-packets at both corners.
+The step bench, run once more at ss_cold and ff_hot outside CI on this design (`signoff sim
+signoff/warbl.toml step --corner C`), changed no count either: 0 packets at both corners.
 
 The block benches at the crossings of the ranges (slow and hot or fast and hot at 1.62 V, and
 passives against transistors) are run by `make crossings` outside CI, and their figures are in
-`doc/crossings.rst`.
+`doc/crossings.rst`; every block meets its rows there. `make retrim` gives the residual of a part
+trimmed once at 27 C (`doc/retrim.rst`): up to 1,171 counts per 1 ms at -40 C, because the DAC's
+share of Icom moves with temperature, so the host searches the code again at its temperature
+(design notes).
 
 ### Simulation time
 
-A 100 us channel transient with the logic co-simulated took 35.5 s at tt, 29.4 s at ss_cold and
-40.4 s at ff_hot on one thread, inside the whole CI run with eight simulations at once
-(conversion bench, +0.1 % run, `tran_s_p100` in its log). Alone on an idle machine the
-sequencer-only runs took 31.7, 29.8 and 40.8 s before the last change to the output mirror.
+A 100 us channel transient with the logic co-simulated took 89.0 s at tt, 73.9 s at ss_cold and
+86.2 s at ff_hot on one thread, inside the whole CI run with eight simulations at once
+(conversion bench, +0.1 % run, `tran_s_p100` in its log).
 
-The whole of `.ci/run` on a clean clone took 746 s on 8 cores, and everything it ran used 69
-CPU-minutes (67.4 user and 2.1 system), so it would fit in CI's 120 minutes on 2 cores. The
-OpenROAD flow of the logic takes about 90 s on 2 cores of that.
+The whole of `.ci/run` on a clean clone took 1586 s on 8 cores, and everything it ran used
+148 CPU-minutes (144.7 user and 3.2 system). The same machine ran the same work up to
+a third slower at some hours than at others (a packet charge run alone took 122 s at one hour
+and 164 s at another), so these figures carry that much spread. The OpenROAD flow of the logic
+takes about 2 minutes on 2 cores of that.
 
 ## Setting up and running
 
