@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """warbl whole-channel testbench, with the sequencer co-simulated in Icarus."""
 
+import concurrent.futures
 import os
 import pathlib
 import re
@@ -580,9 +581,7 @@ def retrim(env):
 def supply(env):
     """Analog current at +0.05 % after the trim, and the logic's from its gate netlist at 10 MHz,
     on a supply of its own. The two are independent runs, so the logic's runs beside the analog."""
-    import concurrent.futures
-
-    import logic_supply
+    import logic_supply  # it imports this module, so not at the top
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         logic_run = pool.submit(logic_supply.logic_ua, env["SIGNOFF_HEADER"], pathlib.Path(env["SIGNOFF_DIR"]) / "logic")
