@@ -20,12 +20,18 @@ XMN_OTA0 IB_OTA IPTAT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 ad=1.45 as=1.45 pd
 XMN_OTA1 IB_OTA IPTAT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ four fingers give 10 uA, own branch for the OTA
 XMN_OTA2 IB_OTA IPTAT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ four fingers give 10 uA, own branch for the OTA
 XMN_OTA3 IB_OTA IPTAT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ four fingers give 10 uA, own branch for the OTA
-XMN_INT IB_INT IPTAT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 5 uA, two fingers as one draw since its mismatch enters no row
-XMN_CMP IB_CMP IPTAT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 5 uA, two fingers as one draw since its mismatch enters no row
-XMN_TH IB_TH IPTAT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 5 uA, two fingers as one draw since its mismatch enters no row
+XMN_INT0 IB_INT IPTAT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 5 uA in two unit fingers, each its own instance and mismatch draw
+XMN_INT1 IB_INT IPTAT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ second finger
+XMN_CMP0 IB_CMP IPTAT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 5 uA in two unit fingers, each its own instance and mismatch draw
+XMN_CMP1 IB_CMP IPTAT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ second finger
+XMN_TH0 IB_TH IPTAT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 5 uA in two unit fingers, each its own instance and mismatch draw
+XMN_TH1 IB_TH IPTAT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ second finger
 
 * Icom reference and cascode bias sinks
-XMN_REF pgate IPTAT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 uA of the Icom reference, one draw, it moves both arms alike
+XMN_REF0 pgate IPTAT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 uA of the Icom reference in four unit fingers, each its own mismatch draw
+XMN_REF1 pgate IPTAT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ finger of the Icom reference
+XMN_REF2 pgate IPTAT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ finger of the Icom reference
+XMN_REF3 pgate IPTAT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ finger of the Icom reference
 XMN_CASC0 pcasc IPTAT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ fifth finger, 2.5 uA through the cascode level shift
 
 * Icom cascode bias
@@ -76,7 +82,8 @@ XMP_N_CASC INN pcasc armn_d VDD sky130_fd_pr__pfet_01v8_lvt W=400 L=1 ad=116 as=
 
 * DAC reference. Two master fingers drive a short, wide copy of the cell stack, so the
 * 60 pF gate line settles in a few microseconds. Its shorter L only sets full scale.
-XMN_DAC dgate IPTAT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 5 uA, one draw, it sets full scale only
+XMN_DAC0 dgate IPTAT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 5 uA in two unit fingers, each its own draw; it sets the DAC's full scale
+XMN_DAC1 dgate IPTAT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ second finger
 XMP_DREF0 dref_s1 dgate VDD VDD sky130_fd_pr__pfet_01v8 W=55.5 L=5 ad=16.095 as=16.095 pd=111.58 ps=111.58 $ 57 cells of current at a quarter of the length, W set for 2.8 % full scale
 XMP_DREF1 dref_s2 dgate dref_s1 VDD sky130_fd_pr__pfet_01v8 W=55.5 L=5 ad=16.095 as=16.095 pd=111.58 ps=111.58 $ second of the stack
 XMP_DREF2 dgate dgate dref_s2 VDD sky130_fd_pr__pfet_01v8 W=55.5 L=5 ad=16.095 as=16.095 pd=111.58 ps=111.58 $ third of the stack

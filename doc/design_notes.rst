@@ -639,3 +639,9 @@ CI's time over the limit
    The logic's supply run stays as it is: at ngspice's default chgtol it ran 35 % faster but read
    9.34 against 9.97 uA, a change of 6 % from the time-step control alone, so the tighter
    setting is kept.
+
+Bias mirror outputs written with m=
+   Five sinks of the bias block (IB_INT, IB_CMP, IB_TH, the Icom reference and the DAC
+   reference) were written as one instance with m=2 or m=4, so their fingers shared one
+   mismatch draw; the DAC reference's draw sets the DAC's full scale, which the balance rows
+   read over mismatch. Each finger is now its own instance. The nominal circuit is the same.
