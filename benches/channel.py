@@ -23,6 +23,7 @@ WINDOW = 12.5e-6
 STEP = 50e-9  # largest time step; the step bench runs it against half of it
 SEQUENCER = ROOT / "build/sequencer_cosim"
 LOGIC = ROOT / "build/logic_cosim"
+COSIM_MISMATCH = "mismatched XSPICE/co-simulator"
 COUNTER_END = 0.4e-6  # the counter's window closes this long after the sources' CLAMP would
 REACH_BOUND_PCT = 5.0  # the DAC's reach is searched within +-5 % of arm imbalance
 REACH_STEPS = 9  # bisection to 5 % / 2**9, 0.01 %
@@ -58,6 +59,25 @@ def kit_cell(name):
     return match.group(0)
 
 
+def cosim_program(folder, program):
+    """Copies a compiled co-simulation into the run folder and returns the name that a deck run
+    there gives d_cosim. The Icarus shim cuts the program's path at its first dot, so a path
+    through a folder such as mktemp's /tmp/tmp.XXXX loaded nothing and left the logic without
+    ports; a bare name in the run folder has no dot."""
+    if not program.exists():
+        raise SystemExit(f"channel bench: {program} missing, run make rtl first")
+    if "." in program.name:
+        raise SystemExit(f"channel bench: co-simulation {program.name} has a dot in its name")
+    (pathlib.Path(folder) / program.name).write_bytes(program.read_bytes())
+    return program.name
+
+
+def check_cosim(log, name):
+    """A co-simulation that found no ports runs with its logic unconnected: a run that fails."""
+    if COSIM_MISMATCH in log:
+        raise SystemExit(f"channel bench: the co-simulated logic of {name} has no ports ({COSIM_MISMATCH} counts)")
+
+
 class Deck:
     """One bench circuit and the ngspice runs made on it.
 
@@ -84,9 +104,7 @@ class Deck:
 
     def circuit(self, supply_ramp, windows, counter):
         vdd = self.vdd
-        logic = LOGIC if counter else SEQUENCER
-        if not logic.exists():
-            raise SystemExit(f"channel bench: {logic} missing, run make rtl first")
+        program = cosim_program(self.folder, LOGIC if counter else SEQUENCER)
         phases = " ".join(PHASES)
         digital = " ".join(f"d_{name}" for name in PHASES)
         sources = " ".join(f"{name}_src" for name in PHASES)
@@ -97,7 +115,7 @@ class Deck:
             control = "* from the counter"
             logic_lines = f"""* sequencer and counter, co-simulated with their own 10 MHz clock
 * An unknown phase reaches the buffers as low, so the switches stay open before the first clock.
-.model logic d_cosim simulation="ivlng" sim_args=["{LOGIC}"]
+.model logic d_cosim simulation="ivlng" sim_args=["{program}"]
 .model to_digital adc_bridge(in_low={vdd / 2} in_high={vdd / 2})
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=1n t_fall=1n)
 cup up 0 5f $ wire-load estimate with the synchroniser's input
@@ -110,7 +128,7 @@ alogic_out [{digital} d_ev_up d_ev_dn d_rst d_clamp] [{sources} ev_up ev_dn rst_
 vclamp clamp_src 0 dc {vdd} pwl({clamp})"""
             logic_lines = f"""* sequencer, co-simulated with its own 10 MHz clock, cleared by RST
 * An unknown phase reaches the buffers as low, so the switches stay open before the first clock.
-.model sequencer d_cosim simulation="ivlng" sim_args=["{SEQUENCER}"]
+.model sequencer d_cosim simulation="ivlng" sim_args=["{program}"]
 .model to_digital adc_bridge(in_low={vdd / 2} in_high={vdd / 2})
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=1n t_fall=1n)
 cup up 0 5f $ wire-load estimate with the synchroniser's input
@@ -170,6 +188,7 @@ xdut vdd 0 iptat inp inn trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 r
         (self.folder / f"{name}.log").write_text(log)
         if result.returncode != 0:
             raise SystemExit(f"channel bench: ngspice exited {result.returncode}, see {self.folder / name}.log")
+        check_cosim(log, name)
         # Icarus cannot step back when ngspice rejects a time point, so its shim reports a time
         # reversal and holds the logic until ngspice catches up. An input edge then reaches the
         # sequencer a few ns late, which at most moves one decision by a clock.

@@ -11,7 +11,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from channel import SPICEINIT, kit_cell  # noqa: E402
+from channel import SEQUENCER, SPICEINIT, check_cosim, cosim_program, kit_cell  # noqa: E402
 from warbl import measure  # noqa: E402
 
 # Current levels of the deck: start and end of each in s, and the sign of its packets
@@ -24,12 +24,10 @@ FEWEST_PACKETS = 20
 
 def simulate(folder):
     """Runs the deck in the bench's folder; returns the ngspice log."""
-    sequencer = ROOT / "build/sequencer_cosim"
-    if not sequencer.exists():
-        raise SystemExit(f"packet_charge: {sequencer} missing, run make rtl first")
+    program = cosim_program(folder, SEQUENCER)
     deck = (ROOT / "benches/packet_charge.sp").read_text()
     deck = deck.replace("$HEADER", os.environ["SIGNOFF_HEADER"]).replace("$NETLIST", os.environ["SIGNOFF_NETLIST"])
-    deck = deck.replace("$ROOT", str(ROOT))
+    deck = deck.replace("$SEQUENCER", program)
     (folder / "packet_charge.sp").write_text(deck)
     (folder / "buffer.spice").write_text(kit_cell("sky130_fd_sc_hd__buf_2") + "\n")
     # the channel benches' options: one thread, and XSPICE's trtol left at ngspice's 7
@@ -39,6 +37,7 @@ def simulate(folder):
     (folder / "packet_charge.log").write_text(log)
     if result.returncode != 0:
         raise SystemExit(f"packet_charge: ngspice exited {result.returncode}")
+    check_cosim(log, "packet_charge")
 
     # Icarus cannot step back when ngspice rejects a time point; its shim reports that and waits.
     for line in log.splitlines():

@@ -27,7 +27,7 @@ xcmp vdd 0 ib_cmp cds vth_hi vth_lo up dn comparator
 xth vdd 0 ib_th vref vth_hi vth_lo vpre threshold
 
 * sequencer, co-simulated with its own 10 MHz clock, cleared by RST
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer_cosim"]
+.model sequencer d_cosim simulation="ivlng" sim_args=["$SEQUENCER"]
 .model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2})
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=1n t_fall=1n)
 cup up 0 5f $ wire-load estimate with the synchroniser's input
