@@ -73,7 +73,8 @@ def cosim_program(folder, program):
 
 
 def check_cosim(log, name):
-    """A co-simulation that found no ports runs with its logic unconnected: a run that fails."""
+    """A co-simulation that found no ports runs with its logic unconnected: a run that fails.
+    Only for a process whose one analysis is a transient, where the logic must act."""
     if COSIM_MISMATCH in log:
         raise SystemExit(f"channel bench: the co-simulated logic of {name} has no ports ({COSIM_MISMATCH} counts)")
 
@@ -188,7 +189,10 @@ xdut vdd 0 iptat inp inn trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 r
         (self.folder / f"{name}.log").write_text(log)
         if result.returncode != 0:
             raise SystemExit(f"channel bench: ngspice exited {result.returncode}, see {self.folder / name}.log")
-        check_cosim(log, name)
+        # The logic acts in the first analysis of a process only, and later operating points of a
+        # trim search report its ports as missing; a transient is the process's one analysis.
+        if re.search(r"^tran ", control, re.M):
+            check_cosim(log, name)
         # Icarus cannot step back when ngspice rejects a time point, so its shim reports a time
         # reversal and holds the logic until ngspice catches up. An input edge then reaches the
         # sequencer a few ns late, which at most moves one decision by a clock.
