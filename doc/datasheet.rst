@@ -248,13 +248,13 @@ bench; ``doc/linearity.rst`` has the model's whole curve from ``make linearity``
    * - Linearity ratio, span at +-0.1 % over span at +-0.025 %
      - 3.9973
      - 3.9973
-     - 4.0007
+     - 4.0022
      -
      - extracted core, ``conversion``
    * - Up gain over down gain, less 1
      -
-     - 0.014
-     - 0.109
+     - 0.012
+     - 0.107
      - %
      - extracted core, ``conversion`` (comparator edges)
    * - Up packet charge, mean over 0.7 to 6 us intervals
@@ -312,15 +312,15 @@ bench; ``doc/linearity.rst`` has the model's whole curve from ``make linearity``
      - uVrms
      - extracted core, ``noise_front`` (.noise; run outside CI at each corner)
    * - Balancing range, worst of 10 samples
-     - 2.50
-     - 2.54
+     - 2.51
+     - 2.57
      -
      - % dR/R
      - extracted core, ``balance``
    * - Residual at the best code, worst of 10 samples
      -
-     - 31.2
-     - 31.2
+     - 28.9
+     - 34.8
      - counts per 1 ms
      - extracted core, ``balance``
    * - Residual at -40 and 85 C after one trim at 27 C, 10 samples at tt
@@ -386,7 +386,7 @@ bench; ``doc/linearity.rst`` has the model's whole curve from ``make linearity``
    * - DAC DNL over the balancing codes, worst of 10 samples
      -
      -
-     - 0.264
+     - 0.246
      - LSB
      - schematic, ``bias_dac``
    * - Comparator delay at 10 mV

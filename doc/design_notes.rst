@@ -645,3 +645,12 @@ Bias mirror outputs written with m=
    reference) were written as one instance with m=2 or m=4, so their fingers shared one
    mismatch draw; the DAC reference's draw sets the DAC's full scale, which the balance rows
    read over mismatch. Each finger is now its own instance. The nominal circuit is the same.
+
+The co-simulated logic had no ports in a clone under mktemp
+   On a clean clone in a folder that ``mktemp -d`` made (/tmp/tmp.XXXX), every channel bench and
+   the packet charge deck counted no packet: ngspice warned "mismatched XSPICE/co-simulator
+   input counts: 3/0", because the Icarus shim cuts the program's path at its first dot and
+   loaded nothing. Clones in folders without a dot ran. Each bench now copies the compiled
+   logic into its run folder and names it there without a path, and a transient run whose log
+   carries that warning fails by name. The same tt runs read the same figures as before
+   (sensitivity 5,729.48, packet charge spread 0.2777 %).

@@ -58,7 +58,7 @@ plates are ordered by hand, so that SUM and CDS run beside static nets only.
 
 ## Results
 
-Every row below comes from one whole run of `.ci/run` on a clean clone of commit 08dc9c2
+Every row below comes from one whole run of `.ci/run` on a clean clone of commit 40eeca6
 (`make test`, so `signoff run` on every configuration, on 8 cores); this commit changes only
 documents. In the channel rows the preamplifier and the integrator are extracted from the drawn
 layout and the other blocks are schematics; block rows say which. Mismatch rows give the worst
@@ -68,16 +68,16 @@ preamp_gm_drift is.
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
 | converts_typical, converts: C(+0.1 %) - C(-0.1 %), counts per 1 ms | 900 to 1,500 | 1,145 | 1,002 | 1,324 | `conversion` | channel, counter co-simulated |
-| linearity_ratio | 3.94 to 4.06 | 3.9973 | 4.0007 | 4.0001 | `conversion` | channel |
+| linearity_ratio | 3.94 to 4.06 | 3.9973 | 4.0007 | 4.0022 | `conversion` | channel |
 | sensitivity, counts per % dR/R | 4,500 to 7,500 | 5,729 | 5,007 | 6,623 | `sensitivity` | channel |
-| sign_symmetry: up gain over down gain less 1, % | at most 0.5 | 0.014 | 0.109 | 0.010 | `conversion` | channel |
+| sign_symmetry: up gain over down gain less 1, % | at most 0.5 | 0.012 | 0.107 | 0.012 | `conversion` | channel |
 | clamp_step: CDS - VREF at CLAMP's fall, Vth | at most 0.05 | 0.0044 | 0.0040 | 0.0036 | `conversion` | channel |
 | packet_charge: spread over 0.7 to 6 us intervals, both signs, % | at most 1 | 0.28 | 0.44 | 0.45 | `packet_charge` | integrator extracted, comparator and threshold schematic |
 | input_noise, 10 Hz to 1 kHz, uVrms (.noise estimate) | at most 5 | 2.26 | 2.25 | 2.25 | `noise` | extracted |
-| balance_span, % dR/R, worst of 10 samples | at least 2.2 | 2.54 | 2.65 | 2.50 | `balance` | channel |
-| balance_residual, counts per 1 ms, worst of 10 samples | at most 60 | 31.2 | 30.3 | 30.5 | `balance` | channel |
+| balance_span, % dR/R, worst of 10 samples | at least 2.2 | 2.57 | 2.69 | 2.51 | `balance` | channel |
+| balance_residual, counts per 1 ms, worst of 10 samples | at most 60 | 28.9 | 25.7 | 34.8 | `balance` | channel |
 | ota_cmrr, dB, worst of 30 samples | at least 60 | 96.9 | 86.1 | 84.7 | `ota_cmrr` | extracted |
-| drift, % (drift_stretch: 1.5, printed) | at most 4 | 2.39 | 2.88 | 2.55 | `drift` | channel |
+| drift, % (drift_stretch: 1.5, printed) | at most 4 | 2.39 | 2.88 | 2.58 | `drift` | channel |
 | supply_current, uA: analog 302.0 and logic 9.97 | at most 320 | 312.0 | | | `supply` | channel; logic from its gate netlist |
 | integrator_stability, phase margin, deg | at least 45 | 53.4 | 54.4 | 51.6 | `integrator_loop` | extracted integrator on the extracted preamplifier |
 | startup, us | at most 50 | 25.0 | 25.0 | 12.5 | `startup` | channel |
@@ -86,7 +86,7 @@ preamp_gm_drift is.
 | model_agreement: model against transistors on sensitivity, % | at most 3 | 0.01 | 0.80 | 0.23 | `model` | model and channel |
 | inl_stretch: integral nonlinearity over +-0.1 %, % of full scale (printed) | at most 0.3 | 0.066 | 0.050 | 0.076 | `model` | model |
 | integrator_sum_error: SUM - VREF integrating 0.1 %, mV, worst of 10 samples | at most 0.15 | 0.079 | 0.064 | 0.113 | `integrator_sum` | extracted |
-| dac_dnl over the balance codes, LSB, worst of 10 samples | at most 0.3 | 0.264 |  |  | `bias_dac` | schematic |
+| dac_dnl over the balance codes, LSB, worst of 10 samples | at most 0.3 | 0.246 |  |  | `bias_dac` | schematic |
 | preamp_offset, uA | at most 0.1 | 0.012 | 0.029 | 0.058 | `preamp_op` | extracted |
 | preamp_pair_vsd, mV | at least 150 | 325 | 380 | 270 | `preamp_op` | extracted |
 | preamp_pair_gm_id, /V | at least 17 at tt | 17.74 |  |  | `preamp_devices` | extracted, devices found by their terminals |
@@ -108,7 +108,7 @@ layout fault (a packet switch drawn onto a stray net) fails LVS as it must.
 
 An up and a down packet carry the same charge: 440.5 and 440.4 fC at tt,
 378.9 and 379.5 fC at ss_cold and 469.4 and 469.0 fC at ff_hot (`packet_charge`, mean of each
-sign's four levels), and the conversion bench's gains for the two signs are 5,723 and 5,724,
+sign's four levels), and the conversion bench's gains for the two signs are 5,724 and 5,724,
 5,002 and 5,008, and 6,621 and 6,622 counts per %. The transfer no longer bends at zero: the
 model's nonlinearity over +-0.1 % is under 0.1 % of full scale (`doc/linearity.rst`).
 
@@ -124,12 +124,15 @@ share of Icom moves with temperature, so the host searches the code again at its
 
 ### Simulation time
 
-A 100 us channel transient with the logic co-simulated took 89.0 s at tt, 73.9 s at ss_cold and
-86.2 s at ff_hot on one thread, inside the whole CI run with eight simulations at once
+A 100 us channel transient with the logic co-simulated took 67.9 s at tt, 69.9 s at ss_cold and
+91.2 s at ff_hot on one thread, inside the whole CI run with eight simulations at once
 (conversion bench, +0.1 % run, `tran_s_p100` in its log).
 
-The whole of `.ci/run` on a clean clone took 1586 s on 8 cores, and everything it ran used
-148 CPU-minutes (144.7 user and 3.2 system). The same machine ran the same work up to
+The whole of `.ci/run` on a clean clone took 1830 s on 8 cores, and everything it ran used
+171 CPU-minutes (167.7 user and 3.7 system): over the 30 minutes and 160 CPU-minutes that CI aims
+at, by 30 s and 11 CPU-minutes. The run of commit 08dc9c2, the same benches on the same circuits
+but for the bias block's fingers and the co-simulation's copy, took 1,586 s and 147.9 CPU-minutes
+at another hour. The same machine ran the same work up to
 a third slower at some hours than at others (a packet charge run alone took 122 s at one hour
 and 164 s at another), so these figures carry that much spread. The OpenROAD flow of the logic
 takes about 2 minutes on 2 cores of that.
