@@ -59,8 +59,8 @@ plates are ordered by hand, so that SUM and CDS run beside static nets only.
 ## Results
 
 Every row below comes from one whole run of `.ci/run` on a clean clone of commit 40eeca6
-(`make test`, so `signoff run` on every configuration, on 8 cores); this commit changes only
-documents. In the channel rows the preamplifier and the integrator are extracted from the drawn
+(`make test`, so `signoff run` on every configuration, on 8 cores); the commits after it change only
+documents and signoff/pending. In the channel rows the preamplifier and the integrator are extracted from the drawn
 layout and the other blocks are schematics; block rows say which. Mismatch rows give the worst
 sample. Rows that are not met are listed, with their reasons, in `signoff/pending`: only
 preamp_gm_drift is.
