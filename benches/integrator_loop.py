@@ -8,7 +8,8 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-FIGURES = ["pm_deg", "dip_deg"] + [f"{kind}_{state}_{unit}" for state in ("int_x", "int_y", "int_z", "break", "reset")
+STATES = ("int_x", "int_y", "int_z", "int_x_down", "int_y_down", "int_z_down", "break", "reset")
+FIGURES = ["pm_deg", "dip_deg"] + [f"{kind}_{state}_{unit}" for state in STATES
                                    for kind, unit in (("pm", "deg"), ("fc", "mhz"), ("dip", "deg"))]
 
 

@@ -3,15 +3,10 @@ warbl integrator loop gain in each switch state, with the preamplifier and compa
 .include $NETLIST
 vdd vdd 0 {vdd}
 
-* references at this corner's level: the threshold generator on a supply of its own, copied
-* without its noise or load
+* threshold generator on the channel's supply, its outputs wired to the integrator and the
+* comparator as in the channel
 bibth ibth 0 I = 5u*(temper+273.15)/300.15
-vdd_ref vdd_ref 0 {vdd}
-xref vdd_ref 0 ibth vref_gen vth_hi_gen vth_lo_gen vpre_gen threshold
-evref vref 0 vref_gen 0 1
-evpre vpre 0 vpre_gen 0 1
-evth_hi vth_hi 0 vth_hi_gen 0 1
-evth_lo vth_lo 0 vth_lo_gen 0 1
+xth vdd 0 ibth vref vth_hi vth_lo vpre threshold
 
 * preamplifier at its operating point, arms at their PTAT level
 bib ib 0 I = 10u*(temper+273.15)/300.15
@@ -58,16 +53,16 @@ rcds cds vref 1t
 .control
 
 * Phase levels of each state, in the order rst clamp, then bs br tp tr of X, Y and Z:
-* X, Y or Z on SUM after an up make with the other two full and empty, the break with X and Z
-* open and Y full, and the auto-zero in reset.
+* X, Y or Z on SUM after an up make (T at VPRE) and after a down make (T at VREF), with the
+* other two full and empty, the break with X and Z open and Y full, and the auto-zero in reset.
 setplot const
 let supply = @vdd[dc]
-compose levels values 0 0 1 0 1 0 0 1 1 0 0 1 0 1 0 0 0 1 1 0 1 0 1 0 0 1 0 1 0 0 0 1 1 0 0 1 0 1 1 0 1 0 0 0 0 0 0 0 0 1 1 0 0 0 0 0 1 1 1 0 0 1 0 1 1 0 0 1 0 1
+compose levels values 0 0 1 0 1 0 0 1 1 0 0 1 0 1 0 0 0 1 1 0 1 0 1 0 0 1 0 1 0 0 0 1 1 0 0 1 0 1 1 0 1 0 0 0 1 0 0 1 0 1 1 0 0 1 0 1 0 0 0 1 1 0 1 0 0 1 0 1 0 1 0 0 0 1 1 0 0 1 0 1 1 0 0 1 0 0 0 0 0 0 0 1 1 0 0 0 0 0 1 1 1 0 0 1 0 1 1 0 0 1 0 1
 set state_index = 0
 set worst_pm = 360
 set worst_dip = 360
 
-foreach state int_x int_y int_z break reset
+foreach state int_x int_y int_z int_x_down int_y_down int_z_down break reset
   set phase_index = 0
   foreach source vrst vclamp vbs_x vbr_x vtp_x vtr_x vbs_y vbr_y vtp_y vtr_y vbs_z vbr_z vtp_z vtr_z
     let level = const.levels[$state_index * 14 + $phase_index] * const.supply
@@ -77,7 +72,7 @@ foreach state int_x int_y int_z break reset
   end
 
   * the servo has nothing to hold in reset, where SUM is switched to VREF
-  if $state_index eq 4
+  if $state_index eq 7
     alter @gs2[gain] = 0
   end
 
@@ -95,11 +90,13 @@ foreach state int_x int_y int_z break reset
   let tv = {$voltage_plot}.tv
   let t = (tv * ti - 1) / (tv + ti + 2)
 
-  * margin at the last crossover, and the lowest margin below it
+  * Margin at the last crossover, taken into -180 to 180 degrees because the continuous phase
+  * can end a turn away from its start, and the lowest margin below the crossover.
   let mag = abs(t)
   let margin = 180 + cph(t) * 180 / pi
   meas ac fc when mag=1 fall=last
   meas ac pm find margin at=fc
+  let pm = pm - 360 * floor((pm + 180) / 360)
   meas ac dip min margin from=100 to=fc
   let fc_mhz = fc / 1e6
   echo "pm_{$state}_deg = $&pm"
