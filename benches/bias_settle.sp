@@ -34,7 +34,7 @@ VIB_CMP ib_cmp_in ib_cmp 0
 VIB_TH ib_th_in ib_th 0
 XPRE vdd 0 inp inn ib_ota_in vref preamp
 XCMP vdd 0 ib_cmp_in vref vth_hi vth_lo up dn comparator
-XTH vdd 0 ib_th_in vref vth_hi vth_lo vpre threshold
+XTH vdd 0 ib_th_in vref vref_amp vth_hi vth_lo vpre threshold
 * integrator_amp stands in for the integrator's bias input until the three-capacitor integrator lands
 XAMP vdd 0 ib_int_in vref vref amp_out integrator_amp
 CLOTA ib_ota 0 200f $ wire-load estimate

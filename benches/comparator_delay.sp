@@ -6,7 +6,7 @@ bib ib 0 I = 5u*(temper+273.15)/300.15
 * copied without its noise or load
 bibth ibth 0 I = 5u*(temper+273.15)/300.15
 vdd_ref vdd_ref 0 {vdd}
-xref vdd_ref 0 ibth vref_gen vth_hi_gen vth_lo_gen vpre_gen threshold
+xref vdd_ref 0 ibth vref_gen vref_amp_gen vth_hi_gen vth_lo_gen vpre_gen threshold
 evhi hi_s 0 vth_hi_gen 0 1
 evlo lo_s 0 vth_lo_gen 0 1
 evref vref 0 vref_gen 0 1

@@ -21,7 +21,7 @@ vclamp clamp_s 0 pwl(0 {vdd} 2.2u {vdd} 2.202u 0)
 rclamp clamp_s clamp 100
 
 xpre vdd 0 inp inn ib iout preamp
-xint vdd 0 ibi iout vref vpre rst clamp high low low high low high high low low high low high out cds integrator
+xint vdd 0 ibi iout vref vref vpre rst clamp high low low high low high high low low high low high out cds integrator
 ccmp cds 0 30f
 
 .control

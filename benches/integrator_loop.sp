@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 * threshold generator on the channel's supply, its outputs wired to the integrator and the
 * comparator as in the channel
 bibth ibth 0 I = 5u*(temper+273.15)/300.15
-xth vdd 0 ibth vref vth_hi vth_lo vpre threshold
+xth vdd 0 ibth vref vref_amp vth_hi vth_lo vpre threshold
 
 * preamplifier at its operating point, arms at their PTAT level
 bib ib 0 I = 10u*(temper+273.15)/300.15
@@ -18,7 +18,7 @@ xpre vdd 0 inp inn ib iout preamp
 * integrator and the comparator on its CDS node
 bibi ibi 0 I = 5u*(temper+273.15)/300.15
 bibc ibc 0 I = 5u*(temper+273.15)/300.15
-xint vdd 0 ibi iout vref vpre rst clamp bs_x br_x tp_x tr_x bs_y br_y tp_y tr_y bs_z br_z tp_z tr_z out cds integrator
+xint vdd 0 ibi iout vref vref_amp vpre rst clamp bs_x br_x tp_x tr_x bs_y br_y tp_y tr_y bs_z br_z tp_z tr_z out cds integrator
 xcmp vdd 0 ibc cds vth_hi vth_lo up dn comparator
 
 * switch phases, set for each state below

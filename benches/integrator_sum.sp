@@ -5,8 +5,9 @@ bib ib 0 I = 5u*(temper+273.15)/300.15
 * without its noise or load
 bibth ibth 0 I = 5u*(temper+273.15)/300.15
 vdd_ref vdd_ref 0 {vdd}
-xref vdd_ref 0 ibth vref_gen vth_hi_gen vth_lo_gen vpre_gen threshold
+xref vdd_ref 0 ibth vref_gen vref_amp_gen vth_hi_gen vth_lo_gen vpre_gen threshold
 evref vref 0 vref_gen 0 1
+evref_amp vref_amp 0 vref_amp_gen 0 1
 evpre vpre 0 vpre_gen 0 1
 vlow low 0 0
 vhigh high 0 {vdd}
@@ -28,7 +29,7 @@ xbrst rst_s 0 0 vdd vdd rst sky130_fd_sc_hd__buf_2
 xbclamp clamp_s 0 0 vdd vdd clamp sky130_fd_sc_hd__buf_2
 
 * reset roles: X on SUM with T at VREF, Y full, Z empty
-xint vdd 0 ib iout vref vpre rst clamp high low low high low high high low low high low high out cds integrator
+xint vdd 0 ib iout vref vref_amp vpre rst clamp high low low high low high high low low high low high out cds integrator
 ccmp cds 0 30f
 
 .control

@@ -6,8 +6,9 @@ bibi ibi 0 I = 5u*(temper+273.15)/300.15
 * without its noise or load
 bibth ibth 0 I = 5u*(temper+273.15)/300.15
 vdd_ref vdd_ref 0 {vdd}
-xref vdd_ref 0 ibth vref_gen vth_hi_gen vth_lo_gen vpre_gen threshold
+xref vdd_ref 0 ibth vref_gen vref_amp_gen vth_hi_gen vth_lo_gen vpre_gen threshold
 evref vref 0 vref_gen 0 1
+evref_amp vref_amp 0 vref_amp_gen 0 1
 evpre vpre 0 vpre_gen 0 1
 bcm cm 0 V = 0.51*(temper+273.15)/300.15
 vin inp_s cm dc 0 ac 1
@@ -17,7 +18,7 @@ vlow low 0 0
 vhigh high 0 {vdd}
 xpre vdd 0 inp inn ib iout preamp
 * integrating with X on SUM after an up make, Y full and Z empty
-xint vdd 0 ibi iout vref vpre low low high low high low low high high low low high low high out cds integrator
+xint vdd 0 ibi iout vref vref_amp vpre low low high low high low low high high low low high low high out cds integrator
 ccmp cds 0 30f
 
 * Operating point only. A noiseless 1 Gohm from AZ to OUT stands in for the auto-zero, and a

@@ -4,8 +4,9 @@ vdd vdd 0 {vdd}
 * without its noise or load
 bibth ibth 0 I = 5u*(temper+273.15)/300.15
 vdd_ref vdd_ref 0 {vdd}
-xref vdd_ref 0 ibth vref_gen vth_hi_gen vth_lo_gen vpre_gen threshold
+xref vdd_ref 0 ibth vref_gen vref_amp_gen vth_hi_gen vth_lo_gen vpre_gen threshold
 evref vref 0 vref_gen 0 1
+evref_amp vref_amp 0 vref_amp_gen 0 1
 evpre vpre 0 vpre_gen 0 1
 vlow low 0 0
 vhigh high 0 {vdd}
@@ -32,7 +33,7 @@ vin_f arm_s 0 dc 0 ac 1
 rsensor inp_f arm_s 5.1k
 rdummy inn_f 0 5k
 xpre_f vdd 0 inp_f inn_f ib_ota_f iout_f preamp
-xint_f vdd 0 ib_int_f iout_f vref vpre low low high low high low low high high low low high low high out_f cds_f integrator
+xint_f vdd 0 ib_int_f iout_f vref vref_amp vpre low low high low high low low high high low low high low high out_f cds_f integrator
 ccmp_f cds_f 0 30f
 gaz_f xint_f.az out_f xint_f.az out_f 1n
 gs1_f 0 servo_f vref xint_f.sum 1u

@@ -22,9 +22,9 @@ bin src 0 I = (temper+273.15)/300.15 * pwl(time, 0, 0.61u, 35.2u, 0.61u, 35.3u, 
 rsrc src 0 100meg
 vmeter iout src 0
 
-xint vdd 0 ib_int iout vref vpre rst clamp bs_x br_x tp_x tr_x bs_y br_y tp_y tr_y bs_z br_z tp_z tr_z out cds integrator
+xint vdd 0 ib_int iout vref vref_amp vpre rst clamp bs_x br_x tp_x tr_x bs_y br_y tp_y tr_y bs_z br_z tp_z tr_z out cds integrator
 xcmp vdd 0 ib_cmp cds vth_hi vth_lo up dn comparator
-xth vdd 0 ib_th vref vth_hi vth_lo vpre threshold
+xth vdd 0 ib_th vref vref_amp vth_hi vth_lo vpre threshold
 
 * sequencer, co-simulated with its own 10 MHz clock, cleared by RST
 .model sequencer d_cosim simulation="ivlng" sim_args=["$SEQUENCER"]

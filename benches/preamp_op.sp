@@ -8,7 +8,7 @@ rn cm inn 5k
 * without its noise or load
 bibth ibth 0 I = 5u*(temper+273.15)/300.15
 vdd_ref vdd_ref 0 {vdd}
-xref vdd_ref 0 ibth vref_gen vth_hi_gen vth_lo_gen vpre_gen threshold
+xref vdd_ref 0 ibth vref_gen vref_amp_gen vth_hi_gen vth_lo_gen vpre_gen threshold
 * the output held at VREF, where SUM sits
 evout iout_m 0 vref_gen 0 1
 vmeter iout iout_m 0

@@ -3,13 +3,19 @@
 VDD vdd 0 {vdd}
 BIB ib 0 I = 5u*(temper+273.15)/300.15
 
-X1 vdd 0 ib vref vth_hi vth_lo vpre threshold
+X1 vdd 0 ib vref vref_amp vth_hi vth_lo vpre threshold
 
 * packet switch, the integrator's transmission gate
 .subckt bench_tg a b en enb vdd vss
 XMN a en b vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP a enb b vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends bench_tg
+
+* T switch, the integrator's wide transmission gate
+.subckt bench_tg_wide a b en enb vdd vss
+XMN a en b vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP a enb b vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends bench_tg_wide
 
 * ammeters between the generator and the packet switches
 VM_PRE vpre pre_load 0
@@ -73,16 +79,16 @@ XB_BR_Z br_z_in 0 0 vdd vdd br_z sky130_fd_sc_hd__buf_1
 XI_BR_Z br_z_in 0 0 vdd vdd br_z_b sky130_fd_sc_hd__inv_1
 XB_BS_Z bs_z_in 0 0 vdd vdd bs_z sky130_fd_sc_hd__buf_1
 XI_BS_Z bs_z_in 0 0 vdd vdd bs_z_b sky130_fd_sc_hd__inv_1
-XS_TP_X tx pre_load tp_x tp_x_b vdd 0 bench_tg
-XS_TR_X tx ref_load tr_x tr_x_b vdd 0 bench_tg
+XS_TP_X tx pre_load tp_x tp_x_b vdd 0 bench_tg_wide
+XS_TR_X tx ref_load tr_x tr_x_b vdd 0 bench_tg_wide
 XS_BR_X bx ref_load br_x br_x_b vdd 0 bench_tg
 XS_BS_X bx sum bs_x bs_x_b vdd 0 bench_tg
-XS_TP_Y ty pre_load tp_y tp_y_b vdd 0 bench_tg
-XS_TR_Y ty ref_load tr_y tr_y_b vdd 0 bench_tg
+XS_TP_Y ty pre_load tp_y tp_y_b vdd 0 bench_tg_wide
+XS_TR_Y ty ref_load tr_y tr_y_b vdd 0 bench_tg_wide
 XS_BR_Y by ref_load br_y br_y_b vdd 0 bench_tg
 XS_BS_Y by sum bs_y bs_y_b vdd 0 bench_tg
-XS_TP_Z tz pre_load tp_z tp_z_b vdd 0 bench_tg
-XS_TR_Z tz ref_load tr_z tr_z_b vdd 0 bench_tg
+XS_TP_Z tz pre_load tp_z tp_z_b vdd 0 bench_tg_wide
+XS_TR_Z tz ref_load tr_z tr_z_b vdd 0 bench_tg_wide
 XS_BR_Z bz ref_load br_z br_z_b vdd 0 bench_tg
 XS_BS_Z bz sum bs_z bs_z_b vdd 0 bench_tg
 
@@ -98,7 +104,7 @@ BDUMP vref 0 I = v(dump)*8u*(temper+273.15)/300.15
 .control
 set num_threads=1
 option klu
-save vdd ib vref vth_hi vth_lo vpre i(VDD) i(VM_PRE) i(VM_REF) x1.chain_lo x1.gate_hi
+save vdd ib vref vref_amp vth_hi vth_lo vpre i(VDD) i(VM_PRE) i(VM_REF) x1.chain_lo x1.gate_hi
 tran 1n 9.5u 0 2n
 let pre_gap = v(vpre) - v(vth_hi)
 let packet_gap = v(vpre) - v(vref)
@@ -181,6 +187,8 @@ echo "vth_hi_mv = $&vth_hi_mv"
 echo "vth_lo_mv = $&vth_lo_mv"
 echo "vpre_vref_mv = $&vpre_vref_mv"
 echo "vpre_vth_hi_mv = $&vpre_vth_hi_mv"
+let vref_amp_mv = (v(vref_amp) - v(vref))*1e3
+echo "vref_amp_mv = $&vref_amp_mv"
 echo "vref_v = $&v(vref)"
 echo "ib_v = $&v(ib)"
 echo "chain_lo_v = $&v(x1.chain_lo)"

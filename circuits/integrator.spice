@@ -17,15 +17,23 @@ XMN A EN B VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps
 XMP A ENB B VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, minimum L, twice W against mobility
 .ends integrator_tg
 
+* T switches twice as wide as the B switches, for the packet's speed at ss_cold. Their charge
+* goes into VPRE or VREF, never into SUM.
+.subckt integrator_tg_wide A B EN ENB VDD VSS
+XMN A EN B VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt for a low Ron near 0.9 V at 1.62 V
+XMP A ENB B VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the NMOS against mobility
+.ends integrator_tg_wide
+
 .subckt integrator_tg_small A B EN ENB VDD VSS
 XMN A EN B VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ small for its charge, Caz settles in tens of ns
 XMP A ENB B VDD sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ conducts at ss_cold, where the NMOS barely does
 .ends integrator_tg_small
 
-.subckt integrator VDD VSS IB IOUT VREF VPRE RST CLAMP BS_X BR_X TP_X TR_X BS_Y BR_Y TP_Y TR_Y BS_Z BR_Z TP_Z TR_Z OUT CDS
+.subckt integrator VDD VSS IB IOUT VREF VREF_AMP VPRE RST CLAMP BS_X BR_X TP_X TR_X BS_Y BR_Y TP_Y TR_Y BS_Z BR_Z TP_Z TR_Z OUT CDS
 
-* amplifier, offset stored on Caz in series with its inverting input
-XAMP VDD VSS IB VREF AZ OUT integrator_amp
+* Amplifier, offset stored on Caz in series with its inverting input. Its positive input is on
+* VREF_AMP, which carries no current, so SUM's swing near the crossover cannot reach it.
+XAMP VDD VSS IB VREF_AMP AZ OUT integrator_amp
 
 * switch drivers
 XD_RST RST RST_B VDD VSS integrator_inv
@@ -59,12 +67,13 @@ XCINT2 SUM OUT sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5 $ Cint unit
 XCINT3 SUM OUT sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5 $ Cint unit
 XCINT4 SUM OUT sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5 $ Cint unit
 
-* SUM's own capacitor to VREF holds the loop's crossover within a factor of two between the
-* break, the integrating states and the reset. SUM follows VREF, so it carries no charge.
-XCSUM1 SUM VREF sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5 $ four units, 4.1 pF
-XCSUM2 SUM VREF sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5 $ SUM unit
-XCSUM3 SUM VREF sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5 $ SUM unit
-XCSUM4 SUM VREF sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5 $ SUM unit
+* SUM's own capacitor holds the loop's crossover within a factor of two between the break, the
+* integrating states and the reset. SUM holds still while integrating, so it carries no charge.
+* It goes to VSS, not VREF, so VREF's step at a make puts no charge into SUM.
+XCSUM1 SUM VSS sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5 $ four units, 4.1 pF
+XCSUM2 SUM VSS sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5 $ SUM unit
+XCSUM3 SUM VSS sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5 $ SUM unit
+XCSUM4 SUM VSS sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5 $ SUM unit
 
 * reset and auto-zero
 * Both switches open on the same edge of RST. Opening AZ first would leave the amplifier
@@ -89,8 +98,8 @@ XCX3 XB XT sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5 $ CqX unit
 XCX4 XB XT sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5 $ CqX unit
 XS_XBS XB SUM BS_X BS_X_B VDD VSS integrator_tg
 XS_XBR XB VREF BR_X BR_X_B VDD VSS integrator_tg
-XS_XTP XT VPRE TP_X_D TP_X_B VDD VSS integrator_tg
-XS_XTR XT VREF TR_X_D TR_X_B VDD VSS integrator_tg
+XS_XTP XT VPRE TP_X_D TP_X_B VDD VSS integrator_tg_wide
+XS_XTR XT VREF TR_X_D TR_X_B VDD VSS integrator_tg_wide
 
 * packet capacitor Y, plate B to SUM or VREF, plate T to VPRE or VREF
 XCY1 YB YT sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5 $ same unit and count as Cint, so a packet moves OUT by Vth
@@ -99,8 +108,8 @@ XCY3 YB YT sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5 $ CqY unit
 XCY4 YB YT sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5 $ CqY unit
 XS_YBS YB SUM BS_Y BS_Y_B VDD VSS integrator_tg
 XS_YBR YB VREF BR_Y BR_Y_B VDD VSS integrator_tg
-XS_YTP YT VPRE TP_Y_D TP_Y_B VDD VSS integrator_tg
-XS_YTR YT VREF TR_Y_D TR_Y_B VDD VSS integrator_tg
+XS_YTP YT VPRE TP_Y_D TP_Y_B VDD VSS integrator_tg_wide
+XS_YTR YT VREF TR_Y_D TR_Y_B VDD VSS integrator_tg_wide
 
 * packet capacitor Z, plate B to SUM or VREF, plate T to VPRE or VREF
 XCZ1 ZB ZT sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5 $ same unit and count as Cint, so a packet moves OUT by Vth
@@ -109,7 +118,7 @@ XCZ3 ZB ZT sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5 $ CqZ unit
 XCZ4 ZB ZT sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5 $ CqZ unit
 XS_ZBS ZB SUM BS_Z BS_Z_B VDD VSS integrator_tg
 XS_ZBR ZB VREF BR_Z BR_Z_B VDD VSS integrator_tg
-XS_ZTP ZT VPRE TP_Z_D TP_Z_B VDD VSS integrator_tg
-XS_ZTR ZT VREF TR_Z_D TR_Z_B VDD VSS integrator_tg
+XS_ZTP ZT VPRE TP_Z_D TP_Z_B VDD VSS integrator_tg_wide
+XS_ZTR ZT VREF TR_Z_D TR_Z_B VDD VSS integrator_tg_wide
 
 .ends integrator

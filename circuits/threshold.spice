@@ -1,6 +1,6 @@
 * warbl threshold generator
 
-.subckt threshold VDD VSS IB VREF VTH_HI VTH_LO VPRE
+.subckt threshold VDD VSS IB VREF VREF_AMP VTH_HI VTH_LO VPRE
 
 * bias mirror, 1 uA units
 XMPB0 IB IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit, five take the 5 uA IB_TH sink; regular Vt and L = 8 for matching
@@ -213,6 +213,17 @@ XMNP VPRE x_pre VSS VSS sky130_fd_pr__nfet_01v8_lvt W=56 L=0.5 ad=16.24 as=16.24
 XCXP x_pre zero_pre sky130_fd_pr__cap_mim_m3_1 W=45 L=45 $ 4 pF, the loop's dominant pole
 XRZP zero_pre VSS VSS sky130_fd_pr__res_high_po W=0.35 L=7 $ 7 kOhm, a zero near the output's pole with a packet capacitor on VPRE
 
+* VREF_AMP, a copy of VREF for the integrator amplifier's positive input. VREF takes the packet,
+* dump and reset currents, and near the integrator loop's crossover SUM drives it through the
+* reset switch and the packet capacitors, so an amplifier input on VREF closes a second loop
+* around the amplifier. This plain follower shares the VREF followers' filtered gate and carries
+* only gate current, so VREF_AMP follows VREF's slow moves and not its fast ones. The auto-zero
+* stores the offset between the two.
+XMPFA0 VREF_AMP IB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit, sets the follower's 1 uA
+XMFA0 drain_amp gate_ref VREF_AMP VREF_AMP sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ the VREF follower unit, at its density
+XMDA drain_amp drain_amp VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode at the shunts' density, the VREF followers' Vsd
+XCA VREF_AMP VSS sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5 $ 1 pF against the amplifier input's coupling, 33 ns with the follower
+
 * Gate filters. Each packet moves VPRE and VREF by tens of mV, and the large followers' gate
 * capacitance would carry that into the chain and move VTH_HI by up to 10 mV. The VPRE and
 * VREF follower gates hang on their own capacitors behind poly resistors. No DC flows in these
@@ -233,5 +244,6 @@ C_CHAIN_REF chain_ref VSS 20f $ wire-load estimate
 C_GATE_HI gate_hi VSS 10f $ wire-load estimate
 C_GATE_LO gate_lo VSS 10f $ wire-load estimate
 C_VPRE VPRE VSS 100f $ wire-load estimate
+C_VREF_AMP VREF_AMP VSS 50f $ wire-load estimate
 
 .ends threshold

@@ -22,8 +22,9 @@ Block diagram
                ├─ IB_INT ──► integrator         with its offset stored on Caz, Cint, reset switch,
                ├─ IB_CMP ──► comparator         CDS capacitor and clamp, packet capacitors X, Y, Z
                │                                (one empty, one full, one on SUM)
-               └─ IB_TH  ──► threshold ── VREF, VTH_HI, VTH_LO, VPRE (super source followers on
-                                          VREF and VPRE)
+               └─ IB_TH  ──► threshold ── VREF, VREF_AMP, VTH_HI, VTH_LO, VPRE (super source
+                                          followers on VREF and VPRE; VREF_AMP for the
+                                          integrator amplifier's positive input)
    comparator ── UP, DN ──► sequencer ── BS, BR, TP, TR of X, Y and Z ──► integrator
                                └─ packet events ──► counter ── RST, CLAMP ──► integrator
                                                       └─ COUNT[15:0], OVERLOAD, DONE
@@ -120,7 +121,9 @@ Operation
 
 A window starts with RST and CLAMP high for 2 us. RST ties SUM to VREF and the amplifier's
 inverting input to OUT, so the amplifier's offset is stored on Caz in series with that input and
-SUM sits at VREF while integrating. The CDS node is clamped to VREF, the preamplifier's current
+SUM sits at VREF while integrating. The amplifier's positive input is on VREF_AMP, which follows
+VREF's level but carries none of its current, and Caz also stores the few mV between the two.
+The CDS node is clamped to VREF, the preamplifier's current
 goes to a dump at VREF, and the sequencer holds X on SUM with its T plate at VREF, Y full (T at
 VPRE, B at VREF) and Z empty (both plates at VREF). RST falls first and CLAMP 0.2 us later, so
 the reset switch's charge is held on the CDS capacitor. When CLAMP falls the current moves onto
@@ -493,6 +496,11 @@ Changes from the 0.35 um reference design
      - not stated
      - stored during RST on Caz, in series with the amplifier's inverting input
      - A packet carries Cq (Vth -+ Vos): the offset would give each sign its own packet.
+   * - Integrator amplifier's positive input
+     - not stated
+     - VREF_AMP, a follower on the VREF followers' gate that carries no current; Csum to VSS
+     - VREF carries the packet, dump and reset currents, and an amplifier input on it closed a
+       second loop through SUM that left 33.5 degrees of phase margin at ss_cold.
    * - Vth
      - 312 mV
      - 100 mV at 27 C, PTAT

@@ -654,3 +654,62 @@ The co-simulated logic had no ports in a clone under mktemp
    logic into its run folder and names it there without a path, and a transient run whose log
    carries that warning fails by name. The same tt runs read the same figures as before
    (sensitivity 5,729.48, packet charge spread 0.2777 %).
+
+Integrator loop on the generator's own VREF
+-------------------------------------------
+
+Figures in this part are from ``signoff sim`` runs of ``integrator_loop``, ``packet_charge`` and
+``conversion`` on the extracted integrator, with the other blocks as schematics. DN and UP timing
+comes from the conversion bench's -0.1 % and +0.1 % runs at ss_cold, repeated with more nodes
+saved.
+
+The generator's impedance closed a second loop through the amplifier's positive input
+   ``integrator_loop`` fed VREF, VPRE and the thresholds from ideal copies of a generator on a
+   supply of its own, so VREF had no impedance at any frequency. With the generator on the
+   channel's supply and its outputs wired straight in, the worst state read 37.2, 33.5 and 41.9
+   degrees at tt, ss_cold and ff_hot (reset, break, break), and 46.8, 36.7 and 53.8 with a
+   capacitor on SUM after a down make, a state the bench had not run. VREF was the amplifier's
+   positive input, and also the far plate of Csum, the return of the reset switch and, after a
+   down make, the line under plate T of the capacitor on SUM. Near the crossover (about 15 MHz)
+   the VREF follower is about 2 kohm, so SUM's swing moved VREF and with it the amplifier's
+   input. The reset state at ss_cold read 397.6 degrees, a turn of phase away from 37.6, so the
+   bench now takes the margin at the crossover into -180 to 180 degrees.
+
+   Attempts, each run at the three corners:
+
+   1. Csum to VSS with the input still on VREF: the break and down states came to 47.8 to 53.1
+      degrees, but the reset state, where the reset switch ties SUM to VREF, read 33.8, 40.4 and
+      39.6.
+   2. An RC filter from VREF to the amplifier's positive input (25, 50 or 100 kohm on 1 pF):
+      57.0 to 71.5 degrees at the crossover, but in the reset and down states the phase passed
+      -180 degrees near 1 MHz with 35 dB of loop gain (lowest margin -16 to -34 degrees), so the
+      loop was conditionally stable. The filter cannot be slow enough for 1 MHz without averaging
+      VREF's steps at the makes into a rate-dependent SUM.
+   3. A plain follower on the VREF followers' filtered gate for the amplifier's positive input
+      (VREF_AMP), with Csum still on VREF: 68.9, 67.0 and 69.0 degrees, with no dip under 17.8.
+      But VREF's step at a down make now pushed charge into the still SUM through Csum and
+      plate T, OUT dipped by about 8 mV, and at ss_cold DN fell 86 to 98 ns after the make. The
+      sequencer samples the comparator 100 ns after a make for its overload flag, and the
+      -0.1 % run flagged an overload. At ff_hot the down packet at 0.66 us intervals came 0.9 %
+      above the others, and the spread over both signs was 0.95 % against 1 %.
+   4. The follower with Csum on VSS: the spread at ff_hot fell to 0.38 %, and DN fell 73 to
+      97 ns after the make at ss_cold, where the -0.1 % run again flagged an overload.
+
+   The fix keeps the follower and Csum on VSS and makes the T switches twice as wide. A T
+   switch's charge goes into VPRE or VREF and never into SUM, so only the packet's speed
+   changes: at ss_cold DN now falls 67 to 90 ns after a make and UP 70 to 82 ns, where the
+   design with its input on VREF gave 63 to 64 and 83 to 88 ns. The margin is 53.9, 55.0 and
+   51.9 degrees at tt, ss_cold and ff_hot (the break state, where no packet capacitor is on
+   SUM), with no dip under 17.6 degrees. The packet charge spread is 0.28, 0.49 and 0.32 %,
+   and the sign symmetry 0.013 to 0.144 %. VREF_AMP sits 0.41 to 0.75 mV above VREF without
+   mismatch and -1.2 to +3.1 mV from it over 10 mismatch samples at each corner
+   (``threshold_vth``, ``vref_amp_mv``). The auto-zero stores that difference, so SUM still
+   starts every window at VREF. The follower adds 1 uA to the generator.
+
+Start-up at ff_hot took one more window
+   With Csum on VSS the channel's start-up at ff_hot reads 25 us where it read 12.5 us (limit
+   50 us; ``signoff sim ... startup``). In the first window after the supply ramp VREF still
+   rises by about 67 mV as the bias lines settle, SUM follows it through VREF_AMP, and Csum then
+   takes Csum dVREF/dt from the integrator: the window's spike interval came 1.3 % short where
+   it came 0.5 % short before. Once VREF has settled Csum carries no current, and a temperature
+   ramp of 1 K/s moves VREF by about 2 mV/s, which gives Csum 8 fA.

@@ -267,3 +267,9 @@ model, the flow and the planted faults, and transient runs of the whole channel 
        window.
      - ``sequencer`` bench (integrator loop at 0.5 to 2 times full scale); ``logic`` bench (model
        at 0.9 and 1.1 times full scale and at +-5 %)
+   * - R37
+     - Generator wired as in the channel: SUM moved VREF, the amplifier's positive input, near the
+       crossover, leaving 33.5 degrees at ss_cold.
+     - high
+     - Positive input on VREF_AMP, a follower carrying no current; Csum to VSS.
+     - ``integrator_loop``

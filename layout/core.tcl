@@ -535,14 +535,14 @@ proc draw_integrator {} {
     set spine_order {VSS SUM VREF XB YB ZB IOUT CDS VDD OUT XT YT ZT VPRE}
 
     # Middle columns: AZ well apart from its neighbours, node A between empty places
-    set mid_order {AZ - - NB VC TAIL P1 P2 DA - A - CZ IB}
+    set mid_order {AZ - VREF_AMP NB VC TAIL P1 P2 DA - A - CZ IB}
 
     # Left columns, right to left: every switch phase and its local driver's outputs
     set left_order {RST RST_B CLAMP CLAMP_B}
     foreach c {X Y Z} { lappend left_order BS_$c BS_${c}_B BR_$c BR_${c}_B }
     foreach c {X Y Z} { lappend left_order TP_$c TP_${c}_B TP_${c}_D TR_$c TR_${c}_B TR_${c}_D }
 
-    # Cint (A), the packet capacitors X, Y and Z, and SUM's capacitor to VREF (E), each unit
+    # Cint (A), the packet capacitors X, Y and Z, and SUM's capacitor to VSS (E), each unit
     # paired with one mirrored through the centre, inside a ring of dummies
     set rows {
         {D D D D D D D}
@@ -552,7 +552,7 @@ proc draw_integrator {} {
         {D Y E A Z X D}
         {D D D D D D D}
     }
-    set nets {A {SUM OUT} X {XB XT} Y {YB YT} Z {ZB ZT} E {SUM VREF} D {VSS VSS}}
+    set nets {A {SUM OUT} X {XB XT} Y {YB YT} Z {ZB ZT} E {SUM VSS} D {VSS VSS}}
     connect_links [cap_block integrator [u 12] [u 14] 22.5 22.5 $rows $nets]
     set y [u 170]
 
@@ -580,8 +580,8 @@ proc draw_integrator {} {
     set nmos {}
     set pmos {}
     foreach c {X Y Z} {
-        lappend nmos [list n_${c}tp nfet_01v8_lvt 1 0.15 1 VPRE TP_${c}_D ${c}T VSS] [list n_${c}tr nfet_01v8_lvt 1 0.15 1 VREF TR_${c}_D ${c}T VSS]
-        lappend pmos [list p_${c}tp pfet_01v8_lvt 2 0.35 1 VPRE TP_${c}_B ${c}T VDD] [list p_${c}tr pfet_01v8_lvt 2 0.35 1 VREF TR_${c}_B ${c}T VDD]
+        lappend nmos [list n_${c}tp nfet_01v8_lvt 2 0.15 1 VPRE TP_${c}_D ${c}T VSS] [list n_${c}tr nfet_01v8_lvt 2 0.15 1 VREF TR_${c}_D ${c}T VSS]
+        lappend pmos [list p_${c}tp pfet_01v8_lvt 4 0.35 1 VPRE TP_${c}_B ${c}T VDD] [list p_${c}tr pfet_01v8_lvt 4 0.35 1 VREF TR_${c}_B ${c}T VDD]
     }
     lappend nmos {n_dump nfet_01v8_lvt 1 0.15 1 VREF CLAMP IOUT VSS} {n_clamp nfet_01v8_lvt 1 0.15 1 CDS CLAMP VREF VSS}
     lappend pmos {p_dump pfet_01v8_lvt 2 0.35 1 VREF CLAMP_B IOUT VDD} {p_clamp pfet_01v8_lvt 2 0.35 1 CDS CLAMP_B VREF VDD}
@@ -628,13 +628,13 @@ proc draw_integrator {} {
     # input pair, a common centroid between dummies
     lassign [row integrator 0 $y {
         {a_dl nfet_01v8_lvt 8 1 1 TAIL TAIL TAIL VSS}
-        {a_m1a nfet_01v8_lvt 8 1 1 P1 VREF TAIL VSS}
+        {a_m1a nfet_01v8_lvt 8 1 1 P1 VREF_AMP TAIL VSS}
         {a_m2a nfet_01v8_lvt 8 1 1 P2 AZ TAIL VSS}
         {a_m2b nfet_01v8_lvt 8 1 1 P2 AZ TAIL VSS}
-        {a_m1b nfet_01v8_lvt 8 1 1 P1 VREF TAIL VSS}
+        {a_m1b nfet_01v8_lvt 8 1 1 P1 VREF_AMP TAIL VSS}
         {a_dr nfet_01v8_lvt 8 1 1 TAIL TAIL TAIL VSS}
     }] right top_via
-    set y [expr {[route_tracks [expr {$top_via + [u 0.8]}] {AZ VSS VREF TAIL P1 P2}] + [u 2.0]}]
+    set y [expr {[route_tracks [expr {$top_via + [u 0.8]}] {AZ VSS VREF_AMP TAIL P1 P2}] + [u 2.0]}]
 
     # cascodes and the shunt resistor
     lassign [row integrator 0 $y {
@@ -663,7 +663,7 @@ proc draw_integrator {} {
     connect_links [cap_block integrator [u 12] [expr {$y + [u 27]}] 22.5 22.5 {{S S}} {S {CZ VDD}}]
     connect_links [cap_block integrator [u 12] [expr {$y + [u 54]}] 22 22 {{C}} {C {CDS OUT}}]
 
-    draw_columns {VDD VSS IB IOUT VREF VPRE RST CLAMP BS_X BR_X TP_X TR_X BS_Y BR_Y TP_Y TR_Y BS_Z BR_Z TP_Z TR_Z OUT CDS} \
+    draw_columns {VDD VSS IB IOUT VREF VREF_AMP VPRE RST CLAMP BS_X BR_X TP_X TR_X BS_Y BR_Y TP_Y TR_Y BS_Z BR_Z TP_Z TR_Z OUT CDS} \
         {SUM AZ XB YB ZB XT YT ZT}
     save integrator
     gds write integrator.gds

@@ -19,7 +19,8 @@ whatever time a packet takes.
              ├─ IB_OTA ──► preamp ── IOUT ──► integrator: steering (SUM or VREF dump), amplifier with
              ├─ IB_INT ──► integrator         its offset stored on Caz, Cint, reset switch, CDS capacitor
              ├─ IB_CMP ──► comparator         and clamp, packet capacitors X, Y, Z (empty, full, on SUM)
-             └─ IB_TH  ──► threshold ── VREF, VTH_HI, VTH_LO, VPRE (super source followers on VREF, VPRE)
+             └─ IB_TH  ──► threshold ── VREF, VREF_AMP, VTH_HI, VTH_LO, VPRE (super source followers on
+                                         VREF and VPRE; VREF_AMP for the integrator amplifier's input)
  comparator ── UP, DN ──► sequencer (rtl/, 10 MHz) ── BS, BR, TP, TR of X, Y, Z ──► integrator
                                                    └─ EV_UP, EV_DN packet events ──► counter
 ```
@@ -33,7 +34,9 @@ least five clocks apart (2 MHz at most), and a make comes at most four clocks af
 edge. Plate B of a packet capacitor alone touches SUM, plate T is always driven by VPRE or VREF,
 and both signs take their charge from the one VPRE - VREF; the integrator amplifier's offset is
 stored during RST on a capacitor in series with its inverting input, so SUM sits at VREF. An up
-and a down packet therefore carry the same charge. A comparator that asks for a make while the hold-off holds it sets an overload flag. In the
+and a down packet therefore carry the same charge. The amplifier's positive input is on VREF_AMP,
+a follower that shares the VREF followers' gate and carries no current, so SUM's swing through
+the reset switch and the packet capacitors onto VREF stays out of the amplifier's loop. A comparator that asks for a make while the hold-off holds it sets an overload flag. In the
 channel benches ngspice co-simulates the sequencer with Icarus through `d_cosim`, and its outputs
 reach the channel through kit buffers.
 
