@@ -180,17 +180,17 @@ The model bench takes every figure from this corner's block benches, run on the 
      - ``packet_charge`` (line through its four up levels)
      - 440.1
      - 378.7
-     - 469.9
+     - 468.7
    * - Down packet charge at zero current Q0, fC
      - ``packet_charge`` (line through its four down levels)
      - 440.1
-     - 379.6
-     - 468.9
+     - 379.7
+     - 468.8
    * - SUM error over the integrated current, up and down, mV per uA
      - ``packet_charge`` (slopes of the same lines)
      - 0.33, 0.23
-     - 0.19, -0.07
-     - -0.35, 0.11
+     - 0.44, -0.36
+     - 0.35, 0.63
    * - Vth, mV
      - ``threshold_vth``
      - 104.4
@@ -212,8 +212,8 @@ The model bench takes every figure from this corner's block benches, run on the 
      - 29
      - 58
 
-The model agrees with the transistors on sensitivity within 0.80 % at every corner. Up and
-down packets carry the same charge within 0.14 %, so the transfer has one slope through zero
+The model agrees with the transistors on sensitivity within 0.56 % at every corner. Up and
+down packets carry the same charge within 0.09 %, so the transfer has one slope through zero
 and the model's integral nonlinearity is under 0.1 % of full scale (``make linearity``).
 
 Electrical characteristics
@@ -238,68 +238,68 @@ bench; ``doc/linearity.rst`` has the model's whole curve from ``make linearity``
      - Source
    * - Sensitivity, +-0.05 % over 100 us
      - 5,007
-     - 5,729
+     - 5,723
      - 6,623
      - counts per % in 1 ms
      - extracted core, ``sensitivity``
    * - Span C(+0.1 %) - C(-0.1 %)
-     - 1,002
+     - 1,000
      - 1,145
-     - 1,324
+     - 1,323
      - counts per 1 ms
      - extracted core, ``conversion``
    * - Linearity ratio, span at +-0.1 % over span at +-0.025 %
-     - 3.9973
-     - 3.9973
-     - 4.0022
+     - 3.9929
+     - 3.9951
+     - 3.9972
      -
      - extracted core, ``conversion``
    * - Up gain over down gain, less 1
      -
-     - 0.012
-     - 0.107
+     - 0.041
+     - 0.144
      - %
      - extracted core, ``conversion`` (comparator edges)
    * - Up packet charge, mean over 0.7 to 6 us intervals
-     - 378.9
+     - 379.2
      - 440.5
-     - 469.4
+     - 469.2
      - fC
      - extracted integrator, ``packet_charge``
    * - Down packet charge, mean over 0.7 to 6 us intervals
-     - 379.5
+     - 379.3
      - 440.4
-     - 469.0
+     - 469.6
      - fC
      - extracted integrator, ``packet_charge``
    * - Packet charge spread over intervals and signs
      -
      - 0.28
-     - 0.45
+     - 0.49
      - %
      - extracted integrator, ``packet_charge``
    * - Step of CDS - VREF at CLAMP's fall
      -
-     - 0.0044
-     - 0.0044
+     - 0.0046
+     - 0.0046
      - Vth
      - extracted core, ``conversion``
    * - Integral nonlinearity over +-0.1 %, end-point line
      -
      - 0.066
-     - 0.076
+     - 0.066
      - % of full scale
      - model, ``model`` bench
    * - Model against transistors, sensitivity
      -
-     - 0.01
-     - 0.80
+     - 0.10
+     - 0.56
      - %
      - model and extracted core, ``model``
    * - Sensitivity change from 27 C to -40 and 85 C
-     - 2.39
-     - 2.39
-     - 2.88
+     - 2.35
+     - 2.35
+     - 2.93
      - %
      - extracted core, ``drift``
    * - Input noise, 10 Hz to 1 kHz, preamplifier and integrator
@@ -328,24 +328,24 @@ bench; ``doc/linearity.rst`` has the model's whole curve from ``make linearity``
      - extracted core, ``balance``
    * - Residual at -40 and 85 C after one trim at 27 C, 10 samples at tt
      -
-     - 850 (median)
-     - 1,171
+     - 826 (median)
+     - 1,136
      - counts per 1 ms
      - extracted core, ``make retrim`` (``doc/retrim.rst``)
    * - OTA CMRR, worst of 30 samples
-     - 84.7
-     - 96.9
+     - 80.3
+     - 97.8
      -
      - dB
      - extracted preamplifier, ``ota_cmrr``
    * - Supply current, analog and logic
      -
-     - 312.0
+     - 313.0
      -
      - uA
-     - extracted core, ``supply`` (tt only): 302.0 analog, 9.97 logic from its gate netlist at 10 MHz
+     - extracted core, ``supply`` (tt only): 303.0 analog, 9.97 logic from its gate netlist at 10 MHz
    * - Start-up from the supply ramp to settled counts
-     - 12.5
+     - 25.0
      - 25.0
      - 25.0
      - us
@@ -355,7 +355,7 @@ bench; ``doc/linearity.rst`` has the model's whole curve from ``make linearity``
      - 2
      -
      - MHz
-     - sequencer RTL; ``overload`` reads 2,000 counts per 1 ms at tt and ss_cold, 1,762 at ff_hot
+     - sequencer RTL; ``overload`` reads 2,000 counts per 1 ms at tt and ss_cold, 1,719 at ff_hot
    * - Preamplifier Gm
      - 0.490
      - 0.495
@@ -400,25 +400,25 @@ bench; ``doc/linearity.rst`` has the model's whole curve from ``make linearity``
      - schematic, ``comparator_delay``
    * - SUM error integrating 0.1 %, worst of 10 samples
      -
-     - 0.079
-     - 0.113
+     - 0.074
+     - 0.107
      - mV
      - extracted integrator, ``integrator_sum``
    * - Integrator phase margin, worst state
-     - 51.6
-     - 53.4
-     - 54.4
+     - 51.9
+     - 53.9
+     - 55.0
      - degrees
-     - extracted integrator, ``integrator_loop``
+     - extracted integrator, ``integrator_loop``, threshold generator and comparator wired in
 
 The counter's own count of a 100 us window sits beside the spike-interval count in the
 ``conversion`` bench, and ``doc/linearity.rst`` has the model's counts over the longest window.
 
 The one channel row that is not met, with its best figures and the reason, is in
 ``signoff/pending``: the preamplifier's Gm Ut/Ibias drift (2.09 to 2.52 % against 2 %), while the
-channel's own sensitivity drift is within 2.88 %.
+channel's own sensitivity drift is within 2.93 %.
 
-Trimmed once at 27 C, a part keeps a residual of up to 1,171 counts per 1 ms at -40 C and 669 at
+Trimmed once at 27 C, a part keeps a residual of up to 1,136 counts per 1 ms at -40 C and 622 at
 85 C (``doc/retrim.rst``), because the DAC's share of Icom moves by +7.5 and -3.9 % from 27 C to
 -40 and 85 C. The microcontroller can search the code again at any temperature: the search sets
 TRIM, runs a window at a rest input for each step of a binary search on the sign of the count,
@@ -453,8 +453,9 @@ Crossings
 Each block's shortest bench also runs at the crossings of the ranges, outside CI
 (``make crossings``): slow and cold, fast and hot at 1.62 V, slow and hot at 1.62 V, and
 passives against transistors. The table is in ``doc/crossings.rst``. Every block meets its rows
-at every crossing: the SUM error is at most 0.096 mV (fast and hot at 1.62 V, limit 0.15 mV) and
-the loop's phase margin at least 52 degrees.
+at every crossing: the SUM error is at most 0.096 mV (fast and hot at 1.62 V, limit 0.15 mV), and
+the integrator loop's phase margin, with the threshold generator and comparator wired to it as in
+the channel, is at least 52.2 degrees (fast and hot at 1.62 V).
 
 Changes from the 0.35 um reference design
 ------------------------------------------
@@ -531,5 +532,5 @@ Changes from the 0.35 um reference design
      - Tint up to 65,535 clocks.
    * - Supply current
      - 1.5 mW for four channels at 1.25 V
-     - 312 uA a channel at 1.8 V, logic included
+     - 313 uA a channel at 1.8 V, logic included
      - Within the specification's 320 uA.

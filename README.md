@@ -61,7 +61,7 @@ plates are ordered by hand, so that SUM and CDS run beside static nets only.
 
 ## Results
 
-Every row below comes from one whole run of `.ci/run` on a clean clone of commit 40eeca6
+Every row below comes from one whole run of `.ci/run` on a clean clone of commit a11ac1e
 (`make test`, so `signoff run` on every configuration, on 8 cores); the commits after it change only
 documents and signoff/pending. In the channel rows the preamplifier and the integrator are extracted from the drawn
 layout and the other blocks are schematics; block rows say which. Mismatch rows give the worst
@@ -70,25 +70,25 @@ preamp_gm_drift is.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| converts_typical, converts: C(+0.1 %) - C(-0.1 %), counts per 1 ms | 900 to 1,500 | 1,145 | 1,002 | 1,324 | `conversion` | channel, counter co-simulated |
-| linearity_ratio | 3.94 to 4.06 | 3.9973 | 4.0007 | 4.0022 | `conversion` | channel |
-| sensitivity, counts per % dR/R | 4,500 to 7,500 | 5,729 | 5,007 | 6,623 | `sensitivity` | channel |
-| sign_symmetry: up gain over down gain less 1, % | at most 0.5 | 0.012 | 0.107 | 0.012 | `conversion` | channel |
-| clamp_step: CDS - VREF at CLAMP's fall, Vth | at most 0.05 | 0.0044 | 0.0040 | 0.0036 | `conversion` | channel |
-| packet_charge: spread over 0.7 to 6 us intervals, both signs, % | at most 1 | 0.28 | 0.44 | 0.45 | `packet_charge` | integrator extracted, comparator and threshold schematic |
+| converts_typical, converts: C(+0.1 %) - C(-0.1 %), counts per 1 ms | 900 to 1,500 | 1,145 | 1,000 | 1,323 | `conversion` | channel, counter co-simulated |
+| linearity_ratio | 3.94 to 4.06 | 3.9951 | 3.9972 | 3.9929 | `conversion` | channel |
+| sensitivity, counts per % dR/R | 4,500 to 7,500 | 5,723 | 5,007 | 6,623 | `sensitivity` | channel |
+| sign_symmetry: up gain over down gain less 1, % | at most 0.5 | 0.041 | 0.144 | 0.013 | `conversion` | channel |
+| clamp_step: CDS - VREF at CLAMP's fall, Vth | at most 0.05 | 0.0046 | 0.0045 | 0.0035 | `conversion` | channel |
+| packet_charge: spread over 0.7 to 6 us intervals, both signs, % | at most 1 | 0.28 | 0.49 | 0.38 | `packet_charge` | integrator extracted, comparator and threshold schematic |
 | input_noise, 10 Hz to 1 kHz, uVrms (.noise estimate) | at most 5 | 2.26 | 2.25 | 2.25 | `noise` | extracted |
 | balance_span, % dR/R, worst of 10 samples | at least 2.2 | 2.57 | 2.69 | 2.51 | `balance` | channel |
-| balance_residual, counts per 1 ms, worst of 10 samples | at most 60 | 28.9 | 25.7 | 34.8 | `balance` | channel |
-| ota_cmrr, dB, worst of 30 samples | at least 60 | 96.9 | 86.1 | 84.7 | `ota_cmrr` | extracted |
-| drift, % (drift_stretch: 1.5, printed) | at most 4 | 2.39 | 2.88 | 2.58 | `drift` | channel |
-| supply_current, uA: analog 302.0 and logic 9.97 | at most 320 | 312.0 | | | `supply` | channel; logic from its gate netlist |
-| integrator_stability, phase margin, deg | at least 45 | 53.4 | 54.4 | 51.6 | `integrator_loop` | extracted integrator on the extracted preamplifier |
-| startup, us | at most 50 | 25.0 | 25.0 | 12.5 | `startup` | channel |
-| overload: sign errors; slowest rate, counts per 1 ms | 0; at least 1,000 | 0; 2,000 | 0; 2,000 | 0; 1,762 | `overload` | channel |
+| balance_residual, counts per 1 ms, worst of 10 samples | at most 60 | 28.9 | 25.5 | 34.8 | `balance` | channel |
+| ota_cmrr, dB, worst of 30 samples | at least 60 | 97.8 | 84.5 | 80.3 | `ota_cmrr` | extracted |
+| drift, % (drift_stretch: 1.5, printed) | at most 4 | 2.35 | 2.93 | 2.63 | `drift` | channel |
+| supply_current, uA: analog 303.0 and logic 9.97 | at most 320 | 313.0 | | | `supply` | channel; logic from its gate netlist |
+| integrator_stability, phase margin, deg | at least 45 | 53.9 | 55.0 | 51.9 | `integrator_loop` | extracted integrator on the extracted preamplifier, threshold generator and comparator wired in |
+| startup, us | at most 50 | 25.0 | 25.0 | 25.0 | `startup` | channel |
+| overload: sign errors; slowest rate, counts per 1 ms | 0; at least 1,000 | 0; 2,000 | 0; 2,000 | 0; 1,719 | `overload` | channel |
 | step_count: change of a 100 us count at half the largest step, packets | at most 1 | 0 |  |  | `step` | channel |
-| model_agreement: model against transistors on sensitivity, % | at most 3 | 0.01 | 0.80 | 0.23 | `model` | model and channel |
-| inl_stretch: integral nonlinearity over +-0.1 %, % of full scale (printed) | at most 0.3 | 0.066 | 0.050 | 0.076 | `model` | model |
-| integrator_sum_error: SUM - VREF integrating 0.1 %, mV, worst of 10 samples | at most 0.15 | 0.079 | 0.064 | 0.113 | `integrator_sum` | extracted |
+| model_agreement: model against transistors on sensitivity, % | at most 3 | 0.10 | 0.56 | 0.14 | `model` | model and channel |
+| inl_stretch: integral nonlinearity over +-0.1 %, % of full scale (printed) | at most 0.3 | 0.066 | 0.050 | 0.057 | `model` | model |
+| integrator_sum_error: SUM - VREF integrating 0.1 %, mV, worst of 10 samples | at most 0.15 | 0.074 | 0.061 | 0.107 | `integrator_sum` | extracted |
 | dac_dnl over the balance codes, LSB, worst of 10 samples | at most 0.3 | 0.246 |  |  | `bias_dac` | schematic |
 | preamp_offset, uA | at most 0.1 | 0.012 | 0.029 | 0.058 | `preamp_op` | extracted |
 | preamp_pair_vsd, mV | at least 150 | 325 | 380 | 270 | `preamp_op` | extracted |
@@ -96,8 +96,8 @@ preamp_gm_drift is.
 | preamp_saturation: worst Vds - Vdsat, mV | at least 100 | 124.0 | 119.8 | 110.2 | `preamp_devices` | extracted, devices found by their terminals |
 | preamp_gm_drift: Gm Ut/Ibias, % | at most 2 | 2.09 | 2.52 | 2.24 | `preamp_gm` | extracted, pending |
 | threshold_ptat: Vth from PTAT, %, worst of 10 samples | at most 1 | 0.46 | 0.47 | 0.55 | `threshold_vth` | schematic |
-| threshold_precharge_step: VTH_HI move at a make, mV | at most 2 | 0.30 | 0.10 | 0.66 | `threshold_vth` | schematic |
-| threshold_precharge_recovery: VPRE, ns | at most 400 | 180 | 169 | 316 | `threshold_vth` | schematic |
+| threshold_precharge_step: VTH_HI move at a make, mV | at most 2 | 0.35 | 0.13 | 0.70 | `threshold_vth` | schematic |
+| threshold_precharge_recovery: VPRE, ns | at most 400 | 174 | 189 | 308 | `threshold_vth` | schematic |
 | bias_settle: bias lines and DAC after the supply ramp, us | at most 45 | 22.8 | 25.2 | 21.2 | `bias_settle` | schematic, real loads |
 | comparator_speed at 10 mV, ns (comparator_range: 0 wrong outputs) | at most 40 | 26.4 | 28.0 | 22.4 | `comparator_delay` | schematic, CDS driven through its capacitor |
 | sequencer: failures, checks, latency in clocks, closest makes in clocks | 0, at least 10,000, at most 4, at least 5 | 0, 1,892,240, 3.995, 5 | | | `sequencer` | Icarus |
@@ -110,35 +110,37 @@ integration slope of the extracted preamplifier and integrator, as counts per % 
 layout fault (a packet switch drawn onto a stray net) fails LVS as it must.
 
 An up and a down packet carry the same charge: 440.5 and 440.4 fC at tt,
-378.9 and 379.5 fC at ss_cold and 469.4 and 469.0 fC at ff_hot (`packet_charge`, mean of each
-sign's four levels), and the conversion bench's gains for the two signs are 5,724 and 5,724,
-5,002 and 5,008, and 6,621 and 6,622 counts per %. The transfer no longer bends at zero: the
+379.2 and 379.3 fC at ss_cold and 469.2 and 469.6 fC at ff_hot (`packet_charge`, mean of each
+sign's four levels), and the conversion bench's gains for the two signs are 5,723 and 5,725,
+4,997 and 5,004, and 6,616 and 6,617 counts per %. The transfer no longer bends at zero: the
 model's nonlinearity over +-0.1 % is under 0.1 % of full scale (`doc/linearity.rst`).
 
-The step bench, run once more at ss_cold and ff_hot outside CI on this design (`signoff sim
-signoff/warbl.toml step --corner C`), changed no count either: 0 packets at both corners.
+The step bench, run once more at ss_cold and ff_hot outside CI on this design (`signoff sim` of
+the step bench with `--corner C`, from a configuration that includes `signoff/warbl.toml` and sets
+`patience = 3`, because a run beside another job took longer than the bench's 15 minutes), changed
+no count either: 0 packets at both corners.
 
 The block benches at the crossings of the ranges (slow and hot or fast and hot at 1.62 V, and
 passives against transistors) are run by `make crossings` outside CI, and their figures are in
 `doc/crossings.rst`; every block meets its rows there. `make retrim` gives the residual of a part
-trimmed once at 27 C (`doc/retrim.rst`): up to 1,171 counts per 1 ms at -40 C, because the DAC's
+trimmed once at 27 C (`doc/retrim.rst`): up to 1,136 counts per 1 ms at -40 C, because the DAC's
 share of Icom moves with temperature, so the host searches the code again at its temperature
 (design notes).
 
 ### Simulation time
 
-A 100 us channel transient with the logic co-simulated took 67.9 s at tt, 69.9 s at ss_cold and
-91.2 s at ff_hot on one thread, inside the whole CI run with eight simulations at once
+A 100 us channel transient with the logic co-simulated took 156.7 s at tt, 162.2 s at ss_cold and
+211.5 s at ff_hot on one thread, inside the whole CI run with eight simulations at once
 (conversion bench, +0.1 % run, `tran_s_p100` in its log).
 
-The whole of `.ci/run` on a clean clone took 1830 s on 8 cores, and everything it ran used
-171 CPU-minutes (167.7 user and 3.7 system): over the 30 minutes and 160 CPU-minutes that CI aims
-at, by 30 s and 11 CPU-minutes. The run of commit 08dc9c2, the same benches on the same circuits
-but for the bias block's fingers and the co-simulation's copy, took 1,586 s and 147.9 CPU-minutes
-at another hour. The same machine ran the same work up to
-a third slower at some hours than at others (a packet charge run alone took 122 s at one hour
-and 164 s at another), so these figures carry that much spread. The OpenROAD flow of the logic
-takes about 2 minutes on 2 cores of that.
+The whole of `.ci/run` on a clean clone took 3,026 s on 8 cores, and everything it ran used
+309 CPU-minutes (305.6 user and 3.8 system): over the 30 minutes and 160 CPU-minutes that CI aims
+at. The run of commit 40eeca6, the same benches on the design before VREF_AMP, took 1,830 s and
+171 CPU-minutes on an earlier day, when the same transient took 67.9 s at tt. Run alone on the
+idle machine on the day of this run, the start-up bench's transient at tt (85 us) took 109.6 s on
+that design and 114.8 s on this one, with 4,646 and 4,733 time points, so most of the difference
+is the machine's speed on the day. The OpenROAD flow of the logic takes about 2 minutes on 2 cores
+of that.
 
 ## Setting up and running
 
