@@ -386,12 +386,19 @@ bench; ``doc/linearity.rst`` has the model's whole curve from ``make linearity``
      - 0.0119
      - % of Icom
      - schematic, ``bias_dac``
-   * - DAC DNL over the balancing codes, worst of 10 samples
+   * - DAC DNL over magnitudes 144 to 223 (the balancing codes of the testbench's arms), worst of
+       10 samples
      -
      -
      - 0.246
      - LSB
      - schematic, ``bias_dac``
+   * - DAC DNL over every code of either sign, worst of the same 10 samples
+     -
+     -
+     - 0.691
+     - LSB
+     - schematic, ``bias_dac`` (``dnl_all_lsb``, printed)
    * - Comparator delay at 10 mV
      - 22.4
      - 26.4

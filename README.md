@@ -89,7 +89,7 @@ preamp_gm_drift is.
 | model_agreement: model against transistors on sensitivity, % | at most 3 | 0.10 | 0.56 | 0.14 | `model` | model and channel |
 | inl_stretch: integral nonlinearity over +-0.1 %, % of full scale (printed) | at most 0.3 | 0.066 | 0.050 | 0.057 | `model` | model |
 | integrator_sum_error: SUM - VREF integrating 0.1 %, mV, worst of 10 samples | at most 0.15 | 0.074 | 0.061 | 0.107 | `integrator_sum` | extracted |
-| dac_dnl over the balance codes, LSB, worst of 10 samples | at most 0.3 | 0.246 |  |  | `bias_dac` | schematic |
+| dac_dnl over magnitudes 144 to 223 (the balancing codes of the testbench's arms), LSB, worst of 10 samples; over every code of either sign 0.691 (`dnl_all_lsb`, printed) | at most 0.3 | 0.246 |  |  | `bias_dac` | schematic |
 | preamp_offset, uA | at most 0.1 | 0.012 | 0.029 | 0.058 | `preamp_op` | extracted |
 | preamp_pair_vsd, mV | at least 150 | 325 | 380 | 270 | `preamp_op` | extracted |
 | preamp_pair_gm_id, /V | at least 17 at tt | 17.74 |  |  | `preamp_devices` | extracted, devices found by their terminals |
