@@ -7,8 +7,8 @@ RTL := rtl/sequencer.sv
 .PHONY: rtl convert test unit signoff layout picture crossings linearity retrim plots flow clean
 
 # Logic for the channel benches' co-simulation: the sequencer alone, and with the counter; and
-# the logic's gate netlist on the kit's cells for its supply current
-rtl: build/sequencer_cosim build/logic_cosim build/warbl_logic_gates.spice
+# the logic's gate netlist for its supply current
+rtl: build/sequencer_cosim build/logic_cosim build/warbl_logic_gates.v
 
 build/sequencer_cosim: $(RTL) rtl/sequencer_cosim.sv
 	@mkdir -p build
@@ -21,18 +21,16 @@ build/logic_cosim: $(RTL) rtl/counter.sv rtl/warbl_logic.sv rtl/logic_cosim.sv
 # Yosys maps at typical and leaves out the kit's low-power and probe cells, as the flow does.
 CELL_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CELL_LIB := $(CELL_DIR)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-CELL_SPICE := $(CELL_DIR)/spice/sky130_fd_sc_hd.spice
 DONT_USE := -dont_use *lpflow* -dont_use *probe*
 LOGIC_RTL := rtl/sequencer.sv rtl/counter.sv rtl/warbl_logic.sv
 
-build/warbl_logic_gates.spice: $(LOGIC_RTL) flow/gate_netlist.py
+build/warbl_logic_gates.v: $(LOGIC_RTL)
 	@mkdir -p build
 	TMPDIR=/tmp yosys -q -l build/warbl_logic_gates.log -p "read_liberty -lib $(CELL_LIB); \
 	  read_slang $(LOGIC_RTL) --top warbl_logic; synth -top warbl_logic -flatten; \
 	  dfflibmap -liberty $(CELL_LIB) $(DONT_USE); abc -liberty $(CELL_LIB) $(DONT_USE); \
 	  hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
-	  opt_clean -purge; stat -liberty $(CELL_LIB); write_json build/warbl_logic_gates.json"
-	$(PYTHON) flow/gate_netlist.py build/warbl_logic_gates.json $(CELL_SPICE) $@
+	  opt_clean -purge; stat -liberty $(CELL_LIB); write_verilog -noattr $@"
 
 # Whole channel converting at typical: trim, then counts at +-0.1 % and +-0.025 %
 convert: rtl layout

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """warbl whole-channel testbench, with the sequencer co-simulated in Icarus."""
 
-import concurrent.futures
 import os
 import pathlib
 import re
@@ -602,33 +601,30 @@ def retrim(env):
 
 
 def supply(env):
-    """Analog current at +0.05 % after the trim, and the logic's from its gate netlist at 10 MHz,
-    on a supply of its own. The two are independent runs, so the logic's runs beside the analog."""
-    import logic_supply  # it imports this module, so not at the top
+    """Analog current at +0.05 % after the trim, and the logic's from the kit library's power at tt
+    with the activity of its gate netlist through one window at 10 MHz."""
+    import logic_power  # kept out of the channel benches that do not need it
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        logic_run = pool.submit(logic_supply.logic_ua, env["SIGNOFF_HEADER"], pathlib.Path(env["SIGNOFF_DIR"]) / "logic")
+    try:
+        logic = logic_power.logic_ua(pathlib.Path(env["SIGNOFF_DIR"]) / "logic")
+    except logic_power.PowerError as error:
+        raise SystemExit(f"channel bench: logic power: {error}") from error
 
-        deck = Deck(env, "supply")
-        code, _ = deck.trim()
-        figure("trim_code", code)
+    deck = Deck(env, "supply")
+    code, _ = deck.trim()
+    figure("trim_code", code)
 
-        def average(deck):
-            deck.add(f"meas tran idd avg i(vdd) from={T_CLAMP} to={T_CLAMP + 50e-6}")
-            deck.add(f"meas tran vp avg v(inp) from={T_CLAMP} to={T_CLAMP + 50e-6}")
-            deck.add(f"meas tran vn avg v(inn) from={T_CLAMP} to={T_CLAMP + 50e-6}")
-            deck.add(f"let core = -idd - vp / {R_SENSOR * 1.0005:.4f} - vn / {R_DUMMY}")
-            deck.add("let core_ua = core * 1e6")
-            deck.add('echo "idd_ua = $&core_ua"')
+    def average(deck):
+        deck.add(f"meas tran idd avg i(vdd) from={T_CLAMP} to={T_CLAMP + 50e-6}")
+        deck.add(f"meas tran vp avg v(inp) from={T_CLAMP} to={T_CLAMP + 50e-6}")
+        deck.add(f"meas tran vn avg v(inn) from={T_CLAMP} to={T_CLAMP + 50e-6}")
+        deck.add(f"let core = -idd - vp / {R_SENSOR * 1.0005:.4f} - vn / {R_DUMMY}")
+        deck.add("let core_ua = core * 1e6")
+        deck.add('echo "idd_ua = $&core_ua"')
 
-        log = deck.transient("p050", code, 0.05, 50e-6, after=average)
-        analog = echoed(log, "idd_ua")[-1]
-        figure("analog_ua", analog)
-
-        try:
-            logic = logic_run.result()
-        except logic_supply.SupplyError as error:
-            raise SystemExit(f"channel bench: logic supply: {error}") from error
+    log = deck.transient("p050", code, 0.05, 50e-6, after=average)
+    analog = echoed(log, "idd_ua")[-1]
+    figure("analog_ua", analog)
     figure("logic_ua", logic)
     figure("idd_ua", analog + logic)
 

@@ -43,8 +43,9 @@ reach the channel through kit buffers.
 The window counter (`rtl/counter.sv`) runs the CDS sequence and counts packet events up and down
 over a programmable Tint, saturating at +-32,767, with an overload flag for the window. Its RST
 also holds the sequencer's reset roles, so every window starts with the same charge on each
-capacitor. The logic's supply current comes from its gate netlist on the kit's cells in ngspice
-(`benches/logic_supply.py`, netlist from Yosys by `make rtl`). The conversion bench
+capacitor. The logic's supply current is the kit library's power at tt with the activity of its
+gate netlist through one converting window in Icarus, its clock root included (`benches/logic_power.py`,
+netlist from Yosys by `make rtl`, power from OpenSTA). The conversion bench
 co-simulates it with the sequencer, so the counter drives RST and CLAMP there and prints its own
 count beside the spike-interval count. A real-number model of the analog part
 (`model/channel_model.sv`) runs with the same RTL in the loop and takes Gm, the packet charge and
@@ -173,9 +174,9 @@ OpenROAD alone, and `make picture` redraws `doc/core_layout.png` from the GDS.
 | circuits/ | one block a file: bias, preamp, integrator, integrator_amp, comparator, threshold, and channel, which joins them |
 | rtl/ | the packet sequencer and the window counter (`warbl_logic.sv` joins them), their self-checking testbenches, the reset test and the co-simulation wrappers |
 | model/ | the real-number model of the channel's analog part (`channel_model.sv`) and its testbench with the logic in the loop |
-| flow/ | the OpenROAD flow's configuration and constraints for the logic, its timing script, and `gate_netlist.py`, which writes the logic's gate netlist as kit-cell instances for ngspice |
+| flow/ | the OpenROAD flow's configuration and constraints for the logic, and its timing script |
 | layout/ | `core.tcl`, the Magic script that draws the preamplifier and the integrator, and `render.py`, which makes the picture |
-| benches/ | ngspice testbenches of the blocks and the core, `channel.py` (the whole channel), `model.py`, `logic.py`, `logic_supply.py`, `flow.py`, `sequencer.py`, `packet_charge.py`, `preamp_devices.py`, `integrator_loop.py`, `linearity.py`, `retrim.py` with `retrim.toml`, and `crossings.py` |
+| benches/ | ngspice testbenches of the blocks and the core, `channel.py` (the whole channel), `model.py`, `logic.py`, `logic_power.py` with its testbench and clock root, `flow.py`, `sequencer.py`, `packet_charge.py`, `preamp_devices.py`, `integrator_loop.py`, `linearity.py`, `retrim.py` with `retrim.toml`, and `crossings.py` |
 | warbl/ | packet events, counts per 1 ms, span, ratio, residual, balance span, sign gains, the step at CLAMP's fall, drift and packet charge arithmetic, the model's figures, and the crossings table's reader |
 | tests/ | pytest tests of that code, and `faults/`, the planted faults |
 | signoff/ | `warbl.toml` (the channel), `core.toml` (the drawn core alone), the locked `warbl.limits.toml`, and `pending` |
