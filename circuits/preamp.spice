@@ -11,9 +11,9 @@ XMT4 TAIL IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=4 ad=9.28 as=9.28 pd=64.
 * tail shaping
 * A follower puts about one lvt Vgs across XRA and adds that current to IB, so the
 * tail falls against PTAT by about 0.14 %/K and holds Gm*Ut/Ibias near flat.
-XMS G IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=21.3 L=4 ad=6.18 as=6.18 pd=43.18 ps=43.18 $ 10 uA into the stack
-XNS1 G G M VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ two lvt diodes, G about 1 V at ss_cold
-XNS2 M M VSS VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ lower diode
+XMS G IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5.33 L=4 ad=1.55 as=1.55 pd=11.24 ps=11.24 $ 2.5 uA into the stack, which only sets its density
+XNS1 G G M VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two lvt diodes, G about 1 V at ss_cold
+XNS2 M M VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lower diode
 XNA IB G SA VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower, denser than the stack so about one Vgs reaches XRA
 XRA SA VSS VSS sky130_fd_pr__res_high_po W=0.35 L=105 $ about 96 kohm, 5 uA at 27 C, sets the shaped share of the tail
 
@@ -42,9 +42,9 @@ XMNC4 IOUT VCN S4 VSS sky130_fd_pr__nfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 
 * NMOS cascode bias
 * The mirror drains sit about 0.28 V up, below the diodes' 0.6 V. Both mirrors see
 * the same drop, so it cancels at the output and frees headroom at 1.62 V.
-XMBC VCN IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10.67 L=4 ad=3.09 as=3.09 pd=21.92 ps=21.92 $ 5 uA
-XMNB VCN VCN RB VSS sky130_fd_pr__nfet_01v8 W=6.67 L=1 ad=1.93 as=1.93 pd=13.92 ps=13.92 $ cascode density, one sixth of XMNC3
-XRB RB VSS VSS sky130_fd_pr__res_high_po W=0.35 L=54 $ about 50 kohm, 0.25 V at 27 C
+XMBC VCN IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5.33 L=4 ad=1.55 as=1.55 pd=11.24 ps=11.24 $ 2.5 uA
+XMNB VCN VCN RB VSS sky130_fd_pr__nfet_01v8 W=3.33 L=1 ad=0.97 as=0.97 pd=7.24 ps=7.24 $ cascode density, one twelfth of XMNC3 at a twelfth of its current
+XRB RB VSS VSS sky130_fd_pr__res_high_po W=0.35 L=108 $ about 100 kohm, 0.25 V at 27 C
 
 * lvt PMOS output mirror with a self-biased cascode
 XMP3 Z3 X3 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=50 L=4 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ its Vsg spans its own and the cascode's margin from ff hot to ss hot with OUT at VREF

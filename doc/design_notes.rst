@@ -713,3 +713,35 @@ Start-up at ff_hot took one more window
    takes Csum dVREF/dt from the integrator: the window's spike interval came 1.3 % short where
    it came 0.5 % short before. Once VREF has settled Csum carries no current, and a temperature
    ramp of 1 K/s moves VREF by about 2 mV/s, which gives Csum 8 fA.
+
+The logic's supply current
+--------------------------
+
+Figures in this part are from ``signoff sim ... supply --corner tt`` and the preamplifier's block
+benches, on the extracted preamplifier and integrator.
+
+The logic drew 2.3 times what its bench counted
+   The supply bench ran the logic's gate netlist on the kit's plain cell netlists in ngspice.
+   They carry no junction areas or internal wiring, and the clock came from a buffer on a supply
+   the bench did not measure, so the logic read 9.97 uA. The kit's tt library gives a flop about
+   2.5 times the plain netlist's current. The bench now runs the gate netlist through one 100 us
+   window in Icarus with the kit's cell models (an up pulse every 3.5 us, as at +0.05 %), with a
+   clkbuf_8 clock root on the chip's supply, and OpenSTA gives the library's power with that
+   activity, 10 fF on every output and the library's Small wire-load model: 23.0 uA, 326.1 uA
+   with the analog channel against 320.
+
+   Attempts at the analog current (303.0 uA; the preamplifier drew 135 uA, the threshold
+   generator 71, the integrator 42, the comparator 30 and the bias block 20 besides the arms):
+
+   1. The preamplifier's tail-shaping stack ran at 10 uA only to set its diodes' density. At
+      2.5 uA on diodes a quarter as wide the shaping is the same, and the supply reads 319.0 uA.
+      Gm Ut/Ibias moves 2.03, 2.45 and 2.38 % at tt, ss_cold and ff_hot against 2.09, 2.52 and
+      2.24 %, within a tenth of the listed miss.
+   2. The threshold generator's sink bias on two diode units instead of four: 2.0 uA less, but
+      that reference's error is common to the fourteen VREF sinks, and Vth's departure from
+      PTAT, worst of 10 samples, rose from 0.55 to 0.76 %. Left out.
+   3. The comparator's tail reference at 1.25 uA on a diode half as wide: the 0.5 um diode's
+      narrow-width threshold shift put the tails higher, and the comparator drew 36.3 uA against
+      31.0 at tt. Left out.
+   4. The preamplifier's cascode bias at 2.5 uA instead of 5, with its diode and resistor scaled
+      to the same density and drop: the supply reads 316.6 uA at tt (293.6 analog, 23.0 logic).

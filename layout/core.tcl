@@ -686,10 +686,10 @@ proc draw_preamp {} {
     lassign [row preamp 0 $y {
         {n_mnc3 nfet_01v8 10 1 4 Y3 VCN S3 VSS}
         {n_mnc4 nfet_01v8 10 1 4 IOUT VCN S4 VSS}
-        {n_mnb nfet_01v8 6.67 1 1 VCN VCN RB VSS}
-        {r_rb res 0.35 54 5 RB VSS}
-        {n_ns1 nfet_01v8_lvt 10 2 4 G G M VSS}
-        {n_ns2 nfet_01v8_lvt 10 2 4 M M VSS VSS}
+        {n_mnb nfet_01v8 3.33 1 1 VCN VCN RB VSS}
+        {r_rb res 0.35 108 5 RB VSS}
+        {n_ns1 nfet_01v8_lvt 10 2 1 G G M VSS}
+        {n_ns2 nfet_01v8_lvt 10 2 1 M M VSS VSS}
         {n_na nfet_01v8_lvt 5 2 2 IB G SA VSS}
         {r_ra res 0.35 105 5 SA VSS}
     }] right top_via
@@ -710,8 +710,8 @@ proc draw_preamp {} {
     lassign [row preamp 0 $y {
         {p_mb pfet_01v8_lvt 8 4 4 IB IB VDD VDD}
         {p_mt pfet_01v8_lvt 16 4 8 TAIL IB VDD VDD}
-        {p_ms pfet_01v8_lvt 10.65 4 2 G IB VDD VDD}
-        {p_mbc pfet_01v8_lvt 10.67 4 1 VCN IB VDD VDD}
+        {p_ms pfet_01v8_lvt 5.33 4 1 G IB VDD VDD}
+        {p_mbc pfet_01v8_lvt 5.33 4 1 VCN IB VDD VDD}
     }] right top_via
     set y [expr {[route_row [expr {$top_via + [u 0.8]}]] + [u 2.0]}]
 
