@@ -222,9 +222,12 @@ Electrical characteristics
 Minimum and maximum are over the three corners (tt at 1.8 V and 27 C, ss_cold at 1.62 V and
 -40 C, ff_hot at 1.98 V and 85 C) and, where a row says so, over mismatch samples. Transistor
 figures are from one whole run of ``signoff run signoff/warbl.toml`` (``make test``, the run that
-the README's results table names), with the preamplifier and the integrator extracted from the
-drawn layout and the other blocks as schematics. Model figures are from that run's ``model``
-bench; ``doc/linearity.rst`` has the model's whole curve from ``make linearity``.
+the README's results table names, commit a11ac1e), with the preamplifier and the integrator
+extracted from the drawn layout and the other blocks as schematics. The supply current and the
+preamplifier's Gm Ut/Ibias drift come from later runs of the shipped circuit (commit 1fa58f9),
+whose preamplifier runs its shaping stack and cascode bias at a quarter and half the current of
+a11ac1e's. Model figures are from a11ac1e's ``model`` bench; ``doc/linearity.rst`` has the
+model's whole curve from ``make linearity``.
 
 .. list-table::
    :header-rows: 1
@@ -340,10 +343,10 @@ bench; ``doc/linearity.rst`` has the model's whole curve from ``make linearity``
      - extracted preamplifier, ``ota_cmrr``
    * - Supply current, analog and logic
      -
-     - 313.0
+     - 316.6
      -
      - uA
-     - extracted core, ``supply`` (tt only): 303.0 analog, 9.97 logic from its gate netlist at 10 MHz
+     - extracted core, ``supply`` (tt only, commit 1fa58f9): 293.6 analog, 23.0 logic from ``logic_power``, the kit library's power with a simulated window's activity
    * - Start-up from the supply ramp to settled counts
      - 25.0
      - 25.0
@@ -422,7 +425,7 @@ The counter's own count of a 100 us window sits beside the spike-interval count 
 ``conversion`` bench, and ``doc/linearity.rst`` has the model's counts over the longest window.
 
 The one channel row that is not met, with its best figures and the reason, is in
-``signoff/pending``: the preamplifier's Gm Ut/Ibias drift (2.09 to 2.52 % against 2 %), while the
+``signoff/pending``: the preamplifier's Gm Ut/Ibias drift (2.03 to 2.45 % against 2 %, commit 1fa58f9), while the
 channel's own sensitivity drift is within 2.93 %.
 
 Trimmed once at 27 C, a part keeps a residual of up to 1,136 counts per 1 ms at -40 C and 622 at
@@ -539,5 +542,5 @@ Changes from the 0.35 um reference design
      - Tint up to 65,535 clocks.
    * - Supply current
      - 1.5 mW for four channels at 1.25 V
-     - 313 uA a channel at 1.8 V, logic included
+     - 316.6 uA a channel at 1.8 V, logic included
      - Within the specification's 320 uA.

@@ -63,8 +63,11 @@ plates are ordered by hand, so that SUM and CDS run beside static nets only.
 ## Results
 
 Every row below comes from one whole run of `.ci/run` on a clean clone of commit a11ac1e
-(`make test`, so `signoff run` on every configuration, on 8 cores); the commits after it change only
-documents and signoff/pending. In the channel rows the preamplifier and the integrator are extracted from the drawn
+(`make test`, so `signoff run` on every configuration, on 8 cores), except two. Later commits run
+the preamplifier's shaping stack and cascode bias at a quarter and half their current and take the
+logic's supply from `logic_power`; supply_current and preamp_gm_drift come from runs of the
+shipped circuit (commit 1fa58f9): the `supply` bench at tt and the preamplifier's block bench
+`preamp_gm` at each corner. In the channel rows the preamplifier and the integrator are extracted from the drawn
 layout and the other blocks are schematics; block rows say which. Mismatch rows give the worst
 sample. Rows that are not met are listed, with their reasons, in `signoff/pending`: only
 preamp_gm_drift is.
@@ -82,7 +85,7 @@ preamp_gm_drift is.
 | balance_residual, counts per 1 ms, worst of 10 samples | at most 60 | 28.9 | 25.5 | 34.8 | `balance` | channel |
 | ota_cmrr, dB, worst of 30 samples | at least 60 | 97.8 | 84.5 | 80.3 | `ota_cmrr` | extracted |
 | drift, % (drift_stretch: 1.5, printed) | at most 4 | 2.35 | 2.93 | 2.63 | `drift` | channel |
-| supply_current, uA: analog 303.0 and logic 9.97 | at most 320 | 313.0 | | | `supply` | channel; logic from its gate netlist |
+| supply_current, uA: analog 293.6 and logic 23.0 | at most 320 | 316.6 | | | `supply` | channel; logic from `logic_power`, the kit library's power with a simulated window's activity; commit 1fa58f9 |
 | integrator_stability, phase margin, deg | at least 45 | 53.9 | 55.0 | 51.9 | `integrator_loop` | extracted integrator on the extracted preamplifier, threshold generator and comparator wired in |
 | startup, us | at most 50 | 25.0 | 25.0 | 25.0 | `startup` | channel |
 | overload: sign errors; slowest rate, counts per 1 ms | 0; at least 1,000 | 0; 2,000 | 0; 2,000 | 0; 1,719 | `overload` | channel |
@@ -95,7 +98,7 @@ preamp_gm_drift is.
 | preamp_pair_vsd, mV | at least 150 | 325 | 380 | 270 | `preamp_op` | extracted |
 | preamp_pair_gm_id, /V | at least 17 at tt | 17.74 |  |  | `preamp_devices` | extracted, devices found by their terminals |
 | preamp_saturation: worst Vds - Vdsat, mV | at least 100 | 124.0 | 119.8 | 110.2 | `preamp_devices` | extracted, devices found by their terminals |
-| preamp_gm_drift: Gm Ut/Ibias, % | at most 2 | 2.09 | 2.52 | 2.24 | `preamp_gm` | extracted, pending |
+| preamp_gm_drift: Gm Ut/Ibias, % | at most 2 | 2.03 | 2.45 | 2.38 | `preamp_gm` | extracted, commit 1fa58f9, pending |
 | threshold_ptat: Vth from PTAT, %, worst of 10 samples | at most 1 | 0.46 | 0.47 | 0.55 | `threshold_vth` | schematic |
 | threshold_precharge_step: VTH_HI move at a make, mV | at most 2 | 0.35 | 0.13 | 0.70 | `threshold_vth` | schematic |
 | threshold_precharge_recovery: VPRE, ns | at most 400 | 174 | 189 | 308 | `threshold_vth` | schematic |
@@ -131,17 +134,19 @@ share of Icom moves with temperature, so the host searches the code again at its
 ### Simulation time
 
 A 100 us channel transient with the logic co-simulated took 156.7 s at tt, 162.2 s at ss_cold and
-211.5 s at ff_hot on one thread, inside the whole CI run with eight simulations at once
+211.5 s at ff_hot on one thread, inside the whole CI run of a11ac1e with eight simulations at once
 (conversion bench, +0.1 % run, `tran_s_p100` in its log).
 
-The whole of `.ci/run` on a clean clone took 3,026 s on 8 cores, and everything it ran used
+The whole of `.ci/run` on a clean clone of a11ac1e took 3,026 s on 8 cores, and everything it ran used
 309 CPU-minutes (305.6 user and 3.8 system): over the 30 minutes and 160 CPU-minutes that CI aims
 at. The run of commit 40eeca6, the same benches on the design before VREF_AMP, took 1,830 s and
 171 CPU-minutes on an earlier day, when the same transient took 67.9 s at tt. Run alone on the
 idle machine on the day of this run, the start-up bench's transient at tt (85 us) took 109.6 s on
 that design and 114.8 s on this one, with 4,646 and 4,733 time points, so most of the difference
 is the machine's speed on the day. The OpenROAD flow of the logic takes about 2 minutes on 2 cores
-of that.
+of that. A clean-clone run of the shipped circuit (commit 1fa58f9) took 3,280 s and 325
+CPU-minutes (320.5 user and 4.1 system), with the same transient at 211.5, 208.0 and 228.2 s; it
+is listed in `signoff/pending` as ci_time.
 
 ## Setting up and running
 
