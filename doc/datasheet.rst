@@ -224,10 +224,9 @@ Minimum and maximum are over the three corners (tt at 1.8 V and 27 C, ss_cold at
 figures are from one whole run of ``signoff run signoff/warbl.toml`` (``make test``, the run that
 the README's results table names, commit a11ac1e), with the preamplifier and the integrator
 extracted from the drawn layout and the other blocks as schematics. The supply current and the
-preamplifier's Gm Ut/Ibias drift come from later runs of the shipped circuit (commit 1fa58f9),
-whose preamplifier runs its shaping stack and cascode bias at a quarter and half the current of
-a11ac1e's. Model figures are from a11ac1e's ``model`` bench; ``doc/linearity.rst`` has the
-model's whole curve from ``make linearity``.
+preamplifier's Gm Ut/Ibias drift come from later runs of the shipped circuit (commit 1fa58f9).
+Model figures are from a11ac1e's ``model`` bench; ``doc/linearity.rst`` has the model's whole
+curve from ``make linearity``.
 
 .. list-table::
    :header-rows: 1

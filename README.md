@@ -144,9 +144,8 @@ at. The run of commit 40eeca6, the same benches on the design before VREF_AMP, t
 idle machine on the day of this run, the start-up bench's transient at tt (85 us) took 109.6 s on
 that design and 114.8 s on this one, with 4,646 and 4,733 time points, so most of the difference
 is the machine's speed on the day. The OpenROAD flow of the logic takes about 2 minutes on 2 cores
-of that. A clean-clone run of the shipped circuit (commit 1fa58f9) took 3,280 s and 325
-CPU-minutes (320.5 user and 4.1 system), with the same transient at 211.5, 208.0 and 228.2 s; it
-is listed in `signoff/pending` as ci_time.
+of that. The clean-clone run of the shipped circuit (commit 1fa58f9), with the same transient at
+211.5, 208.0 and 228.2 s, is the one that `signoff/pending` gives as ci_time.
 
 ## Setting up and running
 
